@@ -1,0 +1,39 @@
+CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIG := signoff/rovfbb.toml
+TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
+
+.PHONY: netlists sim test signoff trim-target results clean
+
+netlists: $(NETLISTS)
+
+# The ladder schematic is typed out by its generator.
+xschem/rovfbb_ladder.sch: xschem/gen_ladder.py
+	python3 xschem/gen_ladder.py
+
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlists
+	$(XSCHEM) -o build/netlists -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+sim: netlists
+	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) power --corner tt
+
+trim-target: netlists
+	signoff sim $(CONFIG) sparam --corner tt
+	python3 -m rovfbb.trim_target $(TT_SPARAM)
+
+test: netlists
+	python3 -m pytest tests/cases -q
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+results:
+	python3 tools/results_table.py

@@ -1,0 +1,26 @@
+* rovfbb_lna: DC-split cascode LNA with forward body bias
+
+.subckt rovfbb_lna RFIN RFOUT VDD VDD18 VSS IREF B2 B1 B0
+
+* RF DEVICES
+xcs RFIN D1 S1 VB VDD VSS rovfbb_cs
+xcg D1 S2 G2 D2 VB VDD VSS rovfbb_cg
+
+* BIAS
+xmirror IREF RFIN G2 VSS rovfbb_mirror
+xladder VDD18 VSS B2 B1 B0 VB rovfbb_ladder
+
+* SPLIT NETWORK AND MATCH
+xls S1 VSS rovfbb_coil l=2.13n
+xl5 VDD D1 rovfbb_coil l=6.76n
+xl4 S2 VSS rovfbb_coil l=6n
+xlload VDD D2 rovfbb_coil l=16.3n
+xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=10.7 L=10.7
+
+* WIRE ESTIMATES
+Cwrfin RFIN VSS 20f
+Cwrfout RFOUT VSS 20f
+Cwd1 D1 VSS 15f
+Cwd2 D2 VSS 15f
+Cwvb VB VSS 20f
+.ends rovfbb_lna

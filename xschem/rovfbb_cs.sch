@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {M1: 19 fingers of 5 um set the density near the g3 null at code 0 (about 19 uA/um, gm/ID 13) and gm1 of 24 mS at 1.9 mA} -260 -200 0 0 0.2 0.2 {}
+T {Cex: 120 fF across G-S lowers Q_in from 4 (Cgs 55 fF against the 100 fF pad) to 2 for IIP3 and the 1 dB window} -260 -180 0 0 0.2 0.2 {}
+T {Ddn: deep n-well to substrate junction of the 15 x 12 um tub. The p-well to deep n-well diode is left out, see doc/failures.rst} -260 -160 0 0 0.2 0.2 {}
+T {Cwg, Cwd, Cws: wire estimates until the layout is extracted} -260 -140 0 0 0.2 0.2 {}
+C {iopin.sym} -260 0 0 1 {name=p1 lab=G}
+C {iopin.sym} 20 -30 0 0 {name=p2 lab=D}
+C {iopin.sym} 20 30 0 0 {name=p3 lab=S}
+C {iopin.sym} 20 0 0 0 {name=p4 lab=B}
+C {iopin.sym} 200 -30 0 0 {name=p5 lab=NW}
+C {iopin.sym} 200 30 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 60 0 0 {name=Cex W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -100 30 0 0 {name=l2 lab=G}
+C {lab_pin.sym} -100 90 0 0 {name=l3 lab=S}
+C {sky130_fd_pr/diode.sym} 160 60 0 0 {name=Ddn model=model__parasitic__diode_ps2dn area=340 perim=74 spiceprefix=X}
+C {lab_pin.sym} 160 30 0 0 {name=l6 lab=NW}
+C {lab_pin.sym} 160 90 0 0 {name=l7 lab=VSS}
+C {capa.sym} -160 120 0 0 {name=Cwg value=5f m=1}
+C {lab_pin.sym} -160 90 0 0 {name=l8 lab=G}
+C {lab_pin.sym} -160 150 0 0 {name=l9 lab=VSS}
+C {capa.sym} 240 120 0 0 {name=Cwd value=10f m=1}
+C {lab_pin.sym} 240 90 0 0 {name=l10 lab=D}
+C {lab_pin.sym} 240 150 0 0 {name=l11 lab=VSS}
+C {capa.sym} 300 120 0 0 {name=Cws value=5f m=1}
+C {lab_pin.sym} 300 90 0 0 {name=l12 lab=S}
+C {lab_pin.sym} 300 150 0 0 {name=l13 lab=VSS}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Mr: same 0.15 um length and 5 um fingers as M1, 10 fingers (7.5 um2) for a ratio sigma near 3 %} -300 -220 0 0 0.2 0.2 {}
+T {Rchk1, Rchk2: 57 kOhm chokes keep the mirror off the RF gates and add under 0.05 dB of noise} -300 -200 0 0 0.2 0.2 {}
+T {Cfil: 5 pF with the chokes filters the mirror's noise far below 2.44 GHz} -300 -180 0 0 0.2 0.2 {}
+T {Cwr: wire estimate until the layout is extracted} -300 -160 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -60 0 1 {name=p1 lab=IREF}
+C {iopin.sym} 300 -60 0 0 {name=p2 lab=VG1}
+C {iopin.sym} 300 0 0 0 {name=p3 lab=VG2}
+C {iopin.sym} 300 60 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mr L=0.15 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 0 0 0 {name=Rchk1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 -30 0 0 {name=l5 lab=IREF}
+C {lab_pin.sym} 120 30 0 0 {name=l6 lab=VG1}
+C {lab_pin.sym} 100 0 0 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=Rchk2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -30 0 0 {name=l8 lab=IREF}
+C {lab_pin.sym} 200 30 0 0 {name=l9 lab=VG2}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 60 0 0 {name=Cfil W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -100 30 0 0 {name=l11 lab=IREF}
+C {lab_pin.sym} -100 90 0 0 {name=l12 lab=VSS}
+C {capa.sym} -180 120 0 0 {name=Cwr value=10f m=1}
+C {lab_pin.sym} -180 90 0 0 {name=l13 lab=IREF}
+C {lab_pin.sym} -180 150 0 0 {name=l14 lab=VSS}
