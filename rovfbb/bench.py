@@ -1,0 +1,214 @@
+import argparse
+import os
+import pathlib
+import sys
+
+from . import noise, pick, rf, spice, trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F0 = 2.44e9
+BAND = (2.40e9, 2.48e9)
+WIDE = (0.1e9, 10e9)
+CODES = range(8)
+INNER_CODES = range(7)          # the top step to code 7 is coarse by design
+TRIM_TEMP, TRIM_VDD, TRIM_VDD18 = 27.0, 0.60, 1.80
+
+DESIGN = ["lna/rovfbb_coil.sp", "lna/rovfbb_lna.sp", "benches/rovfbb_tb.sp"]
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDD18")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"rovfbb.bench: {', '.join(missing)} not set")
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vdd18 = float(os.environ["SIGNOFF_VDD18"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.models = self._models(pathlib.Path(os.environ["SIGNOFF_HEADER"]))
+
+    @staticmethod
+    def _models(header):
+        # The bench sets temperature and rails itself, because trim runs at 27 C,
+        # 0.60 V and 1.80 V whatever the corner. Process, resistor, capacitor and
+        # mismatch lines are kept as signoff wrote them.
+        kept = []
+        for line in header.read_text().splitlines():
+            words = line.lower().split()
+            if words[:1] == [".temp"]:
+                continue
+            if words[:1] == [".param"] and words[1].split("=")[0] in ("vdd", "vdd18"):
+                continue
+            kept.append(line)
+        return "\n".join(kept)
+
+    def deck(self, title, temp, vdd, vdd18, code, body):
+        lines = [f"* {title}", self.models, f".include {self.netlist}"]
+        lines += [f".include {ROOT / path}" for path in DESIGN]
+        lines += [f".temp {temp:g}", f".param vdd={vdd:g} vdd18={vdd18:g}", code_params(code)]
+        lines += [body, ".end"]
+        return "\n".join(lines)
+
+
+def code_params(code):
+    return (f".param code2={(code >> 2) & 1} code1={(code >> 1) & 1} code0={code & 1}")
+
+
+def alter_code(code):
+    return (f"alterparam code2={(code >> 2) & 1}\nalterparam code1={(code >> 1) & 1}\n"
+            f"alterparam code0={code & 1}\nreset\n")
+
+
+# S-PARAMETER RUNS
+PORTS = ("Vp1 port1 0 dc 0 ac 1 portnum 1 z0 50\n"
+         "Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50")
+
+
+def band_lines(outfile):
+    return "sp lin 17 2.40g 2.48g\n" + spice.wrdata_lines(outfile, rf.SP_NAMES)
+
+
+def sweep_codes(corner, name, temp, vdd, vdd18, wide):
+    control = ["set num_threads=1"]
+    for code in CODES:
+        control.append(alter_code(code))
+        control.append(band_lines(f"{name}_band_{code}.txt"))
+        if wide:
+            control.append(rf.sparam_control(f"{name}_wide_{code}.txt", *WIDE, 50))
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    spice.run(corner.deck(f"rovfbb {name}", temp, vdd, vdd18, 0, body), corner.folder, name)
+    band = {code: rf.read_network(corner.folder / f"{name}_band_{code}.txt") for code in CODES}
+    wide_nets = ({code: rf.read_network(corner.folder / f"{name}_wide_{code}.txt") for code in CODES}
+                 if wide else None)
+    return band, wide_nets
+
+
+def trim_die(corner):
+    band, _ = sweep_codes(corner, "trim", TRIM_TEMP, TRIM_VDD, TRIM_VDD18, wide=False)
+    table = {code: rf.s21_db(net, F0) for code, net in band.items()}
+    return pick.trim_pick(table, trim.S21_TYP), table
+
+
+def sparam(corner):
+    code, _ = trim_die(corner)
+    band, wide = sweep_codes(corner, "corner", corner.temp, corner.vdd, corner.vdd18, wide=True)
+    s21 = {c: rf.s21_db(net, F0) for c, net in band.items()}
+    steps = [abs(s21[c + 1] - s21[c]) for c in INNER_CODES if c + 1 in INNER_CODES]
+    return {
+        "code": code,
+        "s21_db": s21[code],
+        "s21_dev_db": s21[code] - trim.S21_TYP,
+        "s21_untrimmed_dev_db": s21[trim.TYPICAL_CODE] - trim.S21_TYP,
+        "s11_max_db": rf.s11_max_db(band[code], *BAND),
+        "k_min": min(rf.k_min(net, *WIDE) for net in wide.values()),
+        "mu_min": min(rf.mu_min(net, *WIDE) for net in wide.values()),
+        "s12_max_db": max(rf.s12_max_db(net, *WIDE) for net in wide.values()),
+        "s21_step_max_db": max(steps),
+    }
+
+
+# NOISE
+NOISE_PORTS = ("vsrc source 0 dc 0 ac 1\nrsrc source port1 50\n"
+               "rload port2 0 50 noisy=0")
+
+
+def noise_figure(corner):
+    code, _ = trim_die(corner)
+    control = noise.noise_control("noise.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
+    body = NOISE_PORTS + "\n.control\nset num_threads=1\n" + control + ".endc"
+    deck = corner.deck("rovfbb noise", corner.temp, corner.vdd, corner.vdd18, code, body)
+    spice.run(deck, corner.folder, "noise")
+    data = noise.read_noise(corner.folder / "noise.txt")
+    return {"code": code, "nf_db": noise.nf_db(data, F0, corner.temp)}
+
+
+# POWER
+def power(corner):
+    code, _ = trim_die(corner)
+    body = (PORTS + "\n.control\nset num_threads=1\nop\n"
+            "print -i(vdd) -i(vdd18)\n"
+            "let p_mw = 1000 * (-i(vdd) * v(vdd) - i(vdd18) * v(vdd18))\n"
+            "print p_mw\n.endc")
+    deck = corner.deck("rovfbb power", corner.temp, corner.vdd, corner.vdd18, code, body)
+    log = spice.run(deck, corner.folder, "power")
+    return {"code": code, "p_mw": printed(log, "p_mw")}
+
+
+def printed(log, name):
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise spice.SpiceError(f"{log}: no value printed for {name}")
+
+
+# BODY CURRENT
+LADDER_ALONE = ("xladder vdd18 0 b2 b1 b0 vb rovfbb_ladder\n"
+                "Vdd18 vdd18 0 {vdd18}\n"
+                "Vbit2 bit2 0 {vdd18*code2}\nVbit1 bit1 0 {vdd18*code1}\nVbit0 bit0 0 {vdd18*code0}\n"
+                "Rbit2 bit2 b2 1k\nRbit1 bit1 b1 1k\nRbit0 bit0 b0 1k\n"
+                "Itest vb 0 0")
+TEST_CURRENT = 1e-6
+
+
+def ladder_alone(corner, code):
+    # The ladder runs without the design files, so it gets a deck of its own.
+    lines = [f"* rovfbb ladder alone", corner.models, f".include {corner.netlist}",
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g} vdd18={corner.vdd18:g}",
+             code_params(code), LADDER_ALONE, ".control", "set num_threads=1",
+             "op", "let v_open = v(vb)", "print v_open",
+             f"alter itest dc = {TEST_CURRENT:g}", "op", "let v_loaded = v(vb)", "print v_loaded",
+             ".endc", ".end"]
+    log = spice.run("\n".join(lines), corner.folder, f"ladder_{code}")
+    v_open, v_loaded = printed(log, "v_open"), printed(log, "v_loaded")
+    r_th = (v_open - v_loaded) / TEST_CURRENT
+    if not r_th > 0:
+        raise spice.SpiceError(f"ladder source resistance {r_th} ohm is not positive")
+    return v_open, r_th
+
+
+def vb_loaded(corner, code):
+    body = (PORTS + "\n.control\nset num_threads=1\nop\nlet v_b = v(xdut.vb)\nprint v_b\n.endc")
+    deck = corner.deck("rovfbb body", corner.temp, corner.vdd, corner.vdd18, code, body)
+    return printed(spice.run(deck, corner.folder, f"body_{code}"), "v_b")
+
+
+def body(corner):
+    code, _ = trim_die(corner)
+    v_open, r_th = ladder_alone(corner, code)
+    v_b = vb_loaded(corner, code)
+    v_open7, _ = ladder_alone(corner, 7)
+    v_b7 = vb_loaded(corner, 7)
+    return {
+        "code": code,
+        "i_body_ua": 1e6 * (v_open - v_b) / r_th,
+        "vb_droop_mv": 1e3 * (v_open - v_b),
+        "vb7_droop_mv": 1e3 * (v_open7 - v_b7),
+        "r_th_kohm": r_th / 1e3,
+        "vb_max_v": v_b7,
+    }
+
+
+BENCHES = {"sparam": sparam, "noise": noise_figure, "power": power, "body": body}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rovfbb.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    corner = Corner()
+    try:
+        figures = BENCHES[args.bench](corner)
+    except (spice.SpiceError, ValueError) as error:
+        print(f"rovfbb.bench {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
