@@ -1,0 +1,118 @@
+# rovfbb
+
+rovfbb is a 2.44 GHz low-noise amplifier IP for the receive path of a low-power
+2.4 GHz ISM radio on SKY130. It is a DC-split cascode with forward body bias: a
+series MIM capacitor breaks the cascode's DC path, so the common-source and the
+common-gate nfet_01v8_lvt no longer stack on the 0.60 V core rail, and both RF
+p-wells sit in deep n-well, lifted above their sources by a 3-bit res_high_po
+ladder on the chip's 1.8 V rail. The ladder code trims the gain once per die at
+27 C, 0.60 V and 1.80 V and is then held over supply and temperature.
+
+```
+                                  VDD 0.60 V
+                        +------------+-------------+
+                        | L5         | Lload       |
+ port 1 -- Cdc -- Lg -- RFIN --+     |             |
+ (50 ohm)  (off-chip, Q 30)    |   M1 D --- C4 --- M2 S      M2 D -- Cout -- RFOUT -- port 2
+                   Rchk1 ------+-- G  M1           M2 G -- Rchk2, Cg2      (50 ohm)
+                               +-Cex- S             |
+                                      Ls            L4
+                                      VSS           VSS
+ IREF (PTAT, from VDD18) -> mirror Mr (VBS = 0) -> RF gates through the chokes
+ VDD18 1.8 V -> ladder (97 unit res_high_po, 8 taps, 0 to 0.371 V, nfet tree, B2 B1 B0) -> VB
+ VB -> p-wells of M1 and M2 (deep n-well at VDD)
+```
+
+## Results
+
+All figures below are from the schematic: the four leaf cells netlisted by
+xschem (`build/netlists/*.spice`, with estimated wire loads, no layout
+extracted) under `lna/rovfbb_lna.sp` and the application circuit
+`benches/rovfbb_tb.sp`. They come from one `signoff run signoff/rovfbb.toml` of
+this revision, and `make results` rewrites the tables from that run's
+`build/signoff/rovfbb/spec/`. The verdict of that run is SIGNOFF OPEN: every
+row that was run is met, and what is missing stands in `signoff/pending`.
+Corners are those of the specification, plus four crossings of passives and
+transistors (`tt_rc_high`, `tt_rc_low`, `ss_rc_low`, `ff_rc_high`). Every die
+is trimmed at 27 C, 0.60 V and 1.80 V before its corner is run.
+
+<!-- results: tools/results_table.py -->
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.95 | 13.87 | 13.55 | 13.76 | 14.22 | 13.81 | 13.94 | 13.66 | 14.25 |
+| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.07 | -0.40 | -0.18 | +0.27 | -0.14 | -0.00 | -0.29 | +0.31 |
+| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.64 | -0.79 | -0.71 | -0.49 | -0.61 | -0.21 | -0.11 | -0.57 |
+| NF at 2.44 GHz (dB) | <= 4.5 | 2.67 | 2.65 | 3.31 | 2.49 | 1.95 | 2.75 | 2.43 | 3.05 | 2.26 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -18.5 | -17.3 | -17.2 | -12.6 | -12.3 | -17.4 | -13.3 | -14.0 | -17.7 |
+| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.08 | 2.44 | 2.47 | 1.78 | 1.77 | 2.13 | 2.02 | 2.31 | 1.84 |
+| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.2 | -43.2 | -43.0 | -39.3 | -39.3 | -42.1 | -40.4 | -41.1 | -40.9 |
+| VB at code 7 (V) | <= 0.4 | 0.371 | 0.353 | 0.352 | 0.389 | 0.390 | 0.371 | 0.371 | 0.352 | 0.390 |
+| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.32 | 0.40 | 0.27 | 0.22 | 0.32 | 0.34 | 0.30 | 0.24 | 0.37 |
+| power at tt (mW) | <= 5 | 3.81 |  |  |  |  |  |  |  |  |
+| NF at tt, stretch (dB) | <= 3.5 | 2.67 |  |  |  |  |  |  |  |  |
+| S21 at 0.50 V, stretch (dB) | >= 8 | 13.42 |  |  |  |  |  |  |  |  |
+| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.000 |  |  |  |  |  |  |  |  |
+| M1 inversion coefficient, code 0 | >= 2 | 2.15 | 2.21 | 2.29 | 2.11 | 2.15 | 2.15 | 2.15 | 2.29 | 2.15 |
+| VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| ladder current (uA) | printed | 50.0 | 42.4 | 41.1 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
+| body current at 70 C (uA) | printed |  |  | 6.1e-05 | 4.2e-04 |  |  |  |  |  |
+| RF gate bias (V) | printed | 0.729 | 0.773 | 0.773 | 0.684 | 0.684 | 0.729 | 0.729 | 0.773 | 0.684 |
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| ratio_cs | at most 0.05 | 0.027824  | tt, sigma/mean of 30 samples | met on the schematic |
+| ratio_cg | at most 0.05 | 0.024795  | tt, sigma/mean of 30 samples | met on the schematic |
+| vb7_mismatch | at most 0.4 | 0.3907 V | ff_cold sample 13 | met on the schematic |
+| s21_spread_crossings | at least -1, at most 1 | -0.53968 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| nf_crossings | at most 4.5 | 3.3136 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| iip3 | at least -13 |  dBm |  | not measured |
+| model_s21 | at most 0.75 |  dB |  | not measured |
+
+<!-- end of results -->
+
+The model rows (IIP3 and the model's S21 agreement) have no bench yet. No
+leaf is drawn yet, so no figure here is from an extracted layout.
+
+## Quick start
+
+A fresh machine needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`,
+Python 3 with numpy, scikit-rf and pytest, and the sign-off command `signoff`.
+`signoff` is required: it is the project's sign-off, and only a run that ends
+in SIGNOFF PASS is signed off.
+
+Run the LNA at typical and print its figures:
+
+    make sim
+
+Run the tests:
+
+    make test
+
+`.ci/run` installs the Python packages, builds the netlists from source, runs
+`make test`, runs `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`.
+
+## Files
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf schematics `rovfbb_cs`, `rovfbb_cg`, `rovfbb_mirror`, `rovfbb_ladder` (typed out by `gen_ladder.py`) |
+| `lna/` | hand-written top level `rovfbb_lna.sp` and the coil model `rovfbb_coil.sp` |
+| `benches/` | application circuit `rovfbb_tb.sp` and the plain decks |
+| `rovfbb/` | command benches, S-parameter and noise reductions, trim pick, trim target |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases and planted faults |
+| `doc/` | design review and design failures |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| RFIN | in | RF input and M1 gate, DC-biased by the mirror, AC-coupled on the board |
+| RFOUT | out | RF output through Cout |
+| VDD | supply | 0.60 V core rail (0.57 to 0.63 V) |
+| VDD18 | supply | 1.80 V rail for the ladder (1.71 to 1.89 V) |
+| VSS | ground | ground and substrate |
+| IREF | in | reference current into the mirror, 1.15 mA at 27 C, proportional to absolute temperature |
+| B2, B1, B0 | in | trim code, 1.8 V logic, B2 is the MSB |
