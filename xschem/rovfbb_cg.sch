@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M2: 14 fingers of 5 um, at the density of M1 and 0.74 of its current, so gm2 dominates the interstage losses (s below 0.3)} -300 -220 0 0 0.2 0.2 {}
+T {M2: 12 fingers of 5 um, at the density of M1 and 0.69 of its current, so gm2 dominates the interstage losses} -300 -220 0 0 0.2 0.2 {}
 T {C4: 2 pF in the flat region of the interstage at 2.44 GHz with L4 of 6 nH, bottom plate on S2} -300 -200 0 0 0.2 0.2 {}
 T {Cg2: 5 pF puts 13 ohm on the common gate at 2.44 GHz} -300 -180 0 0 0.2 0.2 {}
 T {Ddn: deep n-well to substrate junction of the 13 x 12 um tub. The p-well to deep n-well diode is left out, see doc/failures.rst} -300 -160 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 19 fingers of 5 um set the density near the g3 null at code 0 (about 19 uA/um, gm/ID 13) and gm1 of 24 mS at 1.9 mA} -260 -200 0 0 0.2 0.2 {}
-T {Cex: 120 fF across G-S lowers Q_in from 4 (Cgs 55 fF against the 100 fF pad) to 2 for IIP3 and the 1 dB window} -260 -180 0 0 0.2 0.2 {}
+T {M1: 16 fingers of 5 um give gm1 of 20 mS at 1.6 mA. The mirror sets the density, IC 2.15 at code 0} -260 -200 0 0 0.2 0.2 {}
+T {Cex: 120 fF across G-S, so Ls degenerates Cgs plus Cex rather than the 100 fF pad, and Q_in falls from 4 to 1.5} -260 -180 0 0 0.2 0.2 {}
 T {Ddn: deep n-well to substrate junction of the 15 x 12 um tub. The p-well to deep n-well diode is left out, see doc/failures.rst} -260 -160 0 0 0.2 0.2 {}
 T {Cwg, Cwd, Cws: wire estimates until the layout is extracted} -260 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -260 0 0 1 {name=p1 lab=G}
