@@ -40,7 +40,7 @@ class Corner:
             words = line.lower().split()
             if words[:1] == [".temp"]:
                 continue
-            if words[:1] == [".param"] and words[1].split("=")[0] in ("vdd", "vdd18"):
+            if words[:1] == [".param"] and len(words) > 1 and words[1].split("=")[0] in ("vdd", "vdd18"):
                 continue
             kept.append(line)
         return "\n".join(kept)

@@ -1,6 +1,7 @@
 import csv
 import pathlib
 import sys
+import tomllib
 
 RUN = pathlib.Path("build/signoff/rovfbb/spec")
 README = pathlib.Path("README.md")
@@ -61,7 +62,6 @@ ABOUT = {}
 
 
 def main():
-    import tomllib
     for path in ("signoff/rovfbb.limits.toml", "signoff/rovfbb.toml"):
         for spec in tomllib.loads(pathlib.Path(path).read_text()).get("spec", []):
             ABOUT[spec["name"]] = spec["about"].replace("|", "\\|")
