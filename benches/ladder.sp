@@ -2,6 +2,7 @@
 .include $ROOT/lna/rovfbb_coil.sp
 .include $ROOT/lna/rovfbb_lna.sp
 .include $ROOT/benches/rovfbb_tb.sp
+.include $ROOT/benches/rovfbb_code.sp
 .param code2=0 code1=0 code0=0
 
 Vp1 port1 0 dc 0 ac 1 portnum 1 z0 50

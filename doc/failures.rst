@@ -68,3 +68,12 @@ a 30-sample run (0.39 mV sigma at code 7) would then take the largest sample
 over the 0.4 V bound. The string is 97 equal units, and code 7 sits at 20 units,
 which is 0.371 V at 1.80 V. The ``vb7_mismatch`` row reads 0.3907 V at most over
 60 samples at ff_cold and ff_hot.
+
+Doubled labels in the ladder schematic
+--------------------------------------
+
+The first ladder drawing placed two labels on each inverter output. With
+``-q``, xschem then exits with status 10 and no message, yet still writes a
+netlist, so the failure was easy to miss. The generator now places exactly one
+label on each pin point and stops on a clash, and ``make netlists`` stops on
+any non-zero exit of xschem.

@@ -13,7 +13,7 @@ CODES = range(8)
 INNER_CODES = range(7)          # the top step to code 7 is coarse by design
 TRIM_TEMP, TRIM_VDD, TRIM_VDD18 = 27.0, 0.60, 1.80
 
-DESIGN = ["lna/rovfbb_coil.sp", "lna/rovfbb_lna.sp", "benches/rovfbb_tb.sp"]
+DESIGN = ["lna/rovfbb_coil.sp", "lna/rovfbb_lna.sp", "benches/rovfbb_tb.sp", "benches/rovfbb_code.sp"]
 
 
 class Corner:
@@ -148,8 +148,7 @@ def printed(log, name):
 # BODY CURRENT
 LADDER_ALONE = ("xladder vdd18 0 b2 b1 b0 vb rovfbb_ladder\n"
                 "Vdd18 vdd18 0 {vdd18}\n"
-                "Vbit2 bit2 0 {vdd18*code2}\nVbit1 bit1 0 {vdd18*code1}\nVbit0 bit0 0 {vdd18*code0}\n"
-                "Rbit2 bit2 b2 1k\nRbit1 bit1 b1 1k\nRbit0 bit0 b0 1k\n"
+                f".include {ROOT / 'benches/rovfbb_code.sp'}\n"
                 "Itest vb 0 0")
 TEST_CURRENT = 1e-6
 
