@@ -1,10 +1,13 @@
 CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
+DRAWN := rovfbb_cs rovfbb_cg rovfbb_ladder
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: netlists sim test signoff trim-target results clean
+.PHONY: netlists layout sim test signoff trim-target results clean
 
 netlists: $(NETLISTS)
 
@@ -16,6 +19,14 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlists
 	$(XSCHEM) -o build/netlists -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+# Each script writes its cell, the kit's generated subcells and a GDS into build/layout.
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || (tail -20 $*.log; exit 1)
+	@test -s $@ || (echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1)
 
 sim: netlists
 	signoff sim $(CONFIG) sparam --corner tt
