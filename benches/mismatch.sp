@@ -3,7 +3,7 @@
 .include $ROOT/lna/rovfbb_lna.sp
 .include $ROOT/benches/rovfbb_tb.sp
 .include $ROOT/benches/rovfbb_code.sp
-.param code2=0 code1=1 code0=0
+.include $ROOT/rovfbb/trim_code.sp
 
 Vp1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 port2 0 dc 0 ac 1 portnum 2 z0 50

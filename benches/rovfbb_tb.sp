@@ -1,7 +1,7 @@
 * rovfbb_tb: application circuit between port1 and port2, code bits from rovfbb_code.sp
 
 * SUPPLIES AND REFERENCE
-.param iref27=1.15m                    $ Mr density for IC 2 in M1 at code 0
+.param iref27=0.10m                   $ three-segment replica stack: M1 at IC 2.3 at code 0
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Bref vdd18 iref I={iref27*(temper+273.15)/300.15}

@@ -12,10 +12,10 @@ xladder VDD18 VSS B2 B1 B0 VB rovfbb_ladder
 
 * SPLIT NETWORK AND MATCH
 xls S1 VSS rovfbb_coil l=2.13n          $ gm1 Ls over Cgs plus Cex gives the 50 ohm input
-xl5 VDD D1 rovfbb_coil l=6.76n          $ resonates D1, chosen where S21 is flat in C4
+xl5 VDD D1 rovfbb_coil l=7n             $ resonates D1, 5.1 GHz self-resonance
 xl4 S2 VSS rovfbb_coil l=6n             $ flat region of the interstage with C4 of 2 pF
-xlload VDD D2 rovfbb_coil l=16.3n       $ with Cout, an L-match that lifts 50 ohm at M2's drain
-xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=10.7 L=10.7   $ 0.23 pF series arm of the output match
+xlload VDD D2 rovfbb_coil l=7n          $ with Cout, an L-match that lifts 50 ohm at M2's drain
+xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15       $ 0.46 pF series arm of the output match
 
 * WIRE ESTIMATES
 Cwrfin RFIN VSS 20f

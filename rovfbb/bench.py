@@ -1,7 +1,10 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
+
+import numpy as np
 
 from . import noise, pick, rf, spice, trim
 
@@ -71,17 +74,17 @@ def band_lines(outfile):
     return "sp lin 17 2.40g 2.48g\n" + spice.wrdata_lines(outfile, rf.SP_NAMES)
 
 
-def sweep_codes(corner, name, temp, vdd, vdd18, wide):
+def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES):
     control = ["set num_threads=1"]
-    for code in CODES:
+    for code in codes:
         control.append(alter_code(code))
         control.append(band_lines(f"{name}_band_{code}.txt"))
         if wide:
             control.append(rf.sparam_control(f"{name}_wide_{code}.txt", *WIDE, 50))
     body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
     spice.run(corner.deck(f"rovfbb {name}", temp, vdd, vdd18, 0, body), corner.folder, name)
-    band = {code: rf.read_network(corner.folder / f"{name}_band_{code}.txt") for code in CODES}
-    wide_nets = ({code: rf.read_network(corner.folder / f"{name}_wide_{code}.txt") for code in CODES}
+    band = {code: rf.read_network(corner.folder / f"{name}_band_{code}.txt") for code in codes}
+    wide_nets = ({code: rf.read_network(corner.folder / f"{name}_wide_{code}.txt") for code in codes}
                  if wide else None)
     return band, wide_nets
 
@@ -108,6 +111,13 @@ def sparam(corner):
         "s12_max_db": max(rf.s12_max_db(net, *WIDE) for net in wide.values()),
         "s21_step_max_db": max(steps),
     }
+
+
+def die(corner):
+    code, _ = trim_die(corner)
+    band, _ = sweep_codes(corner, "corner", corner.temp, corner.vdd, corner.vdd18, wide=False,
+                          codes=[code])
+    return {"code": code, "s21_dev_db": rf.s21_db(band[code], F0) - trim.S21_TYP}
 
 
 # NOISE
@@ -191,16 +201,61 @@ def body(corner):
     }
 
 
-BENCHES = {"sparam": sparam, "noise": noise_figure, "power": power, "body": body}
+# COIL SELF-RESONANCE
+COIL_LINE = re.compile(r"^(x\w+)\s+\S+\s+\S+\s+rovfbb_coil\s+l=([0-9.]+)n\b", re.I | re.M)
+
+
+def coil_values(text):
+    coils = {name.lower(): float(value) * 1e-9 for name, value in COIL_LINE.findall(text)}
+    if not coils:
+        raise ValueError("no rovfbb_coil instance in the top level")
+    return coils
+
+
+def peak_frequency(frequency, magnitude):
+    # A parabola through the largest point and its neighbours, in log frequency.
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == len(magnitude) - 1:
+        raise ValueError("the impedance peak lies at the edge of the sweep")
+    x = np.log(frequency[top - 1:top + 2])
+    y = magnitude[top - 1:top + 2]
+    a, b, _ = np.polyfit(x, y, 2)
+    return float(np.exp(-b / (2 * a)))
+
+
+def self_resonance(folder, name, inductance):
+    deck = "\n".join([f"* rovfbb coil {name}", f".include {ROOT / 'lna/rovfbb_coil.sp'}",
+                      f"xcoil a 0 rovfbb_coil l={inductance:g}", "idrive 0 a dc 0 ac 1",
+                      ".control", "set num_threads=1", "ac dec 200 0.3g 300g", "let z = mag(v(a))",
+                      spice.wrdata_lines(f"{name}.txt", ["z"]).rstrip(), ".endc", ".end"])
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(folder / f"{name}.txt", ["z"])
+    return peak_frequency(data["scale"], data["z"])
+
+
+def coils(folder, top_level):
+    figures = {}
+    for name, inductance in coil_values(top_level).items():
+        figures[f"srf_{name[1:]}_ghz"] = self_resonance(folder, name, inductance) / 1e9
+    figures["srf_over_f0_min"] = min(figures.values()) * 1e9 / F0
+    return figures
+
+
+BENCHES = {"sparam": sparam, "die": die, "noise": noise_figure, "power": power, "body": body}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rovfbb.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted([*BENCHES, "coils"]))
     args = parser.parse_args(argv)
-    corner = Corner()
     try:
-        figures = BENCHES[args.bench](corner)
+        if args.bench == "coils":
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise SystemExit("rovfbb.bench: SIGNOFF_DIR not set")
+            figures = coils(pathlib.Path(folder), (ROOT / "lna/rovfbb_lna.sp").read_text())
+        else:
+            figures = BENCHES[args.bench](Corner())
     except (spice.SpiceError, ValueError) as error:
         print(f"rovfbb.bench {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -45,3 +45,38 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         bench.Corner()
+
+
+# COIL SELF-RESONANCE
+TWO_COILS = ("xla VDD D1 rovfbb_coil l=7n    $ first\n"
+             "xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15\n"
+             "xlb S2 VSS rovfbb_coil l=2n\n")
+
+
+def test_coil_values_reads_every_coil():
+    assert bench.coil_values(TWO_COILS) == pytest.approx({"xla": 7e-9, "xlb": 2e-9})
+
+
+def test_coil_values_without_coils_fails():
+    with pytest.raises(ValueError):
+        bench.coil_values("xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15\n")
+
+
+def test_self_resonance_of_a_7_nh_coil(tmp_path):
+    # 7 nH with 140 fF across it resonates at 1 / (2 pi sqrt(L C)) = 5.086 GHz.
+    f = bench.self_resonance(tmp_path, "x7", 7e-9)
+    assert f == pytest.approx(5.086e9, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_self_resonance_in_both_orders(tmp_path, order):
+    lines = TWO_COILS.splitlines()[::order]
+    figures = bench.coils(tmp_path, "\n".join(lines) + "\n")
+    assert figures["srf_over_f0_min"] == pytest.approx(5.086e9 / 2.44e9, rel=0.01)
+    assert figures["srf_lb_ghz"] == pytest.approx(17.8, rel=0.01)
+
+
+def test_peak_at_the_sweep_edge_fails():
+    import numpy as np
+    with pytest.raises(ValueError):
+        bench.peak_frequency(np.array([1e9, 2e9, 3e9]), np.array([3.0, 2.0, 1.0]))
