@@ -7,9 +7,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: netlists layout sim test signoff trim-target results clean
+.PHONY: packages netlists layout sim test signoff trim-target results clean
 
 netlists: $(NETLISTS)
+
+packages:
+	python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest
 
 # The ladder schematic is typed out by its generator.
 xschem/rovfbb_ladder.sch: xschem/gen_ladder.py
@@ -28,20 +31,20 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1)
 
-sim: netlists
+sim: packages netlists layout
 	signoff sim $(CONFIG) sparam --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) power --corner tt
 
 # A stale target fails s21_typ_check, so the sweep's verdict is ignored here.
-trim-target: netlists
+trim-target: packages netlists layout
 	-signoff sim $(CONFIG) sparam --corner tt
 	python3 -m rovfbb.trim_target $(TT_SPARAM)
 
-test: netlists
+test: packages netlists
 	python3 -m pytest tests/cases -q
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:

@@ -11,13 +11,15 @@ xmirror IREF RFIN G2 VSS rovfbb_mirror
 xladder VDD18 VSS B2 B1 B0 VB rovfbb_ladder
 
 * SPLIT NETWORK AND MATCH
+* Values chosen on the extracted core. 7 nH keeps every coil's self-resonance above 2 f0.
 xls S1 VSS rovfbb_coil l=2.13n          $ gm1 Ls over Cgs plus Cex gives the 50 ohm input
-xl5 VDD D1 rovfbb_coil l=7n             $ resonates D1, 5.1 GHz self-resonance
-xl4 S2 VSS rovfbb_coil l=6n             $ flat region of the interstage with C4 of 2 pF
+xl5 VDD D1 rovfbb_coil l=7n             $ resonates D1 with C4 and M1's drain
+xl4 S2 VSS rovfbb_coil l=7n             $ flat region of the interstage with C4 of 2 pF
 xlload VDD D2 rovfbb_coil l=7n          $ with Cout, an L-match that lifts 50 ohm at M2's drain
 xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15       $ 0.46 pF series arm of the output match
 
-* WIRE ESTIMATES
+* TOP-LEVEL WIRE ESTIMATES
+* The leaves are extracted. These stand for the undrawn routes between leaves, coils and pads.
 Cwrfin RFIN VSS 20f
 Cwrfout RFOUT VSS 20f
 Cwd1 D1 VSS 15f

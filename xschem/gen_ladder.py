@@ -17,7 +17,6 @@ UNIT_OHM_TT = 371.0     # ohm at tt, 27 C, head included
 PASS_W, PASS_L, PASS_NF = 8.0, 0.15, 2
 INV_NW, INV_PW, INV_L = 0.42, 0.84, 0.15
 MIM_W, MIM_L, MIM_N = 25.0, 25.0, 4      # cap_mim_m3_1 units from VB to VSS
-WIRE_F = {"VB": "20f", "m1": "10f", "m0": "5f"}  # wire estimates
 
 PDK = "sky130_fd_pr"
 OUT = Path(__file__).resolve().parent / "rovfbb_ladder.sch"
@@ -216,18 +215,11 @@ for k, (x, y) in enumerate(cap_pos):
     lab_unless_port("VB", x, y - 30)
     lab("VSS", x, y + 30)
 
-# WIRE ESTIMATES
-text("Wire estimates (plain capacitors to VSS, not devices): VB "
-     f"{WIRE_F['VB']}, tree middle nodes m1 {WIRE_F['m1']} and m0 {WIRE_F['m0']}.",
-     CX - 100, CY + 250)
-wires = [("VB", WIRE_F["VB"])] + [(f"m1_{k}", WIRE_F["m1"]) for k in range(2)] \
-    + [(f"m0_{j}", WIRE_F["m0"]) for j in range(4)]
-for k, (net, val) in enumerate(wires):
-    x, y = CX + 120 * k, CY + 400
-    inst("capa.sym", x, y, {"name": f"CW{k + 1}", "m": 1, "value": val,
-                            "comment": q(f"wire estimate for {net}")})
-    lab(net, x, y - 30)
-    lab("VSS", x, y + 30)
+# LAYOUT
+text("Drawn in layout/rovfbb_ladder.tcl: the units in one row with a dummy unit at each end, "
+     "both dummy ends on VSS. Netgen drops the dummies as shorted devices, so they are not "
+     "drawn here. The extracted netlist carries the wiring capacitance, so this schematic "
+     "has no wire estimates.", CX - 100, CY + 350)
 
 text("Written by xschem/gen_ladder.py; edit the generator, not this file.", 0, -1550, 0.4)
 

@@ -6,8 +6,7 @@ S {}
 E {}
 T {M1: 16 fingers of 5 um give gm1 of 20 mS at 1.6 mA. The mirror sets the density, IC 2.15 at code 0} -260 -200 0 0 0.2 0.2 {}
 T {Cex: 120 fF across G-S, so Ls degenerates Cgs plus Cex rather than the 100 fF pad, and Q_in falls from 4 to 1.5} -260 -180 0 0 0.2 0.2 {}
-T {Ddn: deep n-well to substrate junction of the 15 x 12 um tub. The p-well to deep n-well diode is left out, see doc/failures.rst} -260 -160 0 0 0.2 0.2 {}
-T {Cwg, Cwd, Cws: wire estimates until the layout is extracted} -260 -140 0 0 0.2 0.2 {}
+T {NW ties the deep n-well and VSS the substrate. Their diode is left out, since Magic extracts it only under the photo layer. The wiring capacitance comes from the extracted layout} -260 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -260 0 0 1 {name=p1 lab=G}
 C {iopin.sym} 20 -30 0 0 {name=p2 lab=D}
 C {iopin.sym} 20 30 0 0 {name=p3 lab=S}
@@ -19,15 +18,3 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 60 0 0 {name=Cex W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -100 30 0 0 {name=l2 lab=G}
 C {lab_pin.sym} -100 90 0 0 {name=l3 lab=S}
-C {sky130_fd_pr/diode.sym} 160 60 0 0 {name=Ddn model=model__parasitic__diode_ps2dn area=340 perim=74 spiceprefix=X}
-C {lab_pin.sym} 160 30 0 0 {name=l6 lab=NW}
-C {lab_pin.sym} 160 90 0 0 {name=l7 lab=VSS}
-C {capa.sym} -160 120 0 0 {name=Cwg value=5f m=1}
-C {lab_pin.sym} -160 90 0 0 {name=l8 lab=G}
-C {lab_pin.sym} -160 150 0 0 {name=l9 lab=VSS}
-C {capa.sym} 240 120 0 0 {name=Cwd value=10f m=1}
-C {lab_pin.sym} 240 90 0 0 {name=l10 lab=D}
-C {lab_pin.sym} 240 150 0 0 {name=l11 lab=VSS}
-C {capa.sym} 300 120 0 0 {name=Cws value=5f m=1}
-C {lab_pin.sym} 300 90 0 0 {name=l12 lab=S}
-C {lab_pin.sym} 300 150 0 0 {name=l13 lab=VSS}

@@ -1,0 +1,72 @@
+* rovfbb ladder alone: open-circuit tap voltages for every code
+.param code2=0 code1=0 code0=0
+
+Vdd18 vdd18 0 {vdd18}
+Vbit2 bit2 0 {vdd18*code2}
+Vbit1 bit1 0 {vdd18*code1}
+Vbit0 bit0 0 {vdd18*code0}
+Rbit2 bit2 b2 1k
+Rbit1 bit1 b1 1k
+Rbit0 bit0 b0 1k
+Xdut vdd18 0 b2 b1 b0 vb rovfbb_ladder
+
+* Each op makes a new plot, so every tap is kept in a shell variable.
+.control
+set num_threads=1
+op
+let current = -1e6 * i(vdd18)
+set ladder_current = "$&current"
+let tap = v(vb)
+set tap0 = "$&tap"
+alterparam code0=1
+reset
+op
+let tap = v(vb)
+set tap1 = "$&tap"
+alterparam code1=1
+alterparam code0=0
+reset
+op
+let tap = v(vb)
+set tap2 = "$&tap"
+alterparam code0=1
+reset
+op
+let tap = v(vb)
+set tap3 = "$&tap"
+alterparam code2=1
+alterparam code1=0
+alterparam code0=0
+reset
+op
+let tap = v(vb)
+set tap4 = "$&tap"
+alterparam code0=1
+reset
+op
+let tap = v(vb)
+set tap5 = "$&tap"
+alterparam code1=1
+alterparam code0=0
+reset
+op
+let tap = v(vb)
+set tap6 = "$&tap"
+alterparam code0=1
+reset
+op
+let tap = v(vb)
+set tap7 = "$&tap"
+let i_ladder_ua = $ladder_current
+let vb0_v = $tap0
+let vb1_v = $tap1
+let vb2_v = $tap2
+let vb3_v = $tap3
+let vb4_v = $tap4
+let vb5_v = $tap5
+let vb6_v = $tap6
+let vb7_v = $tap7
+print i_ladder_ua
+print vb0_v vb1_v vb2_v vb3_v vb4_v vb5_v vb6_v vb7_v
+.endc
+.end
