@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout sim test signoff trim-target results clean
+.PHONY: packages netlists layout layout-png sim test signoff trim-target results clean
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,10 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1)
+
+# The pictures in doc/ are generated from the GDS.
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(DRAWN)
 
 sim: packages netlists layout
 	signoff sim $(CONFIG) sparam --corner tt

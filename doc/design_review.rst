@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work began. Each failing case below was
 worked by hand from the kit's model parameters and the reference paper. The
 plan was then fixed, and the table names the row or run that now covers each
-case. Figures are from the schematic, from ``signoff run signoff/rovfbb.toml``
-unless another run is named. R1 to R11 are from the first review, C1 and C2
-from a second review of the plan.
+case. Figures are from ``signoff run signoff/rovfbb.toml`` unless another
+run is named, on the extracted core (``rovfbb_cs``, ``rovfbb_cg`` and
+``rovfbb_ladder`` drawn and extracted, the mirror a schematic) under the
+schematic top level. R1 to R11 are from the first review, C1 and C2 from a
+second review of the plan, and R12 to R20 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +25,21 @@ from a second review of the plan.
        1 dB window
      - serious
      - Typical code at 37 mV, inner taps 18.6 mV apart, coarse outer codes,
-       L4 of 6 nH with C4 of 2 pF, M2 at 0.69 of M1's current
-     - Row ``s21_spread`` at every corner: -0.40 to +0.31 dB. Held code at tt
+       L4 of 7 nH with C4 of 2 pF, M2 at 0.68 of M1's current
+     - Row ``s21_spread`` at every corner: -0.50 to +0.40 dB. Held code at tt
        (``signoff sim signoff/rovfbb.toml sparam --corner tt --at temp=0,70``):
-       +0.04 dB at 0 C, -0.15 dB at 70 C. Largest inner step (row
-       ``trim_step``): 0.40 dB at ss_cold
+       +0.09 dB at 0 C, -0.17 dB at 70 C. Largest inner step (row
+       ``trim_step``): 0.33 dB at ss_cold
    * - R2
      - M1 at IC 0.8 to 0.9 at code 0 with Q_in of 1.5 to 2 gives IIP3 of -12
        to -18 dBm, and equation (20) of the paper reads several dB high
      - serious
      - M1 at IC 2 or more at code 0, Q_in of 1.5, a model fit of both stages
        with Q_in squared
-     - Row ``ic_code0``: IC 2.11 at ff_hot, 2.29 at most, 2.15 at tt. Bias
-       bench at tt: Q_in 1.50. The IIP3 row and the two-tone check come with
-       the model and are pending
+     - Row ``ic_code0``: IC 2.56 at ss_rc_low, 3.02 at most, 2.69 at tt, from
+       the terminal gm over ID (doc/failures.rst). Bias bench at tt: Q_in
+       1.30. The IIP3 row and the two-tone check come with the model and are
+       pending
    * - R3
      - A resistor given ``temp=16.85`` is noisy at 317 K in this ngspice, and a
        noisy port-2 load is counted, so a 6 dB pad reads 9.03 dB
@@ -49,60 +52,78 @@ from a second review of the plan.
      - A stale trim target lets a die pass while it is 1.05 dB from typical
      - serious
      - ``make trim-target`` writes S21_TYP from the tt run
-     - Row ``s21_typ_check`` at tt: -0.00004 dB
+     - Row ``s21_typ_check`` at tt: -0.00003 dB
    * - R5
      - A probe or an ammeter for the body current does not survive extraction
        and would void the power figure
      - serious
      - Body bench of its own, i_body = (V_open - V_B) / R_th, power from the
        supply currents alone
-     - ``signoff sim signoff/rovfbb.toml body --corner ff_hot``: 0.42 nA at
-       code 6, with R_th of 3.0 kOhm. The check on the extracted core comes
-       with the layout
+     - ``signoff sim signoff/rovfbb.toml body --corner ff_hot``: on the
+       extracted core the die picks code 0, whose VB is VSS, so the body
+       current reads -0.02 nA through a 0.28 kOhm tap. With ``--schematic``
+       the die picks code 2 and reads 0.25 pA. Both are round-off, far under
+       the 1 uA of the plan, so the 10 % comparison has no meaning here. VB
+       at code 7 droops 0.65 mV on the extracted core and 0.57 mV on the
+       schematic. Row ``body_current`` at ss_hot: 0.30 nA
    * - R6
      - Sizing without Cgd's Miller term and the pad gives Re(Zin) of 11 to
        26 ohm and S11 of -4 to -7 dB
      - serious
      - Input capacitance with Cgd (1 + Av) and Cpad, Ls from gm1 Ls / C_in,
        and Cex across M1 (see doc/failures.rst)
-     - Row ``s11`` at tt: -18.5 dB, ``s21_tt`` 13.95 dB. Bias bench at tt:
-       gm1 20.0 mS, Cgs 43 fF, Cgd 1.7 fF, Cgg 55 fF, fT 58 GHz
+     - Row ``s11`` at tt: -17.0 dB, ``s21_tt`` 13.19 dB. Bias bench at tt:
+       gm1 19.8 mS at the terminals. Row ``ft_cs`` of ``signoff/rovfbb_cs.toml``
+       on the extracted cell: gm 20.8 mS over 239 fF at the gate (Cex and the
+       wiring included), 13.8 GHz. The first cut's schematic read Cgs 43 fF,
+       Cgd 1.7 fF and Cgg 55 fF from device probes, which extraction
+       does not keep
    * - R7
      - Code 7 at 0.38 V reaches 0.399 V at 1.89 V, and resistor mismatch puts
        a quarter of ff dies over 0.4 V
      - minor
      - Code 7 at 0.371 V (20 of 97 equal units), wide 5.73 um units
-     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3907 V at
-       most over 30 samples each at ff_cold and ff_hot
+     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3906 V at
+       most over 30 samples each at ff_cold and ff_hot. Row ``vb7_alone`` of
+       ``signoff/rovfbb_ladder.toml`` on the extracted ladder: 0.3897 V at
+       ff_cold
    * - R8
      - Mr of 3 um2 gives a ratio sigma of 4.5 to 4.8 %
      - minor
-     - Mr of 7.5 um2 with M1's finger width
-     - Rows ``ratio_cs`` 2.8 % and ``ratio_cg`` 2.5 % at tt
+     - Mr of 7.5 um2 with M1's finger width, now 9 um2 in three segments
+       (R16)
+     - Rows ``ratio_cs`` 2.3 % and ``ratio_cg`` 3.0 % at tt
    * - R9
      - L4 of 2 nH with C4 of 1 pF moves A_int by -0.78 dB at the high
        capacitor corner
      - minor
-     - L4 of 6 nH with C4 of 2 pF, L5 of 6.8 nH
-     - Not met as written. At the typical code, untrimmed S21 moves by -0.61 dB
-       at ``tt_rc_high`` and -0.21 dB at ``tt_rc_low`` against 0.2 dB. Trimmed,
-       the same dies read -0.14 and -0.00 dB. Listed in signoff/pending
+     - L4 of 7 nH with C4 of 2 pF, L5 of 7 nH
+     - The interstage alone holds: on the extracted core at tt, C4 raised by
+       the 11.5 % of the high MIM corner moves S21 by -0.08 dB (an
+       exploration sweep, not kept). The whole amplifier does not, as
+       written. Untrimmed S21 at the typical code moves by -0.64 dB at
+       ``tt_rc_high`` and +0.15 dB at ``tt_rc_low``. The input match carries
+       most of it (Cex alone -0.28 dB, Cout -0.13 dB on the schematic).
+       Trimmed, the same dies read +0.01 and -0.03 dB. Listed in
+       signoff/pending
    * - R10
      - ``rovfbb_cs`` had no VSS port for its deep n-well junction
      - minor
-     - VSS port added, with the ps2dn diode on it
-     - The netlist has the port now. LVS comes with the layout
+     - VSS port added
+     - LVS of ``rovfbb_cs`` matches with VSS as a port, the substrate tap
+       ring outside the deep n-well (``signoff run signoff/rovfbb_cs.toml``)
    * - R11
      - 0.8 uA of body current through a 15 kOhm tap droops VB by 12 mV
      - minor
      - Ladder at 50 uA, tap source resistance of 8 kOhm or less
-     - Body bench at ff_hot: 0.59 mV of droop at code 7
+     - Body bench at ff_hot on the extracted core: 0.65 mV of droop at code
+       7, and 0.86 mV at most at the crossings of ss_cold
    * - C1
      - Coarse outer steps near the ss pick leave dies between the tested
        corners up to 0.5 dB off target
      - serious
      - Steps of 0.5 dB or less over every code a corner picks (codes 0 to 6)
-     - Row ``trim_step`` at every corner: 0.40 dB at most. The corners pick
+     - Row ``trim_step`` at every corner: 0.33 dB at most. The corners pick
        codes 0 to 6
    * - C2
      - The table never runs a slow die at high rails and low temperature, so
@@ -110,14 +131,89 @@ from a second review of the plan.
      - serious
      - Rail and temperature crossings for each process, and four corners with
        passives opposed to the transistors
-     - Row ``s21_spread_crossings``: -0.54 dB at worst (ff, 70 C, 0.57 V,
-       1.71 V). Row ``nf_crossings``: 3.31 dB at worst (ss, 70 C, 0.57 V).
-       Row ``s21_spread`` at the four crossing corners: -0.29 to +0.31 dB.
-       The ladder, mirror, bias, body and power benches were run once
-       outside CI at the same crossings (``signoff sim ... --at vdd=0.57,0.63
-       --at vdd18=1.71,1.89 --at temp=0,70``). Every block worked, the ladder
-       stayed monotonic, VB at code 7 reached 0.3897 V at most, and power at
-       tt reached 4.60 mW at 70 C with both rails high
+     - Row ``s21_spread_crossings``: -0.50 dB at worst (ss, 70 C, 0.57 V,
+       1.71 V). Row ``nf_crossings``: 2.65 dB at worst (ss, 70 C, 0.57 V).
+       Row ``s21_spread`` at the four crossing corners: -0.26 to +0.40 dB.
+       On the extracted core, the ladder, mirror, bias, body, power and
+       sparam benches were run once outside CI at ss_cold and ff_hot at the
+       same crossings (``signoff sim ... --at vdd=0.57,0.63 --at
+       vdd18=1.71,1.89 --at temp=0,70``). Every block worked, the ladder
+       stayed monotonic, VB at code 7 reached 0.3906 V at most over the
+       mismatch samples, IC at code 0 stayed at 2.56 or more, S11 at -14.1 dB
+       or less, K at 2.52 or more, and power reached 2.66 mW at ss, 70 C
+       with both rails high
+   * - R12
+     - IREF of 1.15 mA costs 2.07 mW of the 3.81 mW at tt, more than the
+       amplifier and more than an on-chip PTAT generator delivers
+     - serious
+     - Replica of three series segments at 0.10 mA, gate area kept
+     - Row ``power_budget``: 2.03 mW at tt against 2.5 mW. Mirror bench at
+       tt: ``iref_ua`` 100. Rows ``ratio_cs`` 2.3 %, ``ratio_cg`` 3.0 % and
+       ``ic_code0`` 2.56 or more still met
+   * - R13
+     - A 16.3 nH load coil with no winding capacitance cannot be built, since
+       the kit's 9.9 nH spiral already resonates near 3.5 GHz
+     - serious
+     - 20 fF per nH across every coil, Q 10 kept, coils chosen again on the
+       extracted core, output match with a 7 nH coil and Cout of 0.46 pF
+     - Bench ``coils`` prints each self-resonance: Ls 16.7 GHz, L5, L4 and
+       Lload 5.09 GHz (row ``coil_srf``: 2.08 f0). Every row at every corner
+       is met with the new model, S21 12.69 dB at worst (ss_hot)
+   * - R14
+     - The mismatch and bias decks held the typical code as a literal, so a
+       new trim target would judge the wrong die
+     - minor
+     - ``make trim-target`` writes ``rovfbb/trim_code.sp`` beside
+       ``rovfbb/trim.py``, and every deck includes it
+     - After ``make trim-target``: row ``s21_typ_check`` -0.00003 dB, rows
+       ``ratio_cs`` and ``ratio_cg`` at code 2
+   * - R15
+     - Code 7 sits about 1 dB above code 6 and no corner picks it, while the
+       documents called the ladder a trim from 0 to 0.38 V
+     - minor
+     - The trim table and the datasheet state that code 7 lies above the trim
+       range
+     - Not yet run: ``doc/trim.rst`` comes with the model and is pending. On
+       the extracted core the tt trim sweep reads code 7 0.86 dB above code 6,
+       and the corners pick codes 0 to 6
+   * - R16
+     - A replica with one longer channel leaves about 60 mV of M1's process
+       shift uncancelled, so an ff die at code 0 sits 2.5 dB above S21_TYP
+     - serious
+     - Three segments of L 0.15 with 4 fingers of 5 um each, IREF of 0.10 mA
+       set by simulation
+     - Bias bench at 27 C: M1 at 17.4 times IREF at tt, 16.1 at ss and 19.1
+       at ff, IC at code 0 of 2.69, 2.57 and 2.88. The ff_cold die at code 0
+       and 27 C sits +0.06 dB above S21_TYP (its trim sweep). Held code from
+       27 C to 0 and 70 C at tt: +0.09 and -0.17 dB, and row
+       ``s21_spread_crossings`` at ss and ff: -0.50 to +0.25 dB
+   * - R17
+     - The budget's currents made 2.64 mW, over the 2.5 mW budget
+     - minor
+     - RF currents of 1.74 and 1.19 mA, IREF of 0.10 mA
+     - Row ``power_budget``: 2.03 mW at tt
+   * - R18
+     - At 20 fF per nH a 10 nH coil resonates at 3.56 GHz and breaks the
+       2 f0 rule
+     - minor
+     - Coils of 7.3 nH or less
+     - Row ``coil_srf``: every coil at 2.08 f0 or more (7 nH at most)
+   * - R19
+     - Magic's MIM procedure stops at 30 um a side, so C4 and Cg2 would be
+       drawn small with only a message on stderr
+     - minor
+     - C4 of two 22.3 um units and Cg2 of three 28.8 um units, repeated
+       instances in the schematic, each total within 0.4 % of the single
+       device
+     - LVS of ``rovfbb_cg``: 6 devices and 7 ports match
+       (``signoff run signoff/rovfbb_cg.toml``)
+   * - R20
+     - Magic extracts the deep n-well to substrate diode only under the photo
+       layer, so Ddn has no layout counterpart
+     - minor
+     - Ddn left out of the drawn cells
+     - The first LVS of ``rovfbb_cs`` and of ``rovfbb_cg`` found no such
+       diode in the layout, and Ddn was removed from both schematics
 
 Checked and found sound by the reviews: DC headroom at every corner, the deep
 n-well reverse-biased by 0.12 V or more, either rail coming up first, a code

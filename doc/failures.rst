@@ -31,9 +31,9 @@ Behind a 6 kOhm tap it moves VB.
 
 The diode is left out of ``rovfbb_cs`` and ``rovfbb_cg``. Its capacitance (about
 20 fF) is small against the 5 pF on VB, and the reverse-biased junction carries
-no real current. The deep n-well to substrate diode (ps2dn) does not show the
-effect and stays. When the cells are drawn, extraction will show which
-junctions Magic reports.
+no real current. The deep n-well to substrate diode (ps2dn) did not show the
+effect, but it left the schematics too once the cells were drawn, because
+Magic extracts it only under the photo layer and LVS found none (see below).
 
 Mirror budget and the inversion level of M1
 -------------------------------------------
@@ -45,10 +45,17 @@ needs about 20 uA/um (gm/ID of 12.9 with the kit's slope factor of 1.5). That is
 1 mA in Mr, not 0.25 mA. Mr's diode connection (VDS of 0.73 V against 0.60 V on
 M1) adds about 15 % more density through DIBL at this length.
 
-We kept Mr at 7.5 um2 and M1 at IC 2.15, and set IREF to 1.15 mA at 27 C. The
-reference then costs 2.07 mW on the 1.8 V rail, and the total is 3.81 mW at tt
-(``power`` bench). The limit of 5 mW is met. The budget of 2.8 mW is missed.
-M1 and M2 were cut to 16 and 12 fingers to hold the RF current to 2.7 mA.
+The first cut kept Mr at 7.5 um2 and M1 at IC 2.15, and set IREF to 1.15 mA at
+27 C. The reference then cost 2.07 mW on the 1.8 V rail, more than the
+amplifier, and the total was 3.81 mW at tt. M1 and M2 were cut to 16 and 12
+fingers to hold the RF current to 2.7 mA.
+
+The fix is a replica of three series segments (Mr1 to Mr3), each 4 fingers of
+M1's 5 um at M1's 0.15 um length, with common gates and bodies. The stack
+behaves as a long device of 9 um2 while every segment keeps M1's short-channel
+threshold, so IREF falls to 0.10 mA at 27 C and M1 runs at 17 times the
+reference. A single device of longer channel would have done the same for the
+power but not for the process shift (design review R16).
 
 Interstage sensitivity to the MIM corner
 ----------------------------------------
@@ -77,3 +84,64 @@ The first ladder drawing placed two labels on each inverter output. With
 netlist, so the failure was easy to miss. The generator now places exactly one
 label on each pin point and stops on a clash, and ``make netlists`` stops on
 any non-zero exit of xschem.
+
+Load coil against its own winding capacitance
+---------------------------------------------
+
+The first cut's 16.3 nH load coil was an ideal inductor with a series loss.
+With the 20 fF per nH that the kit's spirals carry across their winding, it
+resonates by itself at 2.2 GHz, below the band. S21 at tt fell from 13.9 to
+5.3 dB and the trim ran to code 7 (``signoff sim signoff/rovfbb.toml sparam
+--corner tt`` on the schematic, with only the coil model changed).
+
+The output match now uses a 7 nH coil and a 0.46 pF Cout (15 x 15 um), both
+chosen by sweeps on the extracted core. Every coil is 7 nH or less, so each
+resonates above 5 GHz (``coils`` bench).
+
+Device probes on the extracted core
+-----------------------------------
+
+The bias bench read M1's gm from ``@m.xdut.xcs.xm1...[gm]``. Extraction
+renumbers the devices, so that probe fails once the cell is drawn. The bench
+now nudges the gate by 100 nA either way through the choke and reads the drain
+current across L5's series resistor. This terminal gm is about 4 % below the
+model's internal one (a single M1 at the same bias reads 20.6 against
+21.6 mS), because the terminal figure includes the source and drain
+resistance. The inversion level estimated from it reads higher for the same
+bias (2.78 against 2.30 at code 0 at tt on the schematic). The row
+``ic_code0`` is judged on the terminal figure.
+
+Layout of the RF cells
+----------------------
+
+- The gate's metal 3 island in ``rovfbb_cs`` sat 0.65 um from the MIM layer,
+  under the 1.34 um that capm.11 asks of unrelated metal 3. Cex moved 0.74 um
+  away.
+- Magic's MIM procedure puts the bottom plate's metal 4 strip on the right
+  side, where the gate route would short G to S. Cex and Cg2 are mirrored so
+  that their top plates face the transistor.
+- At L 0.15 the kit's MOS procedure contacts each finger at one end only,
+  alternating, and neighbouring contacts then broke poly, li and metal 1
+  spacing when both ends were asked for. M1 and M2 are placed with
+  ``min_allc 0`` and their contact rows merged into bars, which contacts every
+  finger at both ends.
+- ``writeall force`` stopped at Magic's unnamed start-up cell. The scripts
+  delete it before saving, and delete the last run's cell before loading, so
+  a rebuild never keeps old drawing.
+- Cg2 drawn as a 2 x 2 array extracted as two separate pairs, because the
+  procedure joins plates only within a column. Cg2 is one column of three
+  28.8 um units, and C4 one column of two 22.3 um units, each within 0.4 % of
+  the first cut's single device.
+
+Layout of the ladder
+--------------------
+
+- The VB track of the switch tree began at the centre of MT2_0 while the
+  device's via sat 0.48 um to its left, so LVS found one switch without VB.
+  The track now starts at that via.
+- The procedure leaves the unused gate contact pads of the switches and
+  inverters at 0.29 x 0.23 um, under the metal 1 minimum area. The script
+  widens each one.
+- The ladder's own testbench runs from VDD18 alone, and signoff refuses a deck
+  that ignores the corner's core rail unless the row says why. The row
+  ``vb7_alone`` gives that reason.

@@ -18,6 +18,7 @@ ROWS = {  # row: label, limit, format
     "vbs_max": ("VB at code 7 (V)", "<= 0.4", ".3f"),
     "trim_step": ("largest step, codes 0 to 6 (dB)", "<= 0.5", ".2f"),
     "power": ("power at tt (mW)", "<= 5", ".2f"),
+    "power_budget": ("power at tt against the budget (mW)", "<= 2.5", ".2f"),
     "nf_stretch": ("NF at tt, stretch (dB)", "<= 3.5", ".2f"),
     "s21_half_volt": ("S21 at 0.50 V, stretch (dB)", ">= 8", ".2f"),
     "s21_typ_check": ("S21 at tt less S21_TYP (dB)", "-0.05 to 0.05", "+.3f"),
@@ -27,7 +28,8 @@ ROWS = {  # row: label, limit, format
     "body_current": ("body current at 70 C (uA)", "printed", ".1e"),
     "gate_bias": ("RF gate bias (V)", "printed", ".3f"),
 }
-SUMMARY = ["ratio_cs", "ratio_cg", "vb7_mismatch", "s21_spread_crossings", "nf_crossings", "iip3", "model_s21"]
+SUMMARY = ["ratio_cs", "ratio_cg", "vb7_mismatch", "trim_mismatch", "s21_mismatch_corners",
+           "s21_spread_crossings", "nf_crossings", "coil_srf", "iip3", "model_s21"]
 
 
 def per_corner(values):
