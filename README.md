@@ -49,32 +49,36 @@ the ladder's 50 uA and the body current.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.95 | 13.87 | 13.55 | 13.76 | 14.22 | 13.81 | 13.94 | 13.66 | 14.25 |
-| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.07 | -0.40 | -0.18 | +0.27 | -0.14 | -0.00 | -0.29 | +0.31 |
-| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.64 | -0.79 | -0.71 | -0.49 | -0.61 | -0.21 | -0.11 | -0.57 |
-| NF at 2.44 GHz (dB) | <= 4.5 | 2.67 | 2.65 | 3.31 | 2.49 | 1.95 | 2.75 | 2.43 | 3.05 | 2.26 |
-| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -18.5 | -17.3 | -17.2 | -12.6 | -12.3 | -17.4 | -13.3 | -14.0 | -17.7 |
-| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.08 | 2.44 | 2.47 | 1.78 | 1.77 | 2.13 | 2.02 | 2.31 | 1.84 |
-| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.2 | -43.2 | -43.0 | -39.3 | -39.3 | -42.1 | -40.4 | -41.1 | -40.9 |
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.19 | 13.11 | 12.69 | 13.19 | 13.45 | 13.20 | 13.17 | 12.94 | 13.60 |
+| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.08 | -0.50 | +0.00 | +0.25 | +0.01 | -0.03 | -0.26 | +0.40 |
+| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.88 | -1.09 | +0.13 | +0.42 | -0.64 | +0.15 | -0.18 | -0.23 |
+| NF at 2.44 GHz (dB) | <= 4.5 | 2.10 | 2.05 | 2.65 | 2.12 | 1.67 | 2.13 | 1.99 | 2.42 | 1.78 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -17.0 | -14.4 | -14.1 | -16.5 | -15.8 | -14.3 | -17.0 | -18.0 | -14.3 |
+| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.82 | 2.91 | 3.21 | 2.71 | 2.52 | 2.90 | 2.75 | 3.02 | 2.64 |
+| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.6 | -43.7 | -43.6 | -39.3 | -39.4 | -42.4 | -40.6 | -41.6 | -41.1 |
 | VB at code 7 (V) | <= 0.4 | 0.371 | 0.353 | 0.352 | 0.389 | 0.390 | 0.371 | 0.371 | 0.352 | 0.390 |
-| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.32 | 0.40 | 0.27 | 0.22 | 0.32 | 0.34 | 0.30 | 0.24 | 0.37 |
-| power at tt (mW) | <= 5 | 3.81 |  |  |  |  |  |  |  |  |
-| NF at tt, stretch (dB) | <= 3.5 | 2.67 |  |  |  |  |  |  |  |  |
-| S21 at 0.50 V, stretch (dB) | >= 8 | 13.42 |  |  |  |  |  |  |  |  |
+| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.33 | 0.25 | 0.18 | 0.24 | 0.27 | 0.25 | 0.23 | 0.26 |
+| power at tt (mW) | <= 5 | 2.03 |  |  |  |  |  |  |  |  |
+| power at tt against the budget (mW) | <= 2.5 | 2.03 |  |  |  |  |  |  |  |  |
+| NF at tt, stretch (dB) | <= 3.5 | 2.10 |  |  |  |  |  |  |  |  |
+| S21 at 0.50 V, stretch (dB) | >= 8 | 12.82 |  |  |  |  |  |  |  |  |
 | S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.000 |  |  |  |  |  |  |  |  |
-| M1 inversion coefficient, code 0 | >= 2 | 2.15 | 2.21 | 2.29 | 2.11 | 2.15 | 2.15 | 2.15 | 2.29 | 2.15 |
+| M1 inversion coefficient, code 0 | >= 2 | 2.69 | 2.61 | 2.56 | 2.75 | 3.01 | 2.70 | 2.69 | 2.56 | 3.02 |
 | VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| ladder current (uA) | printed | 50.0 | 42.4 | 41.1 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
-| body current at 70 C (uA) | printed |  |  | 6.1e-05 | 4.2e-04 |  |  |  |  |  |
-| RF gate bias (V) | printed | 0.729 | 0.773 | 0.773 | 0.684 | 0.684 | 0.729 | 0.729 | 0.773 | 0.684 |
+| ladder current (uA) | printed | 50.0 | 42.3 | 41.0 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
+| body current at 70 C (uA) | printed |  |  | 3.0e-04 | -2.5e-05 |  |  |  |  |  |
+| RF gate bias (V) | printed | 0.734 | 0.777 | 0.774 | 0.689 | 0.693 | 0.734 | 0.734 | 0.774 | 0.693 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ratio_cs | at most 0.05 | 0.027824  | tt, sigma/mean of 30 samples | met on the schematic |
-| ratio_cg | at most 0.05 | 0.024795  | tt, sigma/mean of 30 samples | met on the schematic |
-| vb7_mismatch | at most 0.4 | 0.3907 V | ff_cold sample 13 | met on the schematic |
-| s21_spread_crossings | at least -1, at most 1 | -0.53968 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
-| nf_crossings | at most 4.5 | 3.3136 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| ratio_cs | at most 0.05 | 0.022957  | tt, sigma/mean of 30 samples | met on the schematic |
+| ratio_cg | at most 0.05 | 0.03049  | tt, sigma/mean of 30 samples | met on the schematic |
+| vb7_mismatch | at most 0.4 | 0.3906 V | ff_cold sample 28 | met on the schematic |
+| trim_mismatch | at least -1, at most 1 | -0.045792 dB | tt sample 20 | met on the schematic (stretch) |
+| s21_mismatch_corners | at least -1, at most 1 | -0.659 dB | ss_hot sample 12 | met on the schematic |
+| s21_spread_crossings | at least -1, at most 1 | -0.50233 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| nf_crossings | at most 4.5 | 2.6461 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| coil_srf | at least 2 | 2.0842  | tt | met |
 | iip3 | at least -13 |  dBm |  | not measured |
 | model_s21 | at most 0.75 |  dB |  | not measured |
 
