@@ -104,7 +104,8 @@ second review of the plan, and R12 to R20 from the review of the first cut.
        written. Untrimmed S21 at the typical code moves by -0.64 dB at
        ``tt_rc_high`` and +0.15 dB at ``tt_rc_low``. The input match carries
        most of it (Cex alone -0.28 dB, Cout -0.13 dB on the schematic).
-       Trimmed, the same dies read +0.01 and -0.03 dB. Listed in
+       Trimmed, the same dies read +0.01 and -0.03 dB. Out of reach after
+       the three attempts recorded in doc/failures.rst, and listed in
        signoff/pending
    * - R10
      - ``rovfbb_cs`` had no VSS port for its deep n-well junction

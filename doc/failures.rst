@@ -145,3 +145,27 @@ Layout of the ladder
 - The ladder's own testbench runs from VDD18 alone, and signoff refuses a deck
   that ignores the corner's core rail unless the row says why. The row
   ``vb7_alone`` gives that reason.
+
+S21 against the passive corner
+------------------------------
+
+The design review (R9) asks that S21 at a held code move 0.2 dB or less
+between the res and cap corners at tt. Three attempts are recorded, and none
+meets it.
+
+- First cut, schematic: L5 retuned to 6.8 nH put the interstage in its flat
+  region, and untrimmed S21 still moved -0.61 dB at ``tt_rc_high`` and
+  -0.21 dB at ``tt_rc_low``.
+- Extracted core, L4 of 7 nH: C4 alone raised by the 11.5 % of the high MIM
+  corner moves S21 by only -0.08 dB, yet the whole amplifier moves -0.64 and
+  +0.15 dB. Cex alone accounts for -0.28 dB and Cout for -0.13 dB (exploration
+  sweeps, not kept). Cex sets most of the input capacitance, so Gm falls as
+  the MIM corner rises.
+- Extracted core, Cout detuned below its optimum so that the output match
+  leans against the input match: 13.5 um reads +0.12 and -0.72 dB, 15 um
+  -0.64 and +0.15 dB. The spread between the two corners stays near 0.8 dB
+  at every Cout, and the most even split (about 14.25 um, near -0.27 dB each
+  way) costs 0.35 dB of gain. Cout stays at 15 um.
+
+The trim absorbs the shift: trimmed, the same dies read +0.01 and -0.03 dB
+(row ``s21_spread``). The row stays in signoff/pending with its best figure.
