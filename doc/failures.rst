@@ -17,7 +17,7 @@ the match moved with every capacitor corner.
 The fix is Cex, a 120 fF cap_mim_m3_1 across M1's gate and source inside
 ``rovfbb_cs``. It raises the capacitance that Ls degenerates, so the match is
 set by Cgs plus Cex rather than by the pad. The bias bench now reads Q_in of
-1.50 at tt.
+1.30 at tt on the extracted core.
 
 Numerical current in the p-well to deep n-well diode
 ----------------------------------------------------
@@ -73,7 +73,7 @@ Ladder top tap
 A top tap of 0.38 V at 1.80 V is 0.399 V at 1.89 V. The res_high_po mismatch of
 a 30-sample run (0.39 mV sigma at code 7) would then take the largest sample
 over the 0.4 V bound. The string is 97 equal units, and code 7 sits at 20 units,
-which is 0.371 V at 1.80 V. The ``vb7_mismatch`` row reads 0.3907 V at most over
+which is 0.371 V at 1.80 V. The ``vb7_mismatch`` row reads 0.3906 V at most over
 60 samples at ff_cold and ff_hot.
 
 Doubled labels in the ladder schematic

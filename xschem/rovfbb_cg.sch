@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {M2: 12 fingers of 5 um, at the density of M1 and 0.69 of its current, so gm2 dominates the interstage losses} -300 -220 0 0 0.2 0.2 {}
-T {C4a, C4b: two 22.3 um units, 2.02 pF in all, in the flat region of the interstage at 2.44 GHz with L4 of 6 nH, bottom plate on S2} -300 -200 0 0 0.2 0.2 {}
+T {M2: 12 fingers of 5 um, at the density of M1 and 0.68 of its current, so gm2 dominates the interstage losses} -300 -220 0 0 0.2 0.2 {}
+T {C4a, C4b: two 22.3 um units, 2.02 pF in all, in the flat region of the interstage at 2.44 GHz with L4 of 7 nH, bottom plate on S2} -300 -200 0 0 0.2 0.2 {}
 T {Cg2a to Cg2c: three 28.8 um units, 5.03 pF in all, put 13 ohm on the common gate at 2.44 GHz. MIM units stay under the 30 um that Magic draws} -300 -180 0 0 0.2 0.2 {}
 T {NW ties the deep n-well and VSS the substrate. Their diode is left out, since Magic extracts it only under the photo layer. The wiring capacitance comes from the extracted layout} -300 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -30 0 1 {name=p1 lab=D1}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 16 fingers of 5 um give gm1 of 20 mS at 1.6 mA. The mirror sets the density, IC 2.15 at code 0} -260 -200 0 0 0.2 0.2 {}
-T {Cex: 120 fF across G-S, so Ls degenerates Cgs plus Cex rather than the 100 fF pad, and Q_in falls from 4 to 1.5} -260 -180 0 0 0.2 0.2 {}
+T {M1: 16 fingers of 5 um give gm1 of 20 mS at 1.7 mA, 17 times IREF. The mirror sets the density, IC 2.7 at code 0} -260 -200 0 0 0.2 0.2 {}
+T {Cex: 120 fF across G-S, so Ls degenerates Cgs plus Cex rather than the 100 fF pad, and Q_in falls from 4 to 1.3} -260 -180 0 0 0.2 0.2 {}
 T {NW ties the deep n-well and VSS the substrate. Their diode is left out, since Magic extracts it only under the photo layer. The wiring capacitance comes from the extracted layout} -260 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -260 0 0 1 {name=p1 lab=G}
 C {iopin.sym} 20 -30 0 0 {name=p2 lab=D}

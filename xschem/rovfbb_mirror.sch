@@ -7,7 +7,7 @@ E {}
 T {Mr1 to Mr3: a series stack of M1's 0.15 um segments with its 5 um fingers, 4 fingers each (9 um2 in all), so the replica keeps M1's short-channel threshold and its corner shift at about 0.1 mA} -300 -220 0 0 0.2 0.2 {}
 T {Rchk1, Rchk2: 57 kOhm chokes keep the mirror off the RF gates and add under 0.05 dB of noise} -300 -200 0 0 0.2 0.2 {}
 T {Cfil: 5 pF with the chokes filters the mirror's noise far below 2.44 GHz} -300 -180 0 0 0.2 0.2 {}
-T {Cwr: wire estimate until the layout is extracted} -300 -160 0 0 0.2 0.2 {}
+T {Cwr: wire estimate, since the mirror is not drawn} -300 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -60 0 1 {name=p1 lab=IREF}
 C {iopin.sym} 300 -60 0 0 {name=p2 lab=VG1}
 C {iopin.sym} 300 0 0 0 {name=p3 lab=VG2}
