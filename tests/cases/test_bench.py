@@ -1,12 +1,22 @@
+import pathlib
+
 import pytest
 
-from rovfbb import bench, spice
+from rovfbb import bench, spice, trim
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 
 def test_code_bits_msb_first():
     assert bench.code_params(5) == ".param code2=1 code1=0 code0=1"
     assert bench.code_params(6) == ".param code2=1 code1=1 code0=0"
     assert bench.code_params(1) == ".param code2=0 code1=0 code0=1"
+
+
+def test_typical_code_deck_matches_the_trim_target():
+    # Both files are written by make trim-target; an edit to one alone fails here.
+    lines = (ROOT / "rovfbb/trim_code.sp").read_text().splitlines()
+    assert bench.code_params(trim.TYPICAL_CODE) in lines
 
 
 def test_alter_code_matches_params():
