@@ -2,12 +2,7 @@
 .param code2=0 code1=0 code0=0
 
 Vdd18 vdd18 0 {vdd18}
-Vbit2 bit2 0 {vdd18*code2}
-Vbit1 bit1 0 {vdd18*code1}
-Vbit0 bit0 0 {vdd18*code0}
-Rbit2 bit2 b2 1k
-Rbit1 bit1 b1 1k
-Rbit0 bit0 b0 1k
+.include $ROOT/benches/rovfbb_code.sp
 Xdut vdd18 0 b2 b1 b0 vb rovfbb_ladder
 
 * Each op makes a new plot, so every tap is kept in a shell variable.
