@@ -175,7 +175,8 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - The trim table and the datasheet state that code 7 lies above the trim
        range
      - Not yet run: ``doc/trim.rst`` comes with the model and is pending. On
-       the extracted core the tt trim sweep reads code 7 0.86 dB above code 6,
+       the extracted core the tt trim sweep (``signoff sim signoff/rovfbb.toml
+       sparam --corner tt``) reads code 7 0.86 dB above code 6,
        and the corners pick codes 0 to 6
    * - R16
      - A replica with one longer channel leaves about 60 mV of M1's process
@@ -183,9 +184,12 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - serious
      - Three segments of L 0.15 with 4 fingers of 5 um each, IREF of 0.10 mA
        set by simulation
-     - Bias bench at 27 C: M1 at 17.4 times IREF at tt, 16.1 at ss and 19.1
+     - Bias bench on the extracted core at 27 C (``signoff sim
+       signoff/rovfbb.toml bias --corner ss_hot --at temp=27``, likewise
+       ff_cold and tt): M1 at 17.4 times IREF at tt, 16.1 at ss and 19.1
        at ff, IC at code 0 of 2.69, 2.57 and 2.88. The ff_cold die at code 0
-       and 27 C sits +0.06 dB above S21_TYP (its trim sweep). Held code from
+       and 27 C sits +0.06 dB above S21_TYP (the trim sweep of ``signoff sim
+       signoff/rovfbb.toml sparam --corner ff_cold``). Held code from
        27 C to 0 and 70 C at tt: +0.09 and -0.17 dB, and row
        ``s21_spread_crossings`` at ss and ff: -0.50 to +0.25 dB
    * - R17

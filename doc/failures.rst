@@ -106,10 +106,11 @@ renumbers the devices, so that probe fails once the cell is drawn. The bench
 now nudges the gate by 100 nA either way through the choke and reads the drain
 current across L5's series resistor. This terminal gm is about 4 % below the
 model's internal one (a single M1 at the same bias reads 20.6 against
-21.6 mS), because the terminal figure includes the source and drain
-resistance. The inversion level estimated from it reads higher for the same
-bias (2.78 against 2.30 at code 0 at tt on the schematic). The row
-``ic_code0`` is judged on the terminal figure.
+21.6 mS in an exploration deck at tt, not kept), because the terminal figure
+includes the source and drain resistance. The inversion level estimated from
+it reads higher for the same bias (``signoff sim signoff/rovfbb.toml bias
+--corner tt`` on the schematic: 2.78 against 2.30 at code 0, and 2.69 on the
+extracted core). The row ``ic_code0`` is judged on the terminal figure.
 
 Layout of the RF cells
 ----------------------

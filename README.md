@@ -92,6 +92,15 @@ are not measured and stand in `signoff/pending`.
 Each drawn leaf has a configuration of its own, with DRC in the kit's KLayout
 deck and Magic's full rules, LVS, capacitance extraction and one row on the
 leaf alone at tt, ss_hot and ff_cold. Each of the three ends SIGNOFF PASS in CI.
+The figures below are from `signoff run signoff/CELL.toml` on the extracted
+cell, and the area is its LVS figure `CELL.area_um2`.
+
+| cell | row, tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `rovfbb_cs` | fT 13.8 GHz | 12.2 GHz | 15.7 GHz |
+| `rovfbb_cg` | C4 transfer +0.43 dB | +0.69 dB | +0.02 dB |
+| `rovfbb_ladder` | VB at code 7 0.371 V | 0.353 V | 0.390 V |
+
 
 | cell | configuration | row on the cell alone | area |
 |---|---|---|---|
