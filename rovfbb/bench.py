@@ -74,13 +74,16 @@ def band_lines(outfile):
     return "sp lin 17 2.40g 2.48g\n" + spice.wrdata_lines(outfile, rf.SP_NAMES)
 
 
-def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES):
+def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES, plot_code=None):
     control = ["set num_threads=1"]
     for code in codes:
         control.append(alter_code(code))
         control.append(band_lines(f"{name}_band_{code}.txt"))
         if wide:
             control.append(rf.sparam_control(f"{name}_wide_{code}.txt", *WIDE, 50))
+    if plot_code is not None:
+        control.append(alter_code(plot_code))
+        control.append("sp lin 61 1g 4g\n" + spice.wrdata_lines(f"{name}_plot.txt", rf.SP_NAMES))
     body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
     spice.run(corner.deck(f"rovfbb {name}", temp, vdd, vdd18, 0, body), corner.folder, name)
     band = {code: rf.read_network(corner.folder / f"{name}_band_{code}.txt") for code in codes}
@@ -97,7 +100,8 @@ def trim_die(corner):
 
 def sparam(corner):
     code, _ = trim_die(corner)
-    band, wide = sweep_codes(corner, "corner", corner.temp, corner.vdd, corner.vdd18, wide=True)
+    band, wide = sweep_codes(corner, "corner", corner.temp, corner.vdd, corner.vdd18, wide=True,
+                             plot_code=code)
     s21 = {c: rf.s21_db(net, F0) for c, net in band.items()}
     steps = [abs(s21[c + 1] - s21[c]) for c in INNER_CODES if c + 1 in INNER_CODES]
     return {
@@ -127,7 +131,8 @@ NOISE_PORTS = ("vsrc source 0 dc 0 ac 1\nrsrc source port1 50\n"
 
 def noise_figure(corner):
     code, _ = trim_die(corner)
-    control = noise.noise_control("noise.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
+    control = (noise.noise_control("noise.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
+               + noise.noise_control("noise_plot.txt", "port2", "vsrc", 1.5e9, 3.5e9, 100))
     body = NOISE_PORTS + "\n.control\nset num_threads=1\n" + control + ".endc"
     deck = corner.deck("rovfbb noise", corner.temp, corner.vdd, corner.vdd18, code, body)
     spice.run(deck, corner.folder, "noise")
