@@ -129,15 +129,18 @@ NOISE_PORTS = ("vsrc source 0 dc 0 ac 1\nrsrc source port1 50\n"
                "rload port2 0 50 noisy=0")
 
 
+def nf_at(corner, code, name="noise"):
+    control = (noise.noise_control(f"{name}.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
+               + noise.noise_control(f"{name}_plot.txt", "port2", "vsrc", 1.5e9, 3.5e9, 100))
+    body = NOISE_PORTS + "\n.control\nset num_threads=1\n" + control + ".endc"
+    deck = corner.deck(f"rovfbb {name}", corner.temp, corner.vdd, corner.vdd18, code, body)
+    spice.run(deck, corner.folder, name)
+    return noise.nf_db(noise.read_noise(corner.folder / f"{name}.txt"), F0, corner.temp)
+
+
 def noise_figure(corner):
     code, _ = trim_die(corner)
-    control = (noise.noise_control("noise.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
-               + noise.noise_control("noise_plot.txt", "port2", "vsrc", 1.5e9, 3.5e9, 100))
-    body = NOISE_PORTS + "\n.control\nset num_threads=1\n" + control + ".endc"
-    deck = corner.deck("rovfbb noise", corner.temp, corner.vdd, corner.vdd18, code, body)
-    spice.run(deck, corner.folder, "noise")
-    data = noise.read_noise(corner.folder / "noise.txt")
-    return {"code": code, "nf_db": noise.nf_db(data, F0, corner.temp)}
+    return {"code": code, "nf_db": nf_at(corner, code)}
 
 
 # POWER

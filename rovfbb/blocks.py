@@ -1,0 +1,286 @@
+import re
+
+import numpy as np
+
+from . import bench, noise, spice
+
+ROOT = bench.ROOT
+CODES = list(bench.CODES)
+
+# Every block runs on one grid, so f0, 2 f0 and the tone spacing are exact points.
+F_STEP = 10e6
+F_POINTS = 488
+FREQUENCY = F_STEP * np.arange(1, F_POINTS + 1)
+AC_LINE = f"ac lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}"
+
+# Open at RF, short at DC, and the reverse. At 10 MHz the choke is still 63 MOhm.
+FEED = "1"
+COUPLE = "1"
+
+SPICE_VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12, None: 1.0}
+
+
+def spice_number(text):
+    match = SPICE_VALUE.match(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SUFFIX[suffix]
+
+
+# APPLICATION CIRCUIT AND TOP LEVEL
+def bench_param(name, path=ROOT / "benches/rovfbb_tb.sp"):
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)", path.read_text(), re.I | re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one .param {name}, found {len(found)}")
+    return spice_number(found[0])
+
+
+def bench_element(name, path=ROOT / "benches/rovfbb_tb.sp"):
+    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\S+)", path.read_text(), re.I | re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one element {name}, found {len(found)}")
+    return spice_number(found[0])
+
+
+def wire_caps(text):
+    # Top-level wire estimates, each from a net of the amplifier to VSS
+    caps = {}
+    for node, value in re.findall(r"^C\w+\s+(\w+)\s+VSS\s+(\S+)\s*$", text, re.I | re.M):
+        caps[node.upper()] = caps.get(node.upper(), 0.0) + spice_number(value)
+    if not caps:
+        raise ValueError("no wire capacitance in the top level")
+    return caps
+
+
+def cout_size(text):
+    found = re.findall(r"^xcout\s+D2\s+RFOUT\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)",
+                       text, re.I | re.M)
+    if len(found) != 1:
+        raise ValueError("no single Cout instance (xcout D2 RFOUT cap_mim_m3_1) in the top level")
+    return tuple(spice_number(value) for value in found[0])
+
+
+def top_level():
+    text = (ROOT / "lna/rovfbb_lna.sp").read_text()
+    return {"coils": bench.coil_values(text), "wires": wire_caps(text), "cout": cout_size(text)}
+
+
+# DECKS
+def block_deck(corner, title, circuit, control):
+    lines = [f"* {title}", corner.models, f".include {corner.netlist}",
+             f".include {ROOT / 'lna/rovfbb_coil.sp'}",
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g} vdd18={corner.vdd18:g}",
+             bench.code_params(0), circuit, ".control", "set num_threads=1", control,
+             ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def run_printed(corner, name, deck, names):
+    log = spice.run(deck, corner.folder, name)
+    return {key: bench.printed(log, key) for key in names}
+
+
+def admittance_runs(ports, prefix):
+    # One AC run per driven port; the currents into every port give one column of Y.
+    lines = []
+    for driven in ports:
+        for port in ports:
+            lines.append(f"alter @v{port}ac[acmag] = {1 if port == driven else 0}")
+        lines.append(AC_LINE)
+        lines += [f"let i_{port} = -i(v{port}ac)" for port in ports]
+        lines.append(spice.wrdata_lines(f"{prefix}_{driven}.txt", [f"i_{port}" for port in ports]))
+    return "\n".join(lines)
+
+
+def read_admittance(folder, prefix, ports):
+    matrix = np.zeros((F_POINTS, len(ports), len(ports)), dtype=complex)
+    for column, driven in enumerate(ports):
+        data = spice.read_wrdata(folder / f"{prefix}_{driven}.txt", [f"i_{port}" for port in ports])
+        if len(data["scale"]) != F_POINTS or not np.allclose(data["scale"], FREQUENCY, rtol=1e-6):
+            raise spice.SpiceError(f"{prefix}_{driven}.txt: not the model's frequency grid")
+        for row, port in enumerate(ports):
+            matrix[:, row, column] = data[f"i_{port}"]
+    return matrix
+
+
+def noise_density(folder, name):
+    data = noise.read_noise(folder / name)
+    return float(np.interp(bench.F0, data["freq"], data["onoise"] ** 2))
+
+
+# LADDER
+def ladder(corner):
+    circuit = "\n".join(["xladder vdd18 0 b2 b1 b0 vb rovfbb_ladder", "Vdd18 vdd18 0 {vdd18}",
+                         f".include {ROOT / 'benches/rovfbb_code.sp'}"])
+    control = []
+    for code in CODES:
+        control += [bench.alter_code(code), "op", f"let vb_{code} = v(vb)", f"print vb_{code}"]
+    deck = block_deck(corner, "rovfbb model: ladder alone", circuit, "\n".join(control))
+    values = run_printed(corner, "model_ladder", deck, [f"vb_{code}" for code in CODES])
+    return {code: values[f"vb_{code}"] for code in CODES}
+
+
+# MIRROR
+def mirror(corner):
+    # The reference follows the testbench's PTAT source, scaled from its 27 C value.
+    iref27 = bench_param("iref27")
+    circuit = "\n".join([
+        "xmirror iref vg1 vg2 0 rovfbb_mirror", "Vdd18 vdd18 0 {vdd18}",
+        f"Bref vdd18 iref I={{{iref27:g}*(temper+273.15)/300.15}}",
+        f"Cvg1ac vg1 vg1drive {COUPLE}", "Vvg1ac vg1drive 0 dc 0 ac 0", "Hsense nvg1 0 vvg1ac 1"])
+    control = "\n".join([
+        "op", "let vg = v(vg1)", "print vg", admittance_runs(["vg1"], "model_mirror"),
+        noise.noise_control("model_mirror_noise.txt", "nvg1", "vvg1ac", 2.40e9, 2.48e9, 50)])
+    deck = block_deck(corner, "rovfbb model: mirror alone", circuit, control)
+    values = run_printed(corner, "model_mirror", deck, ["vg"])
+    return {"vg": values["vg"], "y": read_admittance(corner.folder, "model_mirror", ["vg1"])[:, 0, 0],
+            "noise": noise_density(corner.folder, "model_mirror_noise.txt")}
+
+
+# COILS AND COUT
+def passives(corner, top):
+    coils = top["coils"]
+    width, length = top["cout"]
+    circuit = [f"x{name} p{name} 0 rovfbb_coil l={value:g}" for name, value in coils.items()]
+    circuit += [f"Vp{name}ac p{name} 0 dc 0 ac 0" for name in coils]
+    circuit += [f"xcout pcouta pcoutb sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g}",
+                "Vpcoutaac pcouta 0 dc 0 ac 0", "Vpcoutbac pcoutb 0 dc 0 ac 0"]
+    ports = [f"p{name}" for name in coils]
+    control = "\n".join([admittance_runs(ports, "model_coils"),
+                         admittance_runs(["pcouta", "pcoutb"], "model_cout")])
+    deck = block_deck(corner, "rovfbb model: coils and Cout", "\n".join(circuit), control)
+    spice.run(deck, corner.folder, "model_passives")
+    matrix = read_admittance(corner.folder, "model_coils", ports)
+    coil_y = {name: matrix[:, index, index] for index, name in enumerate(coils)}
+    return {"coil_y": coil_y,
+            "coil_r_dc": {name: float(np.real(1 / y[0])) for name, y in coil_y.items()},
+            "cout_y": read_admittance(corner.folder, "model_cout", ["pcouta", "pcoutb"])}
+
+
+# COMMON-SOURCE STAGE
+def cs_stage(corner, vg, vb, r_ls, r_l5):
+    circuit = "\n".join([
+        "xcs g d s b vdd 0 rovfbb_cs", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
+        f"Vgac g 0 dc {vg:.6g} ac 0",
+        f"Rdfeed vdd dfeed {r_l5:.6g}", f"Ldfeed dfeed d {FEED}",
+        f"Rsfeed sfeed 0 {r_ls:.6g}", f"Lsfeed s sfeed {FEED}",
+        f"Cdac d ddrive {COUPLE}", "Vdac ddrive 0 dc 0 ac 0",
+        f"Csac s sdrive {COUPLE}", "Vsac sdrive 0 dc 0 ac 0",
+        "Hdrain ndrain 0 vdac 1", "Hgate ngate 0 vgac 1"])
+    control = []
+    for code in CODES:
+        control += [f"alter vb dc = {vb[code]:.6g}", "op",
+                    f"let id_{code} = (v(vdd) - v(dfeed)) / {r_l5:.6g}",
+                    f"let vd_{code} = v(d)", f"let vs_{code} = v(s)",
+                    f"print id_{code} vd_{code} vs_{code}",
+                    admittance_runs(["g", "d", "s"], f"model_cs_{code}"),
+                    noise.noise_control(f"model_cs_{code}_drain.txt", "ndrain", "vgac", 2.40e9, 2.48e9, 50),
+                    noise.noise_control(f"model_cs_{code}_gate.txt", "ngate", "vgac", 2.40e9, 2.48e9, 50)]
+    deck = block_deck(corner, "rovfbb model: rovfbb_cs at its bias", circuit, "\n".join(control))
+    names = [f"{key}_{code}" for code in CODES for key in ("id", "vd", "vs")]
+    values = run_printed(corner, "model_cs", deck, names)
+    stage = {}
+    for code in CODES:
+        stage[code] = {
+            "id": values[f"id_{code}"], "vd": values[f"vd_{code}"], "vs": values[f"vs_{code}"],
+            "y": read_admittance(corner.folder, f"model_cs_{code}", ["g", "d", "s"]),
+            "drain_noise": noise_density(corner.folder, f"model_cs_{code}_drain.txt"),
+            "gate_noise": noise_density(corner.folder, f"model_cs_{code}_gate.txt")}
+    sweeps = cs_sweeps(corner, vg, vb, stage)
+    for code in CODES:
+        stage[code]["sweep"] = sweeps[code]
+    return stage
+
+
+def cs_sweeps(corner, vg, vb, stage):
+    # Drain and source held at their operating points, so the fit sees M1 alone.
+    circuit = "\n".join(["xcs g d s b vdd 0 rovfbb_cs", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
+                         f"Vg g 0 dc {vg:.6g}", "Vd d 0 dc 0", "Vs s 0 dc 0"])
+    control = []
+    for code in CODES:
+        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd dc = {stage[code]['vd']:.6g}",
+                    f"alter vs dc = {stage[code]['vs']:.6g}",
+                    sweep_line("vg", vg),
+                    "let id = -i(vd)", spice.wrdata_lines(f"model_cs_sweep_{code}.txt", ["id"])]
+    deck = block_deck(corner, "rovfbb model: M1 drain current against gate voltage", circuit,
+                      "\n".join(control))
+    spice.run(deck, corner.folder, "model_cs_sweep")
+    return {code: read_sweep(corner.folder / f"model_cs_sweep_{code}.txt", vg) for code in CODES}
+
+
+SWEEP_SPAN = 0.1
+SWEEP_STEP = 0.002
+
+
+def sweep_line(source, center):
+    # The stop sits half a step past the span, so rounding cannot drop the last point.
+    return f"dc {source} {center - SWEEP_SPAN:.6g} {center + SWEEP_SPAN + SWEEP_STEP / 2:.6g} {SWEEP_STEP:g}"
+
+
+def read_sweep(path, center):
+    data = spice.read_wrdata(path, ["id"])
+    voltage = data["scale"]
+    expected = int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1
+    if len(voltage) != expected:
+        raise spice.SpiceError(f"{path}: {len(voltage)} sweep points where {expected} were asked")
+    return {"v": voltage - center, "i": data["id"]}
+
+
+# COMMON-GATE STAGE
+def cg_stage(corner, vg, vb, vd1, r_l4, r_lload):
+    circuit = "\n".join([
+        "xcg d1 s2 g d2 b vdd 0 rovfbb_cg", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
+        f"Vgdc gdc 0 dc {vg:.6g}", f"Lgfeed gdc g {FEED}",
+        "Vd1ac d1 0 dc 0 ac 0",
+        f"Rsfeed sfeed 0 {r_l4:.6g}", f"Lsfeed s2 sfeed {FEED}",
+        f"Rdfeed vdd dfeed {r_lload:.6g}", f"Ldfeed dfeed d2 {FEED}",
+        f"Cs2ac s2 sdrive {COUPLE}", "Vs2ac sdrive 0 dc 0 ac 0",
+        f"Cd2ac d2 ddrive {COUPLE}", "Vd2ac ddrive 0 dc 0 ac 0",
+        "Hdrain ndrain 0 vd2ac 1"])
+    control = []
+    for code in CODES:
+        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd1ac dc = {vd1[code]:.6g}", "op",
+                    f"let id_{code} = (v(vdd) - v(dfeed)) / {r_lload:.6g}",
+                    f"let vd_{code} = v(d2)", f"let vs_{code} = v(s2)",
+                    f"print id_{code} vd_{code} vs_{code}",
+                    admittance_runs(["d1", "s2", "d2"], f"model_cg_{code}"),
+                    noise.noise_control(f"model_cg_{code}_drain.txt", "ndrain", "vd1ac", 2.40e9, 2.48e9, 50)]
+    deck = block_deck(corner, "rovfbb model: rovfbb_cg at its bias", circuit, "\n".join(control))
+    names = [f"{key}_{code}" for code in CODES for key in ("id", "vd", "vs")]
+    values = run_printed(corner, "model_cg", deck, names)
+    stage = {}
+    for code in CODES:
+        stage[code] = {
+            "id": values[f"id_{code}"], "vd": values[f"vd_{code}"], "vs": values[f"vs_{code}"],
+            "y": read_admittance(corner.folder, f"model_cg_{code}", ["d1", "s2", "d2"]),
+            "drain_noise": noise_density(corner.folder, f"model_cg_{code}_drain.txt")}
+    circuit = "\n".join(["xcg d1 s2 g d2 b vdd 0 rovfbb_cg", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
+                         f"Vg g 0 dc {vg:.6g}", "Vd d2 0 dc 0", "Vs s2 0 dc 0", "Vd1 d1 0 dc 0"])
+    control = []
+    for code in CODES:
+        vs = stage[code]["vs"]
+        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd dc = {stage[code]['vd']:.6g}",
+                    f"alter vd1 dc = {vd1[code]:.6g}",
+                    sweep_line("vs", vs),
+                    "let id = -i(vd)", spice.wrdata_lines(f"model_cg_sweep_{code}.txt", ["id"])]
+    deck = block_deck(corner, "rovfbb model: M2 drain current against source voltage", circuit,
+                      "\n".join(control))
+    spice.run(deck, corner.folder, "model_cg_sweep")
+    for code in CODES:
+        stage[code]["sweep"] = read_sweep(corner.folder / f"model_cg_sweep_{code}.txt", stage[code]["vs"])
+    return stage
+
+
+def simulate(corner):
+    top = top_level()
+    vb = ladder(corner)
+    bias = mirror(corner)
+    parts = passives(corner, top)
+    r_dc = parts["coil_r_dc"]
+    cs = cs_stage(corner, bias["vg"], vb, r_dc["xls"], r_dc["xl5"])
+    vd1 = {code: cs[code]["vd"] for code in CODES}
+    cg = cg_stage(corner, bias["vg"], vb, vd1, r_dc["xl4"], r_dc["xlload"])
+    return {"top": top, "vb": vb, "mirror": bias, "passives": parts, "cs": cs, "cg": cg}

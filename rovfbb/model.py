@@ -1,0 +1,349 @@
+import argparse
+import csv
+import math
+import sys
+
+import numpy as np
+
+from . import bench, blocks, noise, rf, spice
+
+F0 = bench.F0
+RS = 50.0
+K = noise.K_BOLTZMANN
+T0 = noise.T0
+SPACING = 10e6                       # two-tone spacing, one grid step
+FIT_DEGREE = 6
+FIT_SPAN = 0.06                      # V either side of the bias point
+
+
+def grid_index(frequency):
+    index = int(round(frequency / blocks.F_STEP)) - 1
+    if index < 0 or index >= blocks.F_POINTS or abs(blocks.FREQUENCY[index] - frequency) > 1:
+        raise ValueError(f"{frequency:g} Hz is not on the model's grid")
+    return index
+
+
+# TAYLOR COEFFICIENTS
+def taylor(sweep):
+    """g1, g2, g3 of i = I0 + g1 v + g2 v^2 + g3 v^3 about the bias point."""
+    v, i = np.asarray(sweep["v"]), np.asarray(sweep["i"])
+    window = np.abs(v) <= FIT_SPAN + 1e-9
+    if window.sum() < FIT_DEGREE + 3:
+        raise ValueError("too few sweep points about the bias point for the fit")
+    coefficients = np.polynomial.polynomial.polyfit(v[window], i[window], FIT_DEGREE)
+    return coefficients[1], coefficients[2], coefficients[3]
+
+
+# M1: HYBRID-PI FROM ITS Y MATRIX (G, D, S; BODY AT AC GROUND)
+def m1_elements(y, w):
+    g, d, s = 0, 1, 2
+    cgd = -y[:, g, d].imag / w
+    cgs = -y[:, g, s].imag / w
+    cds = -y[:, s, d].imag / w
+    gm = y[:, d, g].real
+    gds = y[:, d, d].real
+    return {"gm": gm, "gds": gds, "gmb": -y[:, d, s].real - gm - gds,
+            "cgs": cgs, "cgd": cgd, "cds": cds,
+            "cgb": y[:, g, g].imag / w - cgs - cgd,
+            "cdb": y[:, d, d].imag / w - cgd - cds,
+            "csb": y[:, s, s].imag / w - cgs - cds}
+
+
+# CG CELL: C4 AND M2 AS A TWO-PORT FROM S2 TO D2
+def cg_elements(y, w):
+    d1, s2, d2 = 0, 1, 2
+    c4 = -y[:, d1, s2].imag / w
+    return {"c4": c4, "c4_plate": y[:, d1, d1].imag / w - c4,
+            "y_ss": y[:, s2, s2] - 1j * w * c4, "y_sd": y[:, s2, d2],
+            "y_ds": y[:, d2, s2], "y_dd": y[:, d2, d2]}
+
+
+class Parameters:
+    """Block figures at one corner and code, on the model's frequency grid."""
+
+    def __init__(self, blocks_run, code):
+        w = 2 * math.pi * blocks.FREQUENCY
+        top, passives = blocks_run["top"], blocks_run["passives"]
+        cs, cg = blocks_run["cs"][code], blocks_run["cg"][code]
+        self.code = code
+        self.w = w
+        self.cs_y = cs["y"]
+        self.m1 = m1_elements(cs["y"], w)
+        self.cg = cg_elements(cg["y"], w)
+        self.coil = passives["coil_y"]
+        self.cout = passives["cout_y"]
+        self.wire = top["wires"]
+        self.choke = blocks_run["mirror"]["y"]
+        self.choke_noise = blocks_run["mirror"]["noise"]
+        self.m1_noise = cs["drain_noise"]
+        self.m1_gate_noise = cs["gate_noise"]
+        self.m2_noise = cg["drain_noise"]
+        self.m1_taylor = taylor(cs["sweep"])
+        self.m2_taylor = taylor(cg["sweep"])
+        self.i_cs, self.i_cg = cs["id"], cg["id"]
+        self.lg = blocks.bench_element("Lg")
+        self.cdc = blocks.bench_element("Cdc")
+        self.cpad_in = blocks.bench_element("Cpadin")
+        self.cpad_out = blocks.bench_element("Cpadout")
+        self.q_lg = Q_LG
+
+
+Q_LG = 30.0                          # the off-chip gate coil, as the testbench's Rlg
+
+
+# SMALL-SIGNAL NETWORK
+def network(p, frequency):
+    """Node voltages and port figures per volt of source EMF, at one grid frequency."""
+    k = grid_index(frequency)
+    w = p.w[k]
+    cg = {name: value[k] for name, value in p.cg.items()}
+    coil = {name: value[k] for name, value in p.coil.items()}
+    cout = p.cout[k]
+    n = {"w": w, "k": k, "m1": {name: value[k] for name, value in p.m1.items()}}
+
+    # source, Cdc and the off-chip Lg of Q 30 at f0
+    n["z_source"] = RS + 1 / (1j * w * p.cdc) + 1j * w * p.lg + 2 * math.pi * F0 * p.lg / p.q_lg
+    n["y_gate_node"] = 1 / n["z_source"] + 1j * w * (p.cpad_in + p.wire["RFIN"]) + p.choke[k]
+
+    # output L-match: Lload at D2, Cout in series, pad and 50 ohm at RFOUT
+    y_rfout = 1 / RS + 1j * w * (p.cpad_out + p.wire["RFOUT"])
+    y_arm = cout[0, 0] - cout[0, 1] * cout[1, 0] / (cout[1, 1] + y_rfout)
+    n["out_per_d2"] = -cout[1, 0] / (cout[1, 1] + y_rfout)
+    n["y_d2"] = coil["xlload"] + 1j * w * p.wire["D2"] + y_arm + cg["y_dd"]
+
+    # common-gate input with its drain load: Y_in2 = y_ss - y_sd y_ds / (y_dd + Y_D2)
+    n["y_in2"] = cg["y_ss"] - cg["y_sd"] * cg["y_ds"] / n["y_d2"]
+    n["y_s2_outer"] = coil["xl4"] + n["y_in2"]
+
+    # interstage: C4 in series into S2 against L5 at D1
+    n["z_branch"] = 1 / (1j * w * cg["c4"]) + 1 / n["y_s2_outer"]
+    n["y_d1_load"] = coil["xl5"] + 1j * w * (cg["c4_plate"] + p.wire["D1"]) + 1 / n["z_branch"]
+
+    # M1's output with Ls under it and the source at its gate
+    cell = p.cs_y[k]
+    around = cell[np.ix_([0, 2], [0, 2])] + np.diag([n["y_gate_node"], coil["xls"]])
+    n["y_o1"] = cell[1, 1] - cell[1, [0, 2]] @ np.linalg.solve(around, cell[[0, 2], 1])
+    n["y_d1_outer"] = n["y_d1_load"] - 1 / n["z_branch"] + n["y_o1"]
+
+    # input stage: the source's Norton current into the gate node
+    n["vg"], n["vs1"], n["vd1"] = input_stage(p, n, [1 / n["z_source"], 0, 0])
+    n["vgs"] = n["vg"] - n["vs1"]
+    i_source = (1 - n["vg"]) / n["z_source"]
+    n["z_in"] = (1 - RS * i_source) / i_source
+    n["s11"] = (n["z_in"] - RS) / (n["z_in"] + RS)
+    n["i_d1"] = cell[1] @ np.array([n["vg"], n["vd1"], n["vs1"]])
+
+    # common-gate stage and output
+    n["vs2"] = n["vd1"] / (n["z_branch"] * n["y_s2_outer"])
+    n["i_d2"] = cg["y_ds"] * n["vs2"]
+    n["vd2"] = -n["i_d2"] / n["y_d2"]
+    n["vout"] = n["vd2"] * n["out_per_d2"]
+    n["s21"] = 2 * n["vout"]
+    n["a_int"] = n["i_d2"] / n["i_d1"]
+    return n
+
+
+# RESPONSE TO CURRENTS INSIDE THE AMPLIFIER
+# A current inside a stage sees that stage's own feedback (Ls under M1, L4 under
+# M2), which the cascade above leaves out. Each stage is therefore solved from
+# its node equations, the cell's own admittance matrix plus what hangs on each
+# node, and the rest of the amplifier enters as the admittance it presents.
+def input_stage(p, n, currents):
+    """vg, vs1, vd1 for currents (A) injected into G, S1 and D1."""
+    k = n["k"]
+    y_external = np.diag([n["y_gate_node"], p.coil["xls"][k], n["y_d1_load"]])
+    cell = p.cs_y[k][np.ix_([0, 2, 1], [0, 2, 1])]          # ports in the order G, S, D
+    return np.linalg.solve(cell + y_external, np.asarray(currents, dtype=complex))
+
+
+def output_stage(p, n, current_s2, current_d2):
+    """vs2, vd2 for currents injected into S2 and D2."""
+    k = n["k"]
+    cg = {name: value[k] for name, value in p.cg.items()}
+    y_s2 = p.coil["xl4"][k] + 1 / (1 / (1j * n["w"] * cg["c4"]) + 1 / n["y_d1_outer"])
+    y_d2 = n["y_d2"] - cg["y_dd"]
+    determinant = (cg["y_ss"] + y_s2) * (cg["y_dd"] + y_d2) - cg["y_sd"] * cg["y_ds"]
+    vs2 = ((cg["y_dd"] + y_d2) * current_s2 - cg["y_sd"] * current_d2) / determinant
+    vd2 = ((cg["y_ss"] + y_s2) * current_d2 - cg["y_ds"] * current_s2) / determinant
+    return vs2, vd2
+
+
+def transfers(p, n):
+    """Output volts per ampere at each internal point, and the controlling voltages."""
+    out_per_d1 = n["vout"] / n["vd1"]
+    vg, vs1, vd1 = input_stage(p, n, [0, 1, -1])             # M1 channel, D1 to S1
+    _, _, vd1_s1 = input_stage(p, n, [0, 1, 0])
+    _, _, vd1_d1 = input_stage(p, n, [0, 0, 1])
+    _, _, vd1_g = input_stage(p, n, [1, 0, 0])
+    vs2, vd2 = output_stage(p, n, 1, -1)                      # M2 channel, D2 to S2
+    _, vd2_s2 = output_stage(p, n, 1, 0)
+    _, vd2_d2 = output_stage(p, n, 0, 1)
+    return {
+        "source_emf": n["vout"],
+        "gate": vd1_g * out_per_d1,
+        "s1": vd1_s1 * out_per_d1,
+        "m1_channel": vd1 * out_per_d1,
+        "m1_vgs_per_channel": vg - vs1,
+        "d1": vd1_d1 * out_per_d1,
+        "s2": vd2_s2 * n["out_per_d2"],
+        "m2_channel": vd2 * n["out_per_d2"],
+        "m2_vs_per_channel": vs2,
+        "d2": vd2_d2 * n["out_per_d2"],
+    }
+
+
+# NOISE FIGURE
+def noise_figure_db(p, frequency, temp_c):
+    n = network(p, frequency)
+    k = grid_index(frequency)
+    t = transfers(p, n)
+    kt4 = 4 * K * (temp_c + 273.15)
+    r_lg = 2 * math.pi * F0 * p.lg / p.q_lg
+    coil = {name: value[k] for name, value in p.coil.items()}
+    added = (kt4 * r_lg * abs(t["source_emf"]) ** 2
+             + (p.choke_noise + p.m1_gate_noise) * abs(t["gate"]) ** 2
+             + kt4 * coil["xls"].real * abs(t["s1"]) ** 2
+             + p.m1_noise * abs(t["m1_channel"]) ** 2
+             + kt4 * coil["xl5"].real * abs(t["d1"]) ** 2
+             + kt4 * coil["xl4"].real * abs(t["s2"]) ** 2
+             + p.m2_noise * abs(t["m2_channel"]) ** 2
+             + kt4 * coil["xlload"].real * abs(t["d2"]) ** 2)
+    source = 4 * K * T0 * RS * abs(t["source_emf"]) ** 2
+    return 10 * math.log10(1 + added / source)
+
+
+# IIP3 FROM THE TAYLOR COEFFICIENTS OF BOTH STAGES
+def g3_effective(g2, g3, f_difference, f_second):
+    # second-order products fed back through the stage's own network
+    return g3 + (2 / 3) * g2 ** 2 * (2 * f_difference + f_second)
+
+
+def iip3_dbm(p, frequency=F0):
+    n = network(p, frequency)
+    t = transfers(p, n)
+    t_difference = transfers(p, network(p, SPACING))
+    t_second = transfers(p, network(p, 2 * frequency))
+
+    g1, g2, g3 = p.m1_taylor
+    g3_m1 = g3_effective(g2, g3, t_difference["m1_vgs_per_channel"], t_second["m1_vgs_per_channel"])
+    a1, a2, a3 = p.m2_taylor
+    g3_m2 = g3_effective(a2, a3, t_difference["m2_vs_per_channel"], t_second["m2_vs_per_channel"])
+
+    # IM3 at the output per cubed volt of EMF, both stages adding as phasors
+    im3 = 0.75 * (g3_m1 * abs(n["vgs"]) ** 2 * n["vgs"] * t["m1_channel"]
+                  + g3_m2 * abs(n["vs2"]) ** 2 * n["vs2"] * t["m2_channel"])
+    emf_squared = abs(n["vout"]) / abs(im3)
+    return 10 * math.log10(emf_squared / (8 * RS) / 1e-3)
+
+
+def figures(p, temp_c):
+    n = network(p, F0)
+    m1 = n["m1"]
+    av = n["vd1"] / n["vg"]
+    c_in = m1["cgs"] + m1["cgb"] + m1["cgd"] * (1 + abs(av)) + p.cpad_in + p.wire["RFIN"]
+    w_t = m1["gm"] / c_in
+    w0 = 2 * math.pi * F0
+    return {
+        "s21_db": 20 * math.log10(abs(n["s21"])),
+        "s11_db": 20 * math.log10(abs(n["s11"])),
+        "nf_db": noise_figure_db(p, F0, temp_c),
+        "iip3_dbm": iip3_dbm(p),
+        "gm1_ms": 1e3 * m1["gm"],
+        "ft1_ghz": m1["gm"] / (2 * math.pi * (m1["cgs"] + m1["cgd"] + m1["cgb"])) / 1e9,
+        "av1": abs(av),
+        "c_in_ff": 1e15 * c_in,
+        "q_in": abs(n["vgs"]),
+        "q_in_first_cut": 1 / (2 * w0 * RS * c_in),
+        "gm_ms": 1e3 * abs(n["i_d1"]),
+        "gm_first_cut_ms": 1e3 * w_t / (2 * w0 * RS),
+        "a_int_db": 20 * math.log10(abs(n["a_int"])),
+    }
+
+
+# MODEL BENCH
+CODE_COLUMNS = ["code", "s21_model_db", "s21_tran_db", "s11_model_db", "nf_model_db", "iip3_dbm"]
+PARAMETER_COLUMNS = ["code", "i_cs_ma", "i_cg_ma", "gm1_ms", "ft1_ghz", "av1", "c_in_ff", "q_in",
+                     "q_in_first_cut", "gm_ms", "gm_first_cut_ms", "a_int_db", "s21_db", "s11_db",
+                     "nf_db", "iip3_dbm"]
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([row[name] if isinstance(row[name], int) else f"{row[name]:.6g}"
+                             for name in columns])
+
+
+def largest(values):
+    """Key of the largest value, the lower key on a tie."""
+    if not values:
+        raise ValueError("no values")
+    return max(sorted(values), key=lambda key: values[key])
+
+
+def smallest(values):
+    """Key of the smallest value, the lower key on a tie."""
+    if not values:
+        raise ValueError("no values")
+    return min(sorted(values), key=lambda key: values[key])
+
+
+def run(corner):
+    # transistors: the die's own trim, then the corner over every code
+    code, _ = bench.trim_die(corner)
+    band, _ = bench.sweep_codes(corner, "lna", corner.temp, corner.vdd, corner.vdd18, wide=False)
+    s21_tran = {c: rf.s21_db(net, F0) for c, net in band.items()}
+    s11_tran = 20 * math.log10(abs(band[code].s[np.argmin(abs(band[code].f - F0)), 0, 0]))
+    nf_tran = bench.nf_at(corner, code, "lna_noise")
+
+    # model from the blocks at the same corner
+    run_blocks = blocks.simulate(corner)
+    model = {c: figures(Parameters(run_blocks, c), corner.temp) for c in bench.CODES}
+    for c in bench.CODES:
+        model[c].update(code=c, i_cs_ma=1e3 * run_blocks["cs"][c]["id"],
+                        i_cg_ma=1e3 * run_blocks["cg"][c]["id"])
+    write_csv(corner.folder / "model_params.csv", PARAMETER_COLUMNS, [model[c] for c in bench.CODES])
+    write_csv(corner.folder / "model_codes.csv", CODE_COLUMNS,
+              [{"code": c, "s21_model_db": model[c]["s21_db"], "s21_tran_db": s21_tran[c],
+                "s11_model_db": model[c]["s11_db"], "nf_model_db": model[c]["nf_db"],
+                "iip3_dbm": model[c]["iip3_dbm"]} for c in bench.CODES])
+
+    errors = {c: abs(model[c]["s21_db"] - s21_tran[c]) for c in bench.CODES}
+    worst_code = largest(errors)
+    least_code = smallest({c: model[c]["iip3_dbm"] for c in bench.CODES})
+    return {
+        "code": code,
+        "iip3_min_dbm": model[least_code]["iip3_dbm"],
+        "iip3_min_code": least_code,
+        "iip3_code0_dbm": model[0]["iip3_dbm"],
+        "iip3_picked_dbm": model[code]["iip3_dbm"],
+        "s21_err_db": errors[worst_code],
+        "s21_err_code": worst_code,
+        "s21_model_db": model[code]["s21_db"],
+        "s21_tran_db": s21_tran[code],
+        "s11_model_db": model[code]["s11_db"],
+        "s11_tran_db": s11_tran,
+        "nf_model_db": model[code]["nf_db"],
+        "nf_tran_db": nf_tran,
+        "q_in": model[code]["q_in"],
+        "gm1_ms": model[code]["gm1_ms"],
+        "a_int_db": model[code]["a_int_db"],
+    }
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m rovfbb.model").parse_args(argv)
+    try:
+        results = run(bench.Corner())
+    except (spice.SpiceError, ValueError) as error:
+        print(f"rovfbb.model: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
