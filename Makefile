@@ -7,12 +7,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout layout-png sim test signoff trim-target results clean
+.PHONY: packages netlists layout layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone clean
 
 netlists: $(NETLISTS)
 
 packages:
-	python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest matplotlib
 
 # The ladder schematic is typed out by its generator.
 xschem/rovfbb_ladder.sch: xschem/gen_ladder.py
@@ -39,6 +39,10 @@ sim: packages netlists layout
 	signoff sim $(CONFIG) sparam --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) power --corner tt
+	signoff sim $(CONFIG) model --corner tt
+
+model: packages netlists layout
+	signoff sim $(CONFIG) model --corner tt
 
 # A stale target fails s21_typ_check, so the sweep's verdict is ignored here.
 trim-target: packages netlists layout
@@ -50,6 +54,16 @@ test: packages netlists
 
 signoff: netlists layout
 	signoff run $(CONFIG)
+
+# The figures below read the folders of the last full `signoff run`.
+plots: packages
+	python3 tools/plots.py
+
+touchstone: packages
+	python3 tools/touchstone.py
+
+doc-tables: packages
+	python3 tools/doc_tables.py
 
 clean:
 	rm -rf build
