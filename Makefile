@@ -55,6 +55,11 @@ test: packages netlists
 signoff: netlists layout
 	signoff run $(CONFIG)
 
+# One typical two-tone run on the schematic, beside the model at the same corner.
+two-tone: packages netlists layout
+	signoff sim benches/two_tone.toml two_tone --corner tt --schematic
+	signoff sim $(CONFIG) model --corner tt --schematic
+
 # The figures below read the folders of the last full `signoff run`.
 plots: packages
 	python3 tools/plots.py

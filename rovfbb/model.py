@@ -257,14 +257,23 @@ def figures(p, temp_c):
         "gm_ms": 1e3 * abs(n["i_d1"]),
         "gm_first_cut_ms": 1e3 * w_t / (2 * w0 * RS),
         "a_int_db": 20 * math.log10(abs(n["a_int"])),
+        "m1_g1_over_g3_v2": p.m1_taylor[0] / p.m1_taylor[2],
+        "m2_g1_over_g3_v2": p.m2_taylor[0] / p.m2_taylor[2],
+        "iip3_eq20_dbm": iip3_eq20_dbm(p),
     }
+
+
+def iip3_eq20_dbm(p):
+    # The paper's first estimate, (2/3) (g1/g3) / Re(Zin): M1 alone, no Q_in
+    g1, _, g3 = p.m1_taylor
+    return 10 * math.log10((2 / 3) * abs(g1 / g3) / RS / 1e-3)
 
 
 # MODEL BENCH
 CODE_COLUMNS = ["code", "s21_model_db", "s21_tran_db", "s11_model_db", "nf_model_db", "iip3_dbm"]
 PARAMETER_COLUMNS = ["code", "i_cs_ma", "i_cg_ma", "gm1_ms", "ft1_ghz", "av1", "c_in_ff", "q_in",
-                     "q_in_first_cut", "gm_ms", "gm_first_cut_ms", "a_int_db", "s21_db", "s11_db",
-                     "nf_db", "iip3_dbm"]
+                     "q_in_first_cut", "gm_ms", "gm_first_cut_ms", "a_int_db", "m1_g1_over_g3_v2",
+                     "m2_g1_over_g3_v2", "s21_db", "s11_db", "nf_db", "iip3_dbm", "iip3_eq20_dbm"]
 
 
 def write_csv(path, columns, rows):
