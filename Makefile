@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone clean
+.PHONY: packages netlists layout layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -59,6 +59,11 @@ signoff: netlists layout
 two-tone: packages netlists layout
 	signoff sim benches/two_tone.toml two_tone --corner tt --schematic
 	signoff sim $(CONFIG) model --corner tt --schematic
+
+# Three model sets over the nine corners, about two minutes at two cores.
+error-budget: packages netlists layout
+	python3 tools/error_budget.py run
+	python3 tools/error_budget.py table
 
 # The figures below read the folders of the last full `signoff run`.
 plots: packages

@@ -37,9 +37,15 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - M1 at IC 2 or more at code 0, Q_in of 1.5, a model fit of both stages
        with Q_in squared
      - Row ``ic_code0``: IC 2.56 at ss_rc_low, 3.02 at most, 2.69 at tt, from
-       the terminal gm over ID (doc/failures.rst). Bias bench at tt: Q_in
-       1.30. The IIP3 row and the two-tone check come with the model and are
-       pending
+       the terminal gm over ID (doc/failures.rst). Row ``iip3`` (bench
+       ``model``): -10.65 dBm at worst (ff_cold, code 0), -9.88 dBm at tt.
+       ``make two-tone`` at tt on the schematic: -9.56 and -9.32 dBm at codes
+       0 and 2 against the model's -10.34 and -10.15 dBm, 0.78 and 0.83 dB
+       apart (doc/model.rst). Q_in as VGS over the source EMF (bench
+       ``model``) is 1.26 to 1.54 at the picked codes, so ss_rc_low (1.54,
+       code 1) is above the 1.5 asked, with its IIP3 at -9.33 dBm. The bias
+       bench divides by twice the port voltage and reads 1.30 at tt, where the
+       model reads 1.42
    * - R3
      - A resistor given ``temp=16.85`` is noisy at 317 K in this ngspice, and a
        noisy port-2 load is counted, so a 6 dB pad reads 9.03 dB
@@ -174,9 +180,9 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - minor
      - The trim table and the datasheet state that code 7 lies above the trim
        range
-     - Not yet run: ``doc/trim.rst`` comes with the model and is pending. On
-       the extracted core the tt trim sweep (``signoff sim signoff/rovfbb.toml
-       sparam --corner tt``) reads code 7 0.86 dB above code 6,
+     - ``doc/trim.rst`` and ``doc/datasheet.rst`` state it, with the code
+       table per corner from ``signoff run signoff/rovfbb.toml``: code 7 sits
+       0.72 to 0.97 dB above code 6 at the trim conditions (0.86 dB at tt),
        and the corners pick codes 0 to 6
    * - R16
      - A replica with one longer channel leaves about 60 mV of M1's process

@@ -170,3 +170,21 @@ meets it.
 
 The trim absorbs the shift: trimmed, the same dies read +0.01 and -0.03 dB
 (row ``s21_spread``). The row stays in signoff/pending with its best figure.
+
+Model noise and distortion read through the cascade
+---------------------------------------------------
+
+The first cut of the model carried every internal source to the output
+through the cascade that gives S21, in which M1's output admittance is gds1
+with its capacitances and M2's drain sees y_dd alone. Currents inside a stage
+do not see those. M1's channel noise reached the output 11 % high and M2's
+12 % high, against a current injected across each device in a hand deck of
+the whole amplifier at tt, code 2, and the model's NF read 0.24 dB over
+``.noise`` (2.34 against 2.10 dB).
+
+The fix solves each stage from its own node equations, the cell's measured Y
+matrix plus what hangs on each node, and takes M1's output admittance with Ls
+and the source at its gate. The same equations now give S21 and S11. The
+transfers of the injected currents agree within 1 %, the model's NF is within
+0.01 dB of ``.noise`` at every corner, and S21 within 0.05 dB (bench
+``model`` in ``signoff run signoff/rovfbb.toml``).

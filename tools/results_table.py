@@ -27,9 +27,11 @@ ROWS = {  # row: label, limit, format
     "ladder_current": ("ladder current (uA)", "printed", ".1f"),
     "body_current": ("body current at 70 C (uA)", "printed", ".1e"),
     "gate_bias": ("RF gate bias (V)", "printed", ".3f"),
+    "iip3": ("IIP3, least over the codes, model (dBm)", ">= -13", ".1f"),
+    "model_s21": ("model S21 error, largest over the codes (dB)", "<= 0.75", ".3f"),
 }
 SUMMARY = ["ratio_cs", "ratio_cg", "vb7_mismatch", "trim_mismatch", "s21_mismatch_corners",
-           "s21_spread_crossings", "nf_crossings", "coil_srf", "iip3", "model_s21"]
+           "s21_spread_crossings", "nf_crossings", "coil_srf"]
 
 
 def per_corner(values):

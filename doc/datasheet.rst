@@ -1,0 +1,230 @@
+rovfbb datasheet
+================
+
+rovfbb is a 2.44 GHz low-noise amplifier for the receive path of a low-power
+2.4 GHz ISM radio on SKY130. It runs from a 0.60 V core rail at about 2 mW. A
+common-source nfet_01v8_lvt with inductive source degeneration drives a
+common-gate nfet_01v8_lvt through a series MIM capacitor, so the two devices
+do not stack on the rail (a DC-split cascode). Both RF p-wells sit in deep
+n-well and are lifted above their sources by a 3-bit ladder on the 1.8 V
+rail, and the ladder code trims the gain once per die.
+
+::
+
+   port 1 -- Cdc -- Lg (off-chip) -- RFIN --[M1]-- D1 --[C4]-- S2 --[M2]-- D2 --[Cout]-- RFOUT -- port 2
+                                       |      |      |           |     |     |
+                               mirror chokes  Ls     L5 to VDD   L4    Cg2   Lload to VDD
+   IREF --> mirror --> RF gate bias          VDD18 --> ladder (B2 B1 B0) --> VB --> p-wells of M1 and M2
+
+Typical performance
+-------------------
+
+At tt, 27 C, VDD 0.60 V, VDD18 1.80 V, typical code 2, on the extracted core
+(``signoff run signoff/rovfbb.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typical
+     - over the corners
+     - specification
+   * - S21 at 2.44 GHz
+     - 13.19 dB
+     - 12.69 to 13.60 dB
+     - 8 dB or more
+   * - S21 less typical, after trim
+     - 0.00 dB
+     - -0.50 to +0.40 dB
+     - within 1 dB
+   * - NF at 2.44 GHz
+     - 2.10 dB
+     - 1.67 to 2.65 dB
+     - 4.5 dB or less
+   * - S11, 2.40 to 2.48 GHz
+     - -17.0 dB
+     - -14.1 dB at worst
+     - -7 dB or less
+   * - IIP3, least over the codes (model)
+     - -9.9 dBm
+     - -10.6 dBm at worst
+     - -13 dBm or more
+   * - Rollett K, 0.1 to 10 GHz, every code
+     - 2.82
+     - 2.52 at least
+     - above 1
+   * - S12, 0.1 to 10 GHz, every code
+     - -41.6 dB
+     - -39.3 dB at worst
+     - -20 dB or less
+   * - total power, code picked at tt
+     - 2.03 mW
+     -
+     - 5 mW or less
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - RFIN
+     - in
+     - RF input and M1 gate, biased by the mirror, AC-coupled on the board
+   * - RFOUT
+     - out
+     - RF output through Cout, into 50 ohm
+   * - VDD
+     - supply
+     - core rail, 0.60 V
+   * - VDD18
+     - supply
+     - ladder rail, 1.80 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - IREF
+     - in
+     - reference current into the mirror, 0.10 mA at 27 C, proportional to
+       absolute temperature
+   * - B2, B1, B0
+     - in
+     - trim code, 1.8 V logic, B2 is the MSB
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+   * - VDD
+     - 0.57 V
+     - 0.60 V
+     - 0.63 V
+   * - VDD18
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - IREF at 27 C (PTAT)
+     -
+     - 0.10 mA
+     -
+   * - source and load
+     -
+     - 50 ohm
+     -
+
+The application circuit is ``benches/rovfbb_tb.sp``: a 10 pF DC block and an
+off-chip gate coil Lg of 13.2 nH with Q 30 at the input, and 100 fF pads at
+RFIN and RFOUT. The on-chip coils are lumped models of Q 10 at 2.44 GHz with
+20 fF per nH across the winding (Ls 2.13 nH, L5, L4 and Lload 7 nH), placed
+outside the drawn core. Every coil self-resonates at 2.08 f0 or above.
+
+Results per corner
+------------------
+
+Each die is trimmed at 27 C, 0.60 V and 1.80 V and then run at its corner
+with the code held. The table is written by ``make doc-tables`` from
+``signoff run signoff/rovfbb.toml``. The cells ``rovfbb_cs``, ``rovfbb_cg``
+and ``rovfbb_ladder`` are extracted (capacitance only), and ``rovfbb_mirror``
+is a schematic. The model rows come from the bench ``model`` of the same run
+(``doc/model.rst``), at the code that each corner picks.
+
+.. include:: generated/corner_results.rst
+
+.. image:: s21_corners.png
+.. image:: s11_corners.png
+.. image:: nf_corners.png
+
+Trim
+----
+
+The die is trimmed once at 27 C, 0.60 V and 1.80 V to the code whose S21 is
+nearest 13.19 dB. Codes 0 to 6 form the trim range, with steps of 0.33 dB at
+most. Code 7 lies above the trim range, 0.72 to 0.97 dB over code 6, and no
+corner picks it. ``doc/trim.rst`` gives the procedure and the code table per
+corner, and ``doc/error_budget.rst`` splits what is left after trim.
+
+.. image:: s21_code.png
+
+IIP3 against code
+-----------------
+
+IIP3 comes from the model, because two-tone transients at every corner and
+code are too long for CI. One two-tone run on the schematic at tt reads 0.8 dB
+above the model at code 0 and at code 2 (``doc/model.rst``).
+
+.. include:: generated/iip3_code.rst
+
+.. image:: iip3_code.png
+
+Power
+-----
+
+At tt with code 2, the core rail carries 1.74 mA in M1 and 1.19 mA in M2
+(1.76 mW), and the 1.8 V rail carries the 0.10 mA reference and the ladder's
+50 uA (0.27 mW), 2.03 mW in all from the ``power`` bench. The reference
+current is counted, although on a chip it comes from a shared PTAT
+generator. Body current is below 1 nA at 70 C.
+
+Area
+----
+
+The drawn core is three Magic cells, with their areas from LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - area
+   * - ``rovfbb_cs``
+     - M1 (80 um, 16 fingers, L 0.15) and Cex
+     - 424 um2
+   * - ``rovfbb_cg``
+     - M2 (60 um, 12 fingers), C4 (2 x 22.3 um) and Cg2 (3 x 28.8 um)
+     - 5708 um2
+   * - ``rovfbb_ladder``
+     - 97 res_high_po units, a tree of 14 nfet switches and three inverters
+     - 25072 um2
+
+The three cells take 0.031 mm2. The coils, Cout, the mirror and the routes
+between cells are not drawn.
+
+.. image:: rovfbb_cs.png
+.. image:: rovfbb_cg.png
+.. image:: rovfbb_ladder.png
+
+Logic
+-----
+
+The design has no logic. The ladder's three inverters are transistors inside
+a drawn analog cell, and the code is held by the chip outside the IP, so there
+is no RTL, no Icarus reset test and no OpenROAD flow.
+
+System simulation
+-----------------
+
+``make touchstone`` writes a Touchstone file for every corner and code, from
+0.1 to 10 GHz, into ``build/touchstone/`` from the last signoff run.
+
+Open items
+----------
+
+One review target is not met. The design review asks that untrimmed S21 at
+the typical code move 0.2 dB or less between the passive corners. It moves
+-0.64 dB at tt_rc_high and +0.15 dB at tt_rc_low, and the trim absorbs it
+(+0.01 and -0.03 dB trimmed). Three recorded attempts in
+``doc/failures.rst`` show it out of reach with this interstage, and it stays
+in ``signoff/pending``.
