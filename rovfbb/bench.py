@@ -252,6 +252,11 @@ def coils(folder, top_level):
 BENCHES = {"sparam": sparam, "die": die, "noise": noise_figure, "power": power, "body": body}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rovfbb.bench")
     parser.add_argument("bench", choices=sorted([*BENCHES, "coils"]))
@@ -267,8 +272,7 @@ def main(argv=None):
     except (spice.SpiceError, ValueError) as error:
         print(f"rovfbb.bench {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

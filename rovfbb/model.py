@@ -14,6 +14,7 @@ T0 = noise.T0
 SPACING = 10e6                       # two-tone spacing, one grid step
 FIT_DEGREE = 6
 FIT_SPAN = 0.06                      # V either side of the bias point
+Q_LG = 30.0                          # the off-chip gate coil, as the testbench's Rlg
 
 
 def grid_index(frequency):
@@ -80,15 +81,11 @@ class Parameters:
         self.m2_noise = cg["drain_noise"]
         self.m1_taylor = taylor(cs["sweep"])
         self.m2_taylor = taylor(cg["sweep"])
-        self.i_cs, self.i_cg = cs["id"], cg["id"]
         self.lg = blocks.bench_element("Lg")
         self.cdc = blocks.bench_element("Cdc")
         self.cpad_in = blocks.bench_element("Cpadin")
         self.cpad_out = blocks.bench_element("Cpadout")
         self.q_lg = Q_LG
-
-
-Q_LG = 30.0                          # the off-chip gate coil, as the testbench's Rlg
 
 
 # SMALL-SIGNAL NETWORK
@@ -349,8 +346,7 @@ def main(argv=None):
     except (spice.SpiceError, ValueError) as error:
         print(f"rovfbb.model: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bench.print_figures(results)
     return 0
 
 

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import types
 
 import numpy as np
@@ -172,3 +173,12 @@ def test_bench_values_are_read_from_the_testbench():
 def test_missing_block_output_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         blocks.read_admittance(tmp_path, "absent", ["g"])
+
+
+def test_gate_coil_loss_matches_the_testbench():
+    text = (blocks.ROOT / "benches/rovfbb_tb.sp").read_text()
+    expression = re.search(r"^Rlg\s+\S+\s+\S+\s+\{(.+)\}", text, re.M).group(1)
+    expression = re.sub(r"([0-9.]+)n\b", r"(\1e-9)", expression)
+    assert re.fullmatch(r"[0-9.e*/()+-]+", expression)
+    r_lg = eval(expression)
+    assert r_lg == pytest.approx(W0 * blocks.bench_element("Lg") / model.Q_LG, rel=1e-6)
