@@ -92,8 +92,9 @@ powers over that of the 50 ohm source at 290 K. The port-2 load is noiseless,
 as in the ``noise`` bench. Gate noise of the kit's nfet_01v8_lvt is about
 4e-27 A2/Hz at tt, so its correlation with the drain noise is left out, and
 so is the choke of M2, whose noise reaches the output through Cg2's 13 ohm.
-At tt, code 2, the model's shares of the source's noise are 0.19 each for M1
-and M2, 0.14 for Lg, 0.016 to 0.032 for the coils and 0.014 for the choke.
+The bench writes each source's share of the source's noise into
+``model_params.csv``. At tt, code 2, they are 0.19 each for M1 and M2, 0.14
+for Lg, 0.016 to 0.032 for the coils and 0.014 for the choke.
 A hand deck of ``.noise`` on the whole amplifier at the same point, with
 ngspice's summary per device (not kept as a bench), gave 0.18, 0.14, 0.016 to
 0.032 and 0.014.
@@ -118,7 +119,8 @@ with vgs and vs2 per volt of source EMF and T1, T2 the output volts per ampere
 of channel current. The EMF of each tone at the intercept is A^2 = (4/3)
 |vout| / |IM3|, and IIP3 is the available power A^2 / (8 Rs).
 
-At tt, code 0, M1 alone would give -3.5 dBm and M2 alone -9.2 dBm. M2's IM3
+``model_params.csv`` also gives each stage alone. At tt, code 0, M1 alone
+would give -3.5 dBm and M2 alone -9.2 dBm. M2's IM3
 is mostly its g2 at 2 f0 against the 50 ohm of S2 at 4.88 GHz, so the second
 stage sets IIP3 and the sum reads -9.9 dBm. The reference paper's equation
 (20), (2/3) (g1/g3) / Re(Zin) for M1 alone, reads +4.6 dBm, 14 dB high,
@@ -179,9 +181,10 @@ this check.
 The model reads 0.8 dB low at both codes, which is within the 1 dB that the
 design review asks, and on the safe side of the ``iip3`` row. The fit leaves
 out the drain-voltage swing of both devices (Av of M1 is 0.84) and the body
-node. We also tried adding M1's second-order current at 2 f0 carried through
-C4 into M2's g2: alone it moves the model 0.7 dB further down at tt, code 0,
-so it is left out until the drain-swing terms are fitted with it.
+node. We also evaluated M1's second-order current at 2 f0 carried through C4
+into M2's g2, from the block runs of the extracted core at tt, code 0. Added
+alone it moves the model 0.7 dB further down, so it is left out until the
+drain-swing terms are fitted with it.
 
 Planted fault
 -------------

@@ -190,23 +190,31 @@ def transfers(p, n):
 
 
 # NOISE FIGURE
-def noise_figure_db(p, frequency, temp_c):
+def noise_shares(p, frequency, temp_c):
+    """Output noise of each source over that of the 50 ohm source at 290 K."""
     n = network(p, frequency)
     k = grid_index(frequency)
     t = transfers(p, n)
     kt4 = 4 * K * (temp_c + 273.15)
     r_lg = 2 * math.pi * F0 * p.lg / p.q_lg
     coil = {name: value[k] for name, value in p.coil.items()}
-    added = (kt4 * r_lg * abs(t["source_emf"]) ** 2
-             + (p.choke_noise + p.m1_gate_noise) * abs(t["gate"]) ** 2
-             + kt4 * coil["xls"].real * abs(t["s1"]) ** 2
-             + p.m1_noise * abs(t["m1_channel"]) ** 2
-             + kt4 * coil["xl5"].real * abs(t["d1"]) ** 2
-             + kt4 * coil["xl4"].real * abs(t["s2"]) ** 2
-             + p.m2_noise * abs(t["m2_channel"]) ** 2
-             + kt4 * coil["xlload"].real * abs(t["d2"]) ** 2)
+    output = {
+        "lg": kt4 * r_lg * abs(t["source_emf"]) ** 2,
+        "choke": p.choke_noise * abs(t["gate"]) ** 2,
+        "m1_gate": p.m1_gate_noise * abs(t["gate"]) ** 2,
+        "ls": kt4 * coil["xls"].real * abs(t["s1"]) ** 2,
+        "m1": p.m1_noise * abs(t["m1_channel"]) ** 2,
+        "l5": kt4 * coil["xl5"].real * abs(t["d1"]) ** 2,
+        "l4": kt4 * coil["xl4"].real * abs(t["s2"]) ** 2,
+        "m2": p.m2_noise * abs(t["m2_channel"]) ** 2,
+        "lload": kt4 * coil["xlload"].real * abs(t["d2"]) ** 2,
+    }
     source = 4 * K * T0 * RS * abs(t["source_emf"]) ** 2
-    return 10 * math.log10(1 + added / source)
+    return {name: value / source for name, value in output.items()}
+
+
+def noise_figure_db(p, frequency, temp_c):
+    return 10 * math.log10(1 + sum(noise_shares(p, frequency, temp_c).values()))
 
 
 # IIP3 FROM THE TAYLOR COEFFICIENTS OF BOTH STAGES
@@ -215,7 +223,8 @@ def g3_effective(g2, g3, f_difference, f_second):
     return g3 + (2 / 3) * g2 ** 2 * (2 * f_difference + f_second)
 
 
-def iip3_dbm(p, frequency=F0):
+def iip3_stages_dbm(p, frequency=F0):
+    """IIP3 of M1 alone, of M2 alone and of both, in dBm of available power per tone."""
     n = network(p, frequency)
     t = transfers(p, n)
     t_difference = transfers(p, network(p, SPACING))
@@ -227,10 +236,14 @@ def iip3_dbm(p, frequency=F0):
     g3_m2 = g3_effective(a2, a3, t_difference["m2_vs_per_channel"], t_second["m2_vs_per_channel"])
 
     # IM3 at the output per cubed volt of EMF, both stages adding as phasors
-    im3 = 0.75 * (g3_m1 * abs(n["vgs"]) ** 2 * n["vgs"] * t["m1_channel"]
-                  + g3_m2 * abs(n["vs2"]) ** 2 * n["vs2"] * t["m2_channel"])
-    emf_squared = abs(n["vout"]) / abs(im3)
-    return 10 * math.log10(emf_squared / (8 * RS) / 1e-3)
+    im3_m1 = 0.75 * g3_m1 * abs(n["vgs"]) ** 2 * n["vgs"] * t["m1_channel"]
+    im3_m2 = 0.75 * g3_m2 * abs(n["vs2"]) ** 2 * n["vs2"] * t["m2_channel"]
+    return tuple(10 * math.log10(abs(n["vout"]) / abs(im3) / (8 * RS) / 1e-3) if im3 else math.inf
+                 for im3 in (im3_m1, im3_m2, im3_m1 + im3_m2))
+
+
+def iip3_dbm(p, frequency=F0):
+    return iip3_stages_dbm(p, frequency)[2]
 
 
 def figures(p, temp_c):
@@ -240,11 +253,16 @@ def figures(p, temp_c):
     c_in = m1["cgs"] + m1["cgb"] + m1["cgd"] * (1 + abs(av)) + p.cpad_in + p.wire["RFIN"]
     w_t = m1["gm"] / c_in
     w0 = 2 * math.pi * F0
+    shares = noise_shares(p, F0, temp_c)
+    iip3_m1, iip3_m2, iip3 = iip3_stages_dbm(p)
     return {
         "s21_db": 20 * math.log10(abs(n["s21"])),
         "s11_db": 20 * math.log10(abs(n["s11"])),
-        "nf_db": noise_figure_db(p, F0, temp_c),
-        "iip3_dbm": iip3_dbm(p),
+        "nf_db": 10 * math.log10(1 + sum(shares.values())),
+        "iip3_dbm": iip3,
+        "iip3_m1_dbm": iip3_m1,
+        "iip3_m2_dbm": iip3_m2,
+        **{f"noise_{name}": value for name, value in shares.items()},
         "gm1_ms": 1e3 * m1["gm"],
         "ft1_ghz": m1["gm"] / (2 * math.pi * (m1["cgs"] + m1["cgd"] + m1["cgb"])) / 1e9,
         "av1": abs(av),
@@ -270,7 +288,9 @@ def iip3_eq20_dbm(p):
 CODE_COLUMNS = ["code", "s21_model_db", "s21_tran_db", "s11_model_db", "nf_model_db", "iip3_dbm"]
 PARAMETER_COLUMNS = ["code", "i_cs_ma", "i_cg_ma", "gm1_ms", "ft1_ghz", "av1", "c_in_ff", "q_in",
                      "q_in_first_cut", "gm_ms", "gm_first_cut_ms", "a_int_db", "m1_g1_over_g3_v2",
-                     "m2_g1_over_g3_v2", "s21_db", "s11_db", "nf_db", "iip3_dbm", "iip3_eq20_dbm"]
+                     "m2_g1_over_g3_v2", "s21_db", "s11_db", "nf_db", "iip3_dbm", "iip3_m1_dbm",
+                     "iip3_m2_dbm", "iip3_eq20_dbm", "noise_lg", "noise_choke", "noise_m1_gate",
+                     "noise_ls", "noise_m1", "noise_l5", "noise_l4", "noise_m2", "noise_lload"]
 
 
 def write_csv(path, columns, rows):
