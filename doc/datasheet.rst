@@ -129,7 +129,8 @@ The application circuit is ``benches/rovfbb_tb.sp``: a 10 pF DC block and an
 off-chip gate coil Lg of 13.2 nH with Q 30 at the input, and 100 fF pads at
 RFIN and RFOUT. The on-chip coils are lumped models of Q 10 at 2.44 GHz with
 20 fF per nH across the winding (Ls 2.13 nH, L5, L4 and Lload 7 nH), placed
-outside the drawn core. Every coil self-resonates at 2.08 f0 or above.
+outside the drawn core. Every coil self-resonates at 2.08 f0 or above (bench
+``coils``).
 
 Results per corner
 ------------------
@@ -172,11 +173,13 @@ above the model at code 0 and at code 2 (``doc/model.rst``).
 Power
 -----
 
-At tt with code 2, the core rail carries 1.74 mA in M1 and 1.19 mA in M2
-(1.76 mW), and the 1.8 V rail carries the 0.10 mA reference and the ladder's
-50 uA (0.27 mW), 2.03 mW in all from the ``power`` bench. The reference
-current is counted, although on a chip it comes from a shared PTAT
-generator. Body current is below 1 nA at 70 C.
+All figures here are from ``signoff run signoff/rovfbb.toml`` on the
+extracted core. At tt with code 2, the core rail carries 1.74 mA in M1 and
+1.19 mA in M2 (1.76 mW, block runs of the bench ``model``, in its
+``model_params.csv``), and the 1.8 V rail carries the 0.10 mA reference and
+the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.03 mW in all. The
+reference current is counted, although on a chip it comes from a shared PTAT
+generator. Body current is below 1 nA at 70 C (bench ``body``).
 
 Area
 ----

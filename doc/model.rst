@@ -74,9 +74,9 @@ what hangs on each node:
 
 S11 follows from the source current, S21 from the output voltage, and A_int
 is M2's drain current over M1's. The first-cut figures of the design are
-printed beside them in ``model_params.csv``: C_in = Cgs1 + Cgb1 + Cgd1 (1 +
+printed beside them in the bench's ``model_params.csv``: C_in = Cgs1 + Cgb1 + Cgd1 (1 +
 Av) + Cpad, Q_in = 1 / (2 w0 Rs C_in) and Gm = wT / (2 w0 Rs) with wT = gm1 /
-C_in. At tt, code 2, they read C_in 377 fF, Q_in 1.73 and Gm 35.2 mS, where the
+C_in. In ``signoff run signoff/rovfbb.toml`` at tt, code 2, they read C_in 377 fF, Q_in 1.73 and Gm 35.2 mS, where the
 node equations give Q_in 1.42 and Gm 27.9 mS, because the match is not
 lossless and Av is 0.84.
 
@@ -93,7 +93,8 @@ as in the ``noise`` bench. Gate noise of the kit's nfet_01v8_lvt is about
 4e-27 A2/Hz at tt, so its correlation with the drain noise is left out, and
 so is the choke of M2, whose noise reaches the output through Cg2's 13 ohm.
 The bench writes each source's share of the source's noise into
-``model_params.csv``. At tt, code 2, they are 0.19 each for M1 and M2, 0.14
+``model_params.csv``. In ``signoff run signoff/rovfbb.toml`` at tt, code 2,
+they are 0.19 each for M1 and M2, 0.14
 for Lg, 0.016 to 0.032 for the coils and 0.014 for the choke.
 A hand deck of ``.noise`` on the whole amplifier at the same point, with
 ngspice's summary per device (not kept as a bench), gave 0.18, 0.14, 0.016 to
@@ -119,7 +120,8 @@ with vgs and vs2 per volt of source EMF and T1, T2 the output volts per ampere
 of channel current. The EMF of each tone at the intercept is A^2 = (4/3)
 |vout| / |IM3|, and IIP3 is the available power A^2 / (8 Rs).
 
-``model_params.csv`` also gives each stage alone. At tt, code 0, M1 alone
+``model_params.csv`` also gives each stage alone. In the same run at tt, code
+0, M1 alone
 would give -3.5 dBm and M2 alone -9.2 dBm. M2's IM3
 is mostly its g2 at 2 f0 against the 50 ohm of S2 at 4.88 GHz, so the second
 stage sets IIP3 and the sum reads -9.9 dBm. The reference paper's equation
@@ -191,4 +193,5 @@ Planted fault
 
 ``tests/faults/iref_decade_low.patch`` enters the reference as 0.01 mA where
 0.10 mA is meant. Its ``[[fault]]`` reruns row ``iip3``, which must fail. At tt
-the model then reads -18.1 dBm at code 0, with M1 at 0.20 mA.
+the bench ``model`` (``signoff sim signoff/rovfbb.toml model --corner tt``,
+extracted leaves) then reads -18.1 dBm at code 0, with M1 at 0.20 mA.

@@ -113,8 +113,7 @@ def noise_density(folder, name):
 
 # LADDER
 def ladder(corner):
-    circuit = "\n".join(["xladder vdd18 0 b2 b1 b0 vb rovfbb_ladder", "Vdd18 vdd18 0 {vdd18}",
-                         f".include {ROOT / 'benches/rovfbb_code.sp'}"])
+    circuit = bench.LADDER_ALONE
     control = []
     for code in CODES:
         control += [bench.alter_code(code), "op", f"let vb_{code} = v(vb)", f"print vb_{code}"]
