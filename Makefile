@@ -1,13 +1,13 @@
 CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
 DRAWN := rovfbb_cs rovfbb_cg rovfbb_ladder
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
-LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/rovfbb_core.spice
+LAYOUTS := $(DRAWN:%=build/layout/%.mag) build/layout/rovfbb_core.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,10 @@ build/netlists/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlists -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
 
+# The core's LVS schematic is its own level above the leaf netlists.
+build/netlists/rovfbb_core.spice: lna/rovfbb_core.sp $(CELLS:%=build/netlists/%.spice)
+	cat $^ > $@
+
 # Each script writes its cell, the kit's generated subcells and a GDS into build/layout.
 layout: $(LAYOUTS)
 
@@ -31,9 +35,16 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1)
 
+# The core places the drawn leaves, and writes its LEF beside its GDS.
+build/layout/rovfbb_core.mag: $(DRAWN:%=build/layout/%.mag)
+
+# signoff leaves antennas out, so Magic's own check runs on the core.
+antenna: layout
+	python3 tools/antenna_check.py rovfbb_core
+
 # The pictures in doc/ are generated from the GDS.
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py $(DRAWN)
+	$(PYTHON_EXE) tools/layout_png.py $(DRAWN) rovfbb_core
 
 sim: packages netlists layout
 	signoff sim $(CONFIG) sparam --corner tt

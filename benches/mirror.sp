@@ -13,7 +13,7 @@ set num_threads=1
 op
 let vg_v = v(iref)
 let vg1_v = v(rfin)
-let vg2_v = v(xdut.g2)
+let vg2_v = v(xdut.xcore.g2)
 let iref_ua = 1e6 * @bref[i]
 print vg_v vg1_v vg2_v iref_ua
 .endc

@@ -188,7 +188,7 @@ def ladder_alone(corner, code):
 
 
 def vb_loaded(corner, code):
-    body = (PORTS + "\n.control\nset num_threads=1\nop\nlet v_b = v(xdut.vb)\nprint v_b\n.endc")
+    body = (PORTS + "\n.control\nset num_threads=1\nop\nlet v_b = v(xdut.xcore.vb)\nprint v_b\n.endc")
     deck = corner.deck("rovfbb body", corner.temp, corner.vdd, corner.vdd18, code, body)
     return printed(spice.run(deck, corner.folder, f"body_{code}"), "v_b")
 

@@ -35,10 +35,11 @@ def test_leaf_holds_kit_devices_and_wire_estimates_only(cell):
                 assert key in sizes and sizes[key] not in ("0", "'0'"), f"{cell}: {card[0]} has no {key}"
 
 
-def test_top_level_has_no_ideal_sources_and_no_m_on_own_cells():
-    for card in cards(ROOT / "lna/rovfbb_lna.sp"):
+@pytest.mark.parametrize("level, wires", [("rovfbb_lna", True), ("rovfbb_core", False)])
+def test_upper_levels_have_no_ideal_sources_and_no_m_on_own_cells(level, wires):
+    for card in cards(ROOT / "lna" / f"{level}.sp"):
         name = card[0].upper()
-        assert name[0] in "XC", f"rovfbb_lna: {card[0]} is not a cell, a kit device or a wire estimate"
+        assert name[0] in ("XC" if wires else "X"), f"{level}: {card[0]} is not a cell or a kit device"
         if name[0] == "C":
             assert name.startswith("CW")
         if card[-1].startswith("rovfbb_") or any(w.startswith("rovfbb_") for w in card):
