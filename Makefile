@@ -1,5 +1,5 @@
 CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
-DRAWN := rovfbb_cs rovfbb_cg rovfbb_ladder
+DRAWN := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -188,3 +188,22 @@ and the source at its gate. The same equations now give S21 and S11. The
 transfers of the injected currents agree within 1 %, the model's NF is within
 0.01 dB of ``.noise`` at every corner, and S21 within 0.05 dB (bench
 ``model`` in ``signoff run signoff/rovfbb.toml``).
+
+Layout of the mirror
+--------------------
+
+- The first floor plan set the four Cfil units in one row with the chokes
+  and the stack in a strip beneath them, 113 x 35 um (4,020 um2). It passed
+  DRC and LVS, but ``make layout-png`` draws every cell 800 px wide, and the
+  stack came out 85 px wide, with the fingers and dummies unreadable. The
+  units now stand in one column, with the IREF bus and the chokes on their
+  left and the stack under the lowest unit: 34.8 x 116.5 um (4,047 um2), with
+  the stack some 220 px wide.
+- Extraction gives each finger of Mr1 to Mr3 as its own device, as it does
+  for M1, and the drawn mirror then reads 1.2 mV below its schematic at tt
+  (0.7325 against 0.7337 V) and 3.1 mV below at ff_cold. With it, S21 at tt
+  fell from 13.194 to 13.148 dB (``signoff sim signoff/rovfbb.toml sparam
+  --corner tt`` before and after the mirror's layout was configured), and the
+  row ``s21_typ_check`` reads -0.046 dB against its 0.05 dB bound. The trim
+  target S21_TYP (13.1945 dB in ``rovfbb/trim.py``) is still the one taken with
+  the schematic mirror; ``make trim-target`` would set it from the drawn one.

@@ -1,0 +1,213 @@
+# Start from an empty cell, since the build folder may hold the last run's.
+file delete -force rovfbb_mirror.mag
+load rovfbb_mirror
+snap internal  ;# device edges sit on the 5 nm grid
+
+# HELPERS
+# Every coordinate below is in um.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A square contact of side s at (x, y), with both metals grown by m around it.
+proc via {type below above x y {s 0.4} {m 0.1}} {
+    set h [expr {$s / 2.0}]
+    set g [expr {$h + $m}]
+    rect $below [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    rect $above [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Place a kit device with its centre at (x, y), turned by a quarter if asked.
+proc place {device name x y turn args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    if {$turn} { rotate 90 }
+    set unit [cif scale out]
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0 * $unit}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0 * $unit}]
+    move e ${dx}um
+    move n ${dy}um
+    select clear
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# FLOOR PLAN
+# One substrate ring (VSS) round the whole cell, its contact rows centred
+# on x_l, x_r, y = 0 and y_top. The four Cfil units stand in one column, the
+# IREF bus on metal 4 runs up their left side, the two chokes stand left of
+# it, and the stack lies in a row along the bottom, under the lowest unit.
+# The column keeps the cell narrow, so that the picture in doc/ shows the
+# fingers.
+set x_l 0.0
+set x_bus 5.6          ;# centre of the IREF bus and of the IREF column
+set x_c 19.9           ;# centre of the Cfil column
+set x_r 34.33
+set y_t 4.04           ;# centre of the stack's diffusion
+set y_b 7.04           ;# where the IREF column meets the bus
+set y_c0 21.34         ;# centre of the lowest unit
+set cap_pitch 27.0
+set y_top 116.04
+
+# STACK
+# Mr1, Mr2 and Mr3 in one row, 4 fingers of 5 um each, on a 2.88 um pitch,
+# which keeps the gates on M1's 0.48 um grid across the gaps. Per device the
+# columns sit at -0.96 (S), -0.48 (D), 0 (S), 0.48 (D) and 0.96 (S) from its
+# centre. At L 0.15 the kit staggers the gate contacts, so the stagger is
+# switched off (min_allc 0) and the contact rows are merged into bars, as in
+# rovfbb_cs.
+set pitch 2.88
+set x_g $x_bus                   ;# IREF column: gates, drain of Mr1, chokes, Cfil
+set x1 [expr {$x_g + 2.555}]
+set x2 [expr {$x1 + $pitch}]
+set x3 [expr {$x2 + $pitch}]
+set x_vss [expr {$x3 + 2.4}]     ;# VSS column: source of Mr3, Cfil, port
+foreach name {Mr1 Mr2 Mr3} x [list $x1 $x2 $x3] {
+    place sky130_fd_pr__nfet_01v8_lvt $name $x $y_t 0 w 5 l 0.15 nf 4 \
+        topc 1 botc 1 min_allc 0 guard 0
+}
+
+# GATE BARS
+set gx1 [expr {$x1 - 0.885}]
+set gx2 [expr {$x3 + 0.885}]
+foreach s {-1 1} {
+    set yo [expr {$y_t + $s * 2.61}]
+    set yi [expr {$y_t + $s * 2.94}]
+    rect poly $gx1 [expr {min($yo, $yi)}] $gx2 [expr {max($yo, $yi)}]
+    rect li $gx1 [expr {$y_t + $s * 2.69}] $gx2 [expr {$y_t + $s * 2.86}]
+    rect m1 [expr {$x_g - 0.25}] [expr {$y_t + $s * 2.66}] [expr {$x3 + 0.865}] [expr {$y_t + $s * 3.19}]
+}
+# The IREF column joins both bars and rises to the bus.
+rect m1 [expr {$x_g - 0.25}] [expr {$y_t - 3.19}] [expr {$x_g + 0.25}] [expr {$y_b + 0.3}]
+
+# DUMMY POLY
+# Poly must clear the diffusion by 0.075 um, so the dummies stand on field
+# oxide 0.09 um beyond the finger pitch, one at each end of the row. Each is
+# tied to the ring's bottom row in local interconnect.
+foreach x [list [expr {$x1 - 1.29}] [expr {$x3 + 1.29}]] {
+    rect poly [expr {$x - 0.075}] [expr {$y_t - 3.72}] [expr {$x + 0.075}] [expr {$y_t + 2.94}]
+    rect poly [expr {$x - 0.135}] [expr {$y_t - 3.72}] [expr {$x + 0.135}] [expr {$y_t - 3.39}]
+    rect pc [expr {$x - 0.085}] [expr {$y_t - 3.64}] [expr {$x + 0.085}] [expr {$y_t - 3.47}]
+    rect li [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] [expr {$y_t - 3.39}]
+}
+
+# SOURCE AND DRAIN STRAPS
+# Two metal 2 bands cross the row: the lower band at -1.24 um, the upper at
+# +0.96 um from the centre. Mr1's source and Mr2's drain (n1) share the upper
+# band, Mr2's source and Mr3's drain (n2) the lower one, so the stack needs no
+# crossing. Mr1's drain leaves on the lower band to the IREF column, and Mr3's
+# source on the upper band to the VSS column.
+proc strap {xs y} {
+    foreach x $xs {
+        box [expr {$x - 0.13}]um [expr {$y - 0.6}]um [expr {$x + 0.13}]um [expr {$y + 0.6}]um
+        sky130::via1_draw
+    }
+}
+set y_lo [expr {$y_t - 1.24}]
+set y_up [expr {$y_t + 0.96}]
+proc cols {x offsets} { lmap o $offsets { expr {$x + $o} } }
+set drain {-0.48 0.48}
+set source {-0.96 0 0.96}
+
+strap [concat $x_g [cols $x1 $drain]] $y_lo                  ;# IREF
+rect m2 [expr {$x_g - 0.25}] [expr {$y_lo - 0.7}] [expr {$x1 + 0.68}] [expr {$y_lo + 0.7}]
+strap [concat [cols $x1 $source] [cols $x2 $drain]] $y_up    ;# n1
+rect m2 [expr {$x1 - 1.16}] [expr {$y_up - 0.7}] [expr {$x2 + 0.68}] [expr {$y_up + 0.7}]
+strap [concat [cols $x2 $source] [cols $x3 $drain]] $y_lo    ;# n2
+rect m2 [expr {$x2 - 1.16}] [expr {$y_lo - 0.7}] [expr {$x3 + 0.68}] [expr {$y_lo + 0.7}]
+strap [cols $x3 $source] $y_up                               ;# VSS
+rect m2 [expr {$x3 - 1.16}] [expr {$y_up - 0.7}] [expr {$x_vss + 0.3}] [expr {$y_up + 0.7}]
+
+# CHOKES
+# Rchk1 (VG1) and Rchk2 (VG2), each one straight 60 um res_high_po segment
+# standing left of the bus, 2 um apart. Their lower ends join the IREF column
+# on one metal 1 bar; their upper ends rise to the ports on metal 3, one
+# 1.2 um above the other so that the two routes do not cross.
+set y_res 33.6
+set x_res1 3.6
+set x_res2 1.6
+place sky130_fd_pr__res_high_po_0p35 Rchk1 $x_res1 $y_res 0 l 60 guard 0
+place sky130_fd_pr__res_high_po_0p35 Rchk2 $x_res2 $y_res 0 l 60 guard 0
+set pad_lo [expr {$y_res - 32.05}]
+set pad_hi [expr {$y_res + 32.05}]
+rect m1 [expr {$x_res2 - 0.25}] $pad_lo [expr {$x_g + 0.25}] [expr {$pad_lo + 0.5}]
+foreach x [list $x_res1 $x_res2] {
+    rect m1 [expr {$x - 0.25}] [expr {$pad_hi - 2.1}] [expr {$x + 0.25}] $pad_hi
+}
+set y_vg1 [expr {$pad_hi - 1.65}]
+set y_vg2 [expr {$pad_hi - 0.45}]
+foreach x [list $x_res1 $x_res2] y [list $y_vg1 $y_vg2] {
+    via via1 m1 m2 $x $y 0.26 0.06
+    via via2 m2 m3 $x $y
+    rect m3 [expr {$x_l - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# CFIL
+# Four 25 um units, bottom plates (metal 3) joined on VSS, top plates
+# (metal 4) on IREF through tabs from the bus on their left. Each unit stays
+# under the 30 um that Magic's procedure draws.
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {$y_c0 + $k * $cap_pitch}]
+    place sky130_fd_pr__cap_mim_m3_1 Cfil[expr {$k + 1}] $x_c $y 0 w 25 l 25
+    rect m4 [expr {$x_c - 14.8}] [expr {$y - 5}] [expr {$x_c - 12.0}] [expr {$y + 5}]
+    if {$k < 3} {
+        rect m3 [expr {$x_c - 12.7}] [expr {$y + 12.6}] [expr {$x_c + 12.7}] [expr {$y + $cap_pitch - 12.6}]
+    }
+}
+
+# IREF BUS
+# Metal 4 from the IREF column up past every tab to the port at the top
+# edge. The column reaches it through a stack whose metal 3 keeps 1.5 um
+# from the MIM layer (capm.11 asks 1.34 um of unrelated metal 3).
+rect m4 [expr {$x_bus - 0.5}] [expr {$y_b - 0.5}] [expr {$x_bus + 0.5}] [expr {$y_top + 0.21}]
+via via1 m1 m2 $x_g $y_b 0.26 0.06
+via via2 m2 m3 $x_g $y_b
+via via3 m3 m4 $x_g $y_b
+
+# EDGES
+# The cell ends where the ring's implant does, 0.21 um beyond the centre
+# lines of its contact rows. The ports reach these edges.
+set e_l [expr {$x_l - 0.21}]
+set e_r [expr {$x_r + 0.21}]
+set e_t [expr {$y_top + 0.21}]
+
+# VSS COLUMN
+# Mr3's source band rises on metal 3 into the lowest bottom plate, runs out
+# to the port at the right edge, and drops to the ring just inside it.
+via via2 m2 m3 $x_vss $y_up
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_up - 0.7}] $e_r [expr {$y_up + 0.7}]
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_up - 0.7}] [expr {$x_vss + 0.5}] [expr {$y_c0 - 12.0}]
+via via2 m2 m3 [expr {$x_r - 0.3}] $y_up
+via via1 m1 m2 [expr {$x_r - 0.3}] $y_up 0.26 0.06
+box [expr {$x_r - 0.085}]um [expr {$y_up - 0.5}]um [expr {$x_r + 0.085}]um [expr {$y_up + 0.5}]um
+sky130::mcon_draw vert
+rect m1 [expr {$x_r - 0.49}] [expr {$y_up - 0.19}] [expr {$x_r + 0.115}] [expr {$y_up + 0.19}]
+
+# SUBSTRATE TAP RING ON VSS
+box ${x_l}um 0um ${x_r}um ${y_top}um
+sky130::subconn_guard_draw
+
+# PORTS
+# In the subcircuit's order, on metal 3 and 4 at the cell's edges for
+# straight routes above the leaves: IREF at the top, VG1 and VG2 at the left,
+# VSS at the right.
+pin IREF 1 m4 [expr {$x_bus - 0.5}] [expr {$e_t - 1.0}] [expr {$x_bus + 0.5}] $e_t
+pin VG1 2 m3 $e_l [expr {$y_vg1 - 0.3}] [expr {$e_l + 1.0}] [expr {$y_vg1 + 0.3}]
+pin VG2 3 m3 $e_l [expr {$y_vg2 - 0.3}] [expr {$e_l + 1.0}] [expr {$y_vg2 + 0.3}]
+pin VSS 4 m3 [expr {$e_r - 1.0}] [expr {$y_up - 0.7}] $e_r [expr {$y_up + 0.7}]
+
+# SAVE
+# Magic's empty start-up cell is dropped, or writeall stops to ask for its name.
+cellname delete (UNNAMED)
+select top cell
+writeall force
+gds write rovfbb_mirror
+quit -noprompt
