@@ -1,0 +1,266 @@
+# Start from an empty cell, since the build folder may hold the last run's.
+file delete -force rovfbb_core.mag rovfbb_core.lef
+load rovfbb_core
+snap internal
+
+# HELPERS
+# Every coordinate below is in um, in the core's frame.
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {w 0.5}} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {w 0.5}} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# A wire through the points x1 y1 x2 y2 ..., each segment run on by half its
+# width so that the bends are square.
+proc path {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# A stack of contacts at (x, y) from one metal up to another, each cut
+# square, with the metal below and above grown around it by their margins.
+set cuts {
+    m1 {via1 m2 0.4 0.1 0.1}
+    m2 {via2 m3 0.4 0.1 0.1}
+    m3 {via3 m4 0.4 0.1 0.1}
+    m4 {via4 m5 1.2 0.05 0.2}
+}
+proc stack {x y from to} {
+    set layer $from
+    while {$layer ne $to} {
+        lassign [dict get $::cuts $layer] cut above size below_margin above_margin
+        set h [expr {$size / 2.0}]
+        foreach metal [list $layer $above] margin [list $below_margin $above_margin] {
+            set g [expr {$h + $margin}]
+            rect $metal [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+        }
+        rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set layer $above
+    }
+}
+
+# A drawn leaf with its own origin at (x, y).
+proc leaf {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    label $name c $layer
+    port make $index
+}
+
+# FLOOR PLAN
+# The mirror stands on the left, turned over so that its gate ports face
+# the RF cells. The common-gate cell sits beside it with the common-source
+# cell under it, and the ladder on the right with Cout under it. The corridor
+# between the common-source and common-gate cells carries VB and VDD.
+# Routes between leaves run on metal 3 and 4, and on metal 5 over the MIMs.
+set cs_x 54.2
+set cs_y 5.7
+set cg_x 74.4
+set cg_y 57.2
+set ladder_x 101.265
+set ladder_y 20.0
+set mirror_w 34.75
+set top 116.46
+set bottom -2.5
+set vss_y -1.5
+set vb_y 18.6
+set vdd_y 20.4
+
+proc cs {x y} { return [list [expr {$::cs_x + $x}] [expr {$::cs_y + $y}]] }
+proc cg {x y} { return [list [expr {$::cg_x + $x}] [expr {$::cg_y + $y}]] }
+proc ladder {x y} { return [list [expr {$::ladder_x + $x}] [expr {$::ladder_y + $y}]] }
+proc mirror {x y} { return [list [expr {34.54 - $x}] [expr {0.21 + $y}]] }
+
+# LEAVES
+leaf rovfbb_cs $cs_x $cs_y
+leaf rovfbb_cg $cg_x $cg_y
+leaf rovfbb_ladder $ladder_x $ladder_y
+leaf rovfbb_mirror 0.21 0.21
+select cell [lindex [instance list children] end]
+sideways
+select clear
+
+# COUT
+# The generator's bottom plate contact column sits on the right, at metal 4.
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cout w 15 l 15
+select cell cout
+set unit [cif scale out]
+lassign [box values] x1 y1 x2 y2
+move e [expr {112.0 - ($x1 + $x2) / 2.0 * $unit}]um
+move n [expr {9.0 - ($y1 + $y2) / 2.0 * $unit}]um
+lassign [box values] x1 y1 x2 y2
+set cout_right [expr {$x2 * $unit}]
+set cout_bottom [expr {$y1 * $unit}]
+set cout_strip [expr {112.0 - 0.73}]
+select clear
+
+# RFIN
+# VG1 drops on metal 4 in the gap beside the mirror and reaches M1's gate
+# strap from above, off the MIM of Cex.
+lassign [mirror 0.79 64.0] x_vg y_vg1
+lassign [mirror 0.79 65.2] x_vg y_vg2
+set x_rfin 35.5
+hwire m3 $y_vg1 [expr {$x_vg - 0.5}] [expr {$x_rfin + 0.3}] 0.6
+stack $x_rfin $y_vg1 m3 m4
+lassign [cs -2.45 5.88] x_g y_g
+set y_rfin [expr {$y_g + 2.3}]
+vwire m4 $x_rfin $bottom $y_vg1
+hwire m4 $y_rfin $x_rfin [expr {$x_g + 0.25}]
+vwire m4 $x_g $y_g $y_rfin
+
+# G2
+# VG2 crosses Cg2 on metal 5 and drops onto the gate strap of M2, beside
+# the MIM, because a cut over the MIM's own contacts is refused.
+set x_g2 36.9
+hwire m3 $y_vg2 [expr {$x_vg - 0.5}] [expr {$x_g2 + 0.3}] 0.6
+stack $x_g2 $y_vg2 m3 m5
+lassign [cg -3.0 5.88] x_cgg y_cgg
+path m5 1.6 [list $x_g2 $y_vg2 $x_cgg $y_vg2 $x_cgg $y_cgg]
+stack $x_cgg $y_cgg m4 m5
+
+# D1
+# M1's drain leaves on metal 2 and climbs to metal 5 beside its cell. C4's
+# top plates are joined by a metal 4 strip that stands out below and above
+# the column, so D1 meets it there on metal 4, off the MIM, and carries on
+# from the top end to the edge for L5.
+lassign [cs 11.2 3.9] x_d y_d
+set x_d1 70.6
+set y_d1 55.0
+hwire m2 $y_d $x_d [expr {$x_d1 + 0.3}] 0.6
+stack $x_d1 $y_d m2 m5
+lassign [cg 9.35 9.8] x_c4 y_c4
+path m5 1.6 [list $x_d1 $y_d $x_d1 $y_d1 $x_c4 $y_d1]
+stack $x_c4 $y_d1 m4 m5
+vwire m4 $x_c4 $y_d1 [expr {$y_c4 + 0.3}] 0.5
+lassign [cg 9.35 57.6] x_c4 y_c4_top
+vwire m4 $x_c4 [expr {$y_c4_top - 0.3}] $top 0.5
+
+# S2
+# The bottom plate column of C4 is on metal 4 at its right side.
+lassign [cg 21.9 57.6] x_s2 y_s2
+vwire m4 $x_s2 [expr {$y_s2 - 1.0}] $top 0.5
+
+# D2
+# M2's drain strap runs on to the right inside the common-gate cell. Metal 5
+# then goes down to the bottom edge for Lload, and a branch meets Cout's top
+# plate strip from below on metal 4.
+lassign [cg 10.2 1.7] x_m2d y_m2d
+set x_d2 92.0
+set y_d2 -0.3
+hwire m2 $y_m2d $x_m2d [expr {$x_d2 + 0.3}] 1.4
+stack $x_d2 $y_m2d m2 m5
+vwire m5 $x_d2 $bottom $y_m2d 1.6
+path m5 1.6 [list $x_d2 $y_d2 $cout_strip $y_d2]
+stack $cout_strip $y_d2 m4 m5
+vwire m4 $cout_strip $y_d2 [expr {$cout_bottom + 0.5}] 0.5
+
+# RFOUT
+# Cout's bottom plate column leaves on metal 4 to the bottom edge.
+vwire m4 [expr {$cout_right - 0.26}] $bottom [expr {$cout_bottom + 2.0}] 0.5
+
+# S1
+# The source strap of M1 is on metal 3. It drops to the bottom edge for Ls.
+lassign [cs 7.6 1.7] x_s1 y_s1
+vwire m3 $x_s1 $bottom $y_s1 0.6
+
+# VB AND VDD
+# Each RF cell's p-well ring (B) and n-well ring (NW) are reached at their
+# metal 1 ports and joined in the corridor, VB on metal 4 towards the
+# ladder and VDD on metal 4 towards its pin.
+lassign [cs 4.6 -1.1] x y
+stack $x $y m1 m4
+vwire m4 $x $y $vb_y
+set vb_x1 $x
+lassign [cs 3.4 -2.83] x y
+stack $x $y m1 m4
+vwire m4 $x $y $vdd_y
+set vdd_x1 $x
+lassign [cg 3.6 -1.1] x y
+stack $x $y m1 m3
+vwire m3 $x $vb_y $y 0.4
+stack $x $vb_y m3 m4
+lassign [cg 2.4 -2.83] x y
+stack $x $y m1 m3
+vwire m3 $x $vdd_y $y 0.4
+stack $x $vdd_y m3 m4
+
+set x_gap 99.6
+hwire m4 $vdd_y $vdd_x1 $x_gap
+stack $x_gap $vdd_y m3 m4
+vwire m3 $x_gap $bottom $vdd_y 0.6
+
+# The ladder's VB is on metal 4 at its top edge.
+lassign [ladder 46.9 96.3] x_vb y_vb
+set y_over [expr {$top + 1.5}]
+hwire m4 $vb_y $vb_x1 [expr {$x_gap + 1.0}]
+vwire m4 [expr {$x_gap + 1.0}] $vb_y $y_over
+hwire m4 $y_over [expr {$x_gap + 1.0}] $x_vb
+vwire m4 $x_vb $y_vb $y_over
+
+# VSS
+# One metal 2 bar along the bottom edge joins the substrate rings of every
+# leaf. The rings also tap the substrate, so this is the one VSS.
+hwire m2 $vss_y 0.0 [lindex [ladder 94.0 0] 0] 1.6
+lassign [mirror 0.5 5.0] x y
+vwire m3 $x $vss_y $y 0.6
+stack $x $vss_y m2 m3
+lassign [cs 4.0 -4.6] x y
+vwire m1 $x $vss_y $y 0.6
+stack $x $vss_y m1 m2
+lassign [cg -35.8 7.5] x_cgvss y
+vwire m3 $x_cgvss $vss_y $y 0.6
+stack $x_cgvss $vss_y m2 m3
+lassign [ladder 93.9 28.8] x y
+set x_lvss [expr {$x + 1.0}]
+hwire m3 $y [expr {$x - 0.3}] [expr {$x_lvss + 0.3}] 1.0
+vwire m3 $x_lvss $vss_y $y 0.6
+stack $x_lvss $vss_y m2 m3
+
+# PORTS
+set index 1
+lassign [mirror 5.6 116.0] x_iref y
+foreach {name layer x1 y1 x2 y2} [list \
+    RFIN  m4 [expr {$x_rfin - 0.25}] $bottom [expr {$x_rfin + 0.25}] [expr {$bottom + 1.0}] \
+    S1    m3 [expr {$x_s1 - 0.3}] $bottom [expr {$x_s1 + 0.3}] [expr {$bottom + 1.0}] \
+    D1    m4 [expr {$x_c4 - 0.25}] [expr {$top - 1.0}] [expr {$x_c4 + 0.25}] $top \
+    S2    m4 [expr {$x_s2 - 0.25}] [expr {$top - 1.0}] [expr {$x_s2 + 0.25}] $top \
+    D2    m5 [expr {$x_d2 - 0.8}] $bottom [expr {$x_d2 + 0.8}] [expr {$bottom + 1.0}] \
+    RFOUT m4 [expr {$cout_right - 0.51}] $bottom [expr {$cout_right - 0.01}] [expr {$bottom + 1.0}] \
+    VDD   m3 [expr {$x_gap - 0.3}] $bottom [expr {$x_gap + 0.3}] [expr {$bottom + 1.0}] \
+    VDD18 m3 {*}[ladder 93.665 88.4] {*}[ladder 94.065 89.0] \
+    VSS   m2 0.0 [expr {$vss_y - 0.8}] 2.0 [expr {$vss_y + 0.8}] \
+    IREF  m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $top \
+    B2    m3 {*}[ladder 93.665 96.0] {*}[ladder 94.065 96.4] \
+    B1    m3 {*}[ladder 93.665 94.0] {*}[ladder 94.065 94.4] \
+    B0    m3 {*}[ladder 93.665 92.0] {*}[ladder 94.065 92.4] \
+] {
+    pin $name $index $layer $x1 $y1 $x2 $y2
+    incr index
+}
+
+# SAVE
+# Only the core and Cout are written, so the leaves stay as their own scripts left them.
+cellname delete (UNNAMED)
+save [instance list celldef cout]
+select top cell
+save rovfbb_core
+gds write rovfbb_core
+lef write rovfbb_core -hide
+quit -noprompt
