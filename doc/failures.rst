@@ -73,8 +73,12 @@ Ladder top tap
 A top tap of 0.38 V at 1.80 V is 0.399 V at 1.89 V. The res_high_po mismatch of
 a 30-sample run (0.39 mV sigma at code 7) would then take the largest sample
 over the 0.4 V bound. The string is 97 equal units, and code 7 sits at 20 units,
-which is 0.371 V at 1.80 V. The ``vb7_mismatch`` row reads 0.3906 V at most over
-60 samples at ff_cold and ff_hot.
+which is 0.371 V at 1.80 V. On the folded layout the ``vb7_mismatch`` row reads
+0.3910 V at most over 60 samples at ff_cold and ff_hot (``signoff sim
+signoff/rovfbb.toml ladder`` at each corner, extracted ladder). The one-row
+layout read 0.3906 V. The nominal taps did not move. The extracted netlist now
+lists 120 units in another order, so each sample's draws land on other units,
+which we take to be the cause (not isolated further).
 
 Doubled labels in the ladder schematic
 --------------------------------------
@@ -146,6 +150,12 @@ Layout of the ladder
 - The ladder's own testbench runs from VDD18 alone, and signoff refuses a deck
   that ignores the corner's core rail unless the row says why. The row
   ``vb7_alone`` gives that reason.
+- The first folded drawing took the string's VSS end to the port only through
+  the guard ring's local interconnect, about 75 ohm per um of its 0.17 um
+  strip, and the plates of the VB capacitors the same way. LVS matched and
+  every simulation held, because the extraction is capacitance only. The ring
+  now carries a metal1 frame over its contacts, and a metal3 strap joins the
+  string's VSS end, the plates and the VSS port.
 
 S21 against the passive corner
 ------------------------------

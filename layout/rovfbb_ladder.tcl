@@ -19,10 +19,8 @@ proc via {type below above x y {s 0.4} {m 0.1}} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Place a kit device with its centre at (x, y).
-proc place {device name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
+# Move a placed cell so that its centre is at (x, y).
+proc centre {name x y} {
     select cell $name
     set unit [cif scale out]
     lassign [box values] x1 y1 x2 y2
@@ -31,6 +29,13 @@ proc place {device name x y args} {
     move e ${dx}um
     move n ${dy}um
     select clear
+}
+
+# Place a kit device with its centre at (x, y).
+proc place {device name x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    centre $name $x $y
 }
 
 proc hwire {layer y x1 x2 {w 0.4}} {
@@ -47,65 +52,123 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# RESISTOR STRING
-# One array of 99 equal units in one guard ring: unit 0 and unit 98 are
-# dummies, units 1 to 97 form the string. The pitch, the pad rows and the
-# guard ring rows below are the generator's for a 5.73 um wide unit, with
-# the array's lower left corner at the origin.
+# RESISTOR ARRAY
+# 15 columns by 8 rows of equal units in one guard ring, drawn by one call
+# and so in one orientation, with a dummy at both ends of every row. The
+# string runs 13 units a row and folds at the row ends, from VSS at the top
+# left (next to the switch tree) to VDD18 in the bottom row, whose seven
+# spare units are dummies too. Pitches and pad rows are the generator's for
+# a 5.73 um unit, with the guard ring's lower left contact at the origin.
+set columns 15
+set rows 8
+set per_row 13
 set pitch 6.21
-set row_x0 3.43         ;# centre of unit 0
-set row_cy 5.28
-set ring_bottom 0.0     ;# centres of the guard ring's contact rows
-set ring_top 10.56
-place sky130_fd_pr__res_high_po_5p73 RSTRING [expr {$row_x0 + 49 * $pitch}] $row_cy \
-    l 5.265 nx 99
+set row_pitch 9.95
+set ring_right 93.8
+set ring_top 80.21
+place sky130_fd_pr__res_high_po_5p73 RSTRING [expr {$ring_right / 2}] [expr {$ring_top / 2}] \
+    l 5.265 nx $columns m $rows
+set cell_right [expr {$ring_right + 0.265}]
+set end_col [expr {$columns - 1}]
 
-proc unit_x {i} { return [expr {$::row_x0 + $i * $::pitch}] }
-set pad_top {7.99 9.83}
-set pad_bot {0.73 2.57}
+proc unit_x {col} { return [expr {3.43 + $col * $::pitch}] }
+proc row_y {row} { return [expr {5.28 + $row * $::row_pitch}] }
+proc pad_y {row side} { return [expr {[row_y $row] + ($side eq "top" ? 3.63 : -3.63)}] }
 
-# Serpentine straps: node k sits between units k and k+1, on the top pads
-# for odd k and on the bottom pads for even k.
-proc node_y {k} {
-    if {$k % 2} { return [expr {([lindex $::pad_top 0] + [lindex $::pad_top 1]) / 2}] }
-    return [expr {([lindex $::pad_bot 0] + [lindex $::pad_bot 1]) / 2}]
+# Unit u of the string (1 is on VSS): its place, and the pad it leaves by.
+# Within a row the string enters the odd units at the top pad.
+proc unit_col {u} {
+    set s [expr {($u - 1) / $::per_row}]
+    set j [expr {($u - 1) % $::per_row + 1}]
+    return [expr {$s % 2 ? $::per_row + 1 - $j : $j}]
 }
-for {set k 0} {$k < 97} {incr k} {
-    set pads [expr {$k % 2 ? $pad_top : $pad_bot}]
-    rect metal1 [unit_x $k] [lindex $pads 0] [unit_x [expr {$k + 1}]] [lindex $pads 1]
+proc unit_row {u} { return [expr {$::rows - 1 - ($u - 1) / $::per_row}] }
+proc exit_side {u} { return [expr {(($u - 1) % $::per_row) % 2 ? "top" : "bot"}] }
+
+# Node k sits between units k and k + 1, node 0 between unit 1 and the
+# dummy beside it.
+proc node_x {k} {
+    set left [expr {$k ? [unit_col $k] : 0}]
+    return [expr {([unit_x $left] + [unit_x [unit_col [expr {$k + 1}]]]) / 2}]
+}
+proc node_y {k} { return [expr {$k ? [pad_y [unit_row $k] [exit_side $k]] : [pad_y [unit_row 1] top]}] }
+
+# Straps and the jumpers between rows
+set n_units 97
+for {set k 1} {$k < $n_units} {incr k} {
+    set col [unit_col $k]
+    set row [unit_row $k]
+    if {$k % $per_row} {
+        set y [node_y $k]
+        hwire metal1 $y [unit_x $col] [unit_x [unit_col [expr {$k + 1}]]] 1.84
+    } else {
+        rect metal1 [expr {[unit_x $col] - 1.0}] [expr {[pad_y [expr {$row - 1}] top] - 0.92}] \
+            [expr {[unit_x $col] + 1.0}] [expr {[pad_y $row bot] + 0.92}]
+    }
 }
 
-# Dummies: both pads on VSS, tied to the guard ring below.
-foreach i {0 98} {
-    set x [unit_x $i]
-    rect metal1 [expr {$x - 1}] -0.2 [expr {$x + 1}] [lindex $pad_top 1]
-    rect viali [expr {$x - 0.8}] [expr {$ring_bottom - 0.085}] [expr {$x + 0.8}] [expr {$ring_bottom + 0.085}]
+# Node 0 is the string's VSS end: unit 1's top pad joins the dummy beside it.
+hwire metal1 [node_y 0] [unit_x 0] [unit_x 1] 1.84
+
+# Guard ring: a metal1 frame over its contacts all round, so that the
+# dummies, the substrate taps and VSS meet on metal and not on local
+# interconnect.
+rect metal1 -0.2 -0.2 0.3 [expr {$ring_top + 0.21}]
+rect metal1 [expr {$ring_right - 0.3}] -0.2 [expr {$ring_right + 0.2}] [expr {$ring_top + 0.21}]
+rect metal1 -0.2 -0.2 [expr {$ring_right + 0.2}] 0.3
+rect metal1 -0.2 [expr {$ring_top - 0.21}] [expr {$ring_right + 0.2}] [expr {$ring_top + 0.21}]
+foreach x [list 0 $ring_right] {
+    rect viali [expr {$x - 0.085}] 1.0 [expr {$x + 0.085}] [expr {$ring_top - 1.0}]
+}
+foreach y [list 0 $ring_top] {
+    rect viali 1.0 [expr {$y - 0.085}] [expr {$ring_right - 1.0}] [expr {$y + 0.085}]
+}
+
+# Dummies: every pad on VSS. The end dummies reach the frame, and the spare
+# units of the bottom row join the dummy in column 0.
+for {set row 0} {$row < $rows} {incr row} {
+    foreach side {top bot} {
+        set y [pad_y $row $side]
+        rect metal1 -0.2 [expr {$y - 0.92}] [unit_x 0] [expr {$y + 0.92}]
+        rect metal1 [unit_x $end_col] [expr {$y - 0.92}] [expr {$ring_right + 0.2}] [expr {$y + 0.92}]
+    }
+}
+set last_col [unit_col $n_units]
+foreach side {top bot} {
+    set y [pad_y 0 $side]
+    rect metal1 [unit_x 0] [expr {$y - 0.92}] [expr {[unit_x [expr {$last_col - 1}]] + 2.845}] [expr {$y + 0.92}]
 }
 
 # TAP BUS
-# Eight metal3 tracks above the row, one per code, run from the tap to its
-# switch. Track 0 starts on the VSS node between unit 0 and unit 1.
+# Eight metal3 tracks over the top row, one per code, run from each tap to
+# its switch. The tap vias sit along their straps clear of the switch drops,
+# and node 20 rises straight into MT0_7.
 set taps {0 1 2 3 4 6 9 20}
-proc tap_track {c} { return [expr {12.0 + $c}] }
-proc node_x {k} { return [expr {[unit_x $k] + $::pitch / 2}] }
+set tap_via_x {2 17.3 6 45.0 20 43.0}
+proc tap_track {c} { return [expr {72.0 + $c}] }
 for {set c 0} {$c < 8} {incr c} {
     set k [lindex $taps $c]
-    set x [node_x $k]
+    set x [expr {[dict exists $tap_via_x $k] ? [dict get $tap_via_x $k] : [node_x $k]}]
     set y [node_y $k]
     via via1 metal1 metal2 $x $y 0.26 0.04
     vwire metal2 $x $y [tap_track $c]
     via via2 metal2 metal3 $x [tap_track $c]
+    dict set tap_x $c $x
 }
 
 # SWITCH TREE
-# Fourteen pass devices in one row, in tree order, so that each middle node
-# stays local. Outer diffusions (joined by metal2) go up, the middle one
-# goes down, and the gate comes out of the top contact.
-set tree_y 25.0
-set tree_x0 140.0
+# Fourteen pass devices in one row above the array, in tree order, so that
+# each middle node stays local. Outer diffusions (joined by metal2) go up,
+# the middle one goes down, and the gate comes out of the top contact.
+set tree_y 84.2
+set tree_x0 4.5
 set tree_pitch 3.5
-set track_m1 20.0
-set track_up {m0 31.0 VB 32.0 B0N 33.0 B0 34.0 B1N 35.0 B1 36.0 B2N 37.0 B2 38.0}
+set track_m1 81.0
+set track_up {}
+foreach net {m0 VB B0N B0 B1N B1 B2N B2} offset {5 6 7 8 9 10 11 12} {
+    dict set track_up $net [expr {$tree_y + $offset}]
+}
+set cell_top [expr {[dict get $track_up B2] + 0.3}]
 set tree {
     MT0_0 m0 tap0 B0N   MT0_1 m0 tap1 B0   MT1_0 m0 m1 B1N
     MT0_2 m0 tap2 B0N   MT0_3 m0 tap3 B0   MT1_1 m0 m1 B1   MT2_0 VB m1 B2N
@@ -121,6 +184,10 @@ foreach {name outer middle gate} $tree {
     # The generator alternates the gate contacts of the two fingers at
     # L 0.15, so a poly bar above the diffusion joins the fingers.
     rect poly [expr {$x - 0.315}] [expr {$y + 2.09}] [expr {$x + 0.2}] [expr {$y + 2.26}]
+
+    # guard ring down to the frame
+    rect viali [expr {$x + 0.68}] [expr {$y - 2.87}] [expr {$x + 1.08}] [expr {$y - 2.7}]
+    rect metal1 [expr {$x + 0.62}] [expr {$ring_top - 0.21}] [expr {$x + 1.12}] [expr {$y - 2.66}]
 
     # outer diffusions
     foreach side {-0.48 0.48} {
@@ -158,7 +225,7 @@ foreach {name outer middle gate} $tree {
 # Tap tracks: from each tap to its level 0 switch.
 for {set c 0} {$c < 8} {incr c} {
     set x [lindex [dict get $ends MT0_$c] 0]
-    hwire metal3 [tap_track $c] [node_x [lindex $taps $c]] $x
+    hwire metal3 [tap_track $c] [dict get $tap_x $c] $x
 }
 
 # Middle nodes: m0_j joins MT0_2j, MT0_2j+1 and MT1_j, m1_k joins MT1_2k,
@@ -172,27 +239,27 @@ foreach {first last} {MT1_0 MT2_0 MT1_2 MT2_1} {
 }
 
 # INVERTERS
-# One column per bit: nfet below, pfet above, gates joined by metal1 in
-# between, output on metal1 beside it.
-set inv_x0 195.0
+# One column per bit after the tree: nfet below, pfet above, gates joined
+# by metal1 in between, output on metal1 beside it.
+set inv_x0 55.5
 set inv_pitch 4.0
-set inv_yn 22.0
-set inv_yp 26.0
-set vss_rail 19.6
-set vdd_rail 28.2
-set vdd_x 207.5
+set inv_yn 82.5
+set inv_yp 86.5
+set vdd_rail [expr {$inv_yp + 2.2}]
+set vdd_x [unit_x $end_col]
 foreach bit {B0 B1 B2} k {0 1 2} {
     set x [expr {$inv_x0 + $k * $inv_pitch}]
     place sky130_fd_pr__nfet_01v8 MIN_$bit $x $inv_yn w 0.42 l 0.15 nf 1
     place sky130_fd_pr__pfet_01v8 MIP_$bit $x $inv_yp w 0.84 l 0.15 nf 1
 
-    # sources to the guard rings, rings to the rails
+    # sources to the guard rings, the nfet ring down to the array's ring,
+    # the pfet ring up to the VDD18 rail
     rect metal1 [expr {$x - 0.95}] [expr {$inv_yn - 0.2}] [expr {$x - 0.105}] [expr {$inv_yn + 0.2}]
     rect viali [expr {$x - 0.875}] [expr {$inv_yn - 0.15}] [expr {$x - 0.705}] [expr {$inv_yn + 0.15}]
     rect metal1 [expr {$x - 0.95}] [expr {$inv_yp - 0.3}] [expr {$x - 0.105}] [expr {$inv_yp + 0.3}]
     rect viali [expr {$x - 0.875}] [expr {$inv_yp - 0.2}] [expr {$x - 0.705}] [expr {$inv_yp + 0.2}]
     rect viali [expr {$x - 0.4}] [expr {$inv_yn - 1.08}] [expr {$x + 0.4}] [expr {$inv_yn - 0.91}]
-    rect metal1 [expr {$x - 0.45}] $vss_rail [expr {$x + 0.45}] [expr {$inv_yn - 0.88}]
+    rect metal1 [expr {$x - 0.45}] [expr {$ring_top - 0.21}] [expr {$x + 0.45}] [expr {$inv_yn - 0.88}]
     rect viali [expr {$x - 0.4}] [expr {$inv_yp + 1.165}] [expr {$x + 0.4}] [expr {$inv_yp + 1.335}]
     rect metal1 [expr {$x - 0.45}] [expr {$inv_yp + 1.135}] [expr {$x + 0.45}] $vdd_rail
 
@@ -214,10 +281,11 @@ foreach bit {B0 B1 B2} k {0 1 2} {
     via via2 metal2 metal3 $xo [dict get $track_up ${bit}N]
 }
 
-# Gate tracks: from the first switch on each bit to its inverter.
+# Gate tracks: from the first switch on each bit to its inverter, and on
+# to the right edge for the bit's port.
 foreach bit {B0 B1 B2} k {0 1 2} {
     set x [expr {$inv_x0 + $k * $inv_pitch}]
-    foreach net [list $bit ${bit}N] xend [list $x [expr {$x + 0.7}]] {
+    foreach net [list $bit ${bit}N] xend [list $cell_right [expr {$x + 0.7}]] {
         set xs $xend
         dict for {name end} $ends {
             if {[lindex $end 3] eq $net} { set xs [expr {min($xs, [lindex $end 0] + 0.24)}] }
@@ -226,56 +294,66 @@ foreach bit {B0 B1 B2} k {0 1 2} {
     }
 }
 
-# Rails: VSS drops to the guard ring of the row, VDD18 comes from the top
-# of unit 97 along the row.
-hwire metal1 $vss_rail [expr {$inv_x0 - 2.0}] [expr {$inv_x0 + 2 * $inv_pitch + 0.45}]
-vwire metal1 [expr {$inv_x0 - 2.0}] 10.3 $vss_rail 0.5
-rect viali [expr {$inv_x0 - 2.2}] [expr {$ring_top - 0.085}] [expr {$inv_x0 - 1.8}] [expr {$ring_top + 0.085}]
+# VDD18: from the string's top pad in the bottom row along the bottom row,
+# up over the right dummies to the inverters' rail.
+set vdd_y [node_y $n_units]
+via via1 metal1 metal2 [unit_x $last_col] $vdd_y 0.26 0.04
+hwire metal2 $vdd_y [unit_x $last_col] $vdd_x 1.0
+vwire metal2 $vdd_x $vdd_y $vdd_rail 1.0
 hwire metal1 $vdd_rail [expr {$inv_x0 - 0.45}] [expr {$vdd_x + 0.25}]
-vwire metal1 $vdd_x 11.1 $vdd_rail 0.5
-set x97 [unit_x 97]
-hwire metal1 11.3 $vdd_x [expr {$x97 + 1.0}] 0.5
-rect metal1 [expr {$x97 - 1.0}] [lindex $pad_top 0] [expr {$x97 + 1.0}] 11.55
+via via1 metal1 metal2 $vdd_x $vdd_rail 0.26 0.04
+via via2 metal2 metal3 $vdd_x $vdd_rail
+hwire metal3 $vdd_rail $vdd_x $cell_right 0.6
 
 # VB DECOUPLING
-# Four 25 um units, bottom plates (metal3) joined on VSS, top plates
-# (metal4) on VB through a bar above them.
-set cap_x0 225.5
-set cap_pitch 28.0
-set cap_y 25.7
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$cap_x0 + $k * $cap_pitch}]
-    place sky130_fd_pr__cap_mim_m3_1 CB[expr {$k + 1}] $x $cap_y w 25 l 25
-    rect metal4 [expr {$x - 5}] [expr {$cap_y + 12.0}] [expr {$x + 5}] [expr {$cap_y + 14.8}]
-    if {$k < 3} {
-        rect metal3 [expr {$x + 13.0}] [expr {$cap_y - 12.7}] [expr {$x + $cap_pitch - 13.0}] [expr {$cap_y + 12.7}]
-    }
+# Four 25 um units over the middle rows, in two columns of two. The left
+# column is mirrored so that both bottom plate contacts face out and the
+# top plates face each other across a metal4 filler that carries VB up to
+# the tree and the top edge. Bottom plates (metal3) on VSS. The columns sit
+# 27.4 um apart for the 0.84 um MIM spacing; from a column's centre its
+# metal3 ends 13.43 um out and its top plate 13.035 um on the inner side.
+set cap_y 40.0
+set cap_left 33.2
+set cap_right 60.6
+place sky130_fd_pr__cap_mim_m3_1 CB12 $cap_left $cap_y w 25 l 25 nx 1 ny 2
+select cell CB12
+sideways
+centre CB12 $cap_left $cap_y
+place sky130_fd_pr__cap_mim_m3_1 CB34 $cap_right $cap_y w 25 l 25 nx 1 ny 2
+rect metal3 [expr {$cap_left + 13.43}] [expr {$cap_y - 26.0}] [expr {$cap_right - 13.43}] [expr {$cap_y + 26.0}]
+set vb_x [expr {($cap_left + $cap_right) / 2}]
+rect metal4 [expr {$cap_left + 13.035}] [expr {$cap_y - 25.6}] [expr {$cap_right - 13.035}] $cell_top
+via via3 metal3 metal4 $vb_x [dict get $track_up VB]
+hwire metal3 [dict get $track_up VB] \
+    [expr {[lindex [dict get $ends MT2_0] 0] - 0.48}] [expr {[lindex [dict get $ends MT2_1] 0] - 0.48}]
+
+# VSS: a metal3 strap over the left dummies from the string's VSS end down
+# to the plates, which carries the port. The string's 50 uA leaves by it,
+# and the plates reach the frame on both sides.
+set vss_top [pad_y [unit_row 1] top]
+set vss_bar [pad_y 5 top]
+set vss_right [pad_y 2 top]
+rect metal3 -0.265 [expr {$vss_bar - 1.0}] 2.6 [expr {$vss_top + 0.92}]
+rect metal3 2.6 [expr {$vss_bar - 1.0}] [expr {$cap_left - 13.0}] [expr {$vss_bar + 1.0}]
+rect metal3 [expr {$cap_right + 13.0}] [expr {$vss_right - 1.0}] [expr {$ring_right + 0.2}] [expr {$vss_right + 1.0}]
+foreach {x y} [list 1.5 $vss_top 1.5 $vss_bar [expr {$ring_right - 0.2}] $vss_right] {
+    via via1 metal1 metal2 $x $y 0.26 0.04
+    via via2 metal2 metal3 $x $y
 }
-hwire metal4 [expr {$cap_y + 14.3}] [expr {$cap_x0 - 5}] [expr {$cap_x0 + 3 * $cap_pitch + 5}] 1.0
-
-# VB reaches the first top plate from the left on metal4.
-set vb_y [dict get $track_up VB]
-hwire metal3 $vb_y [expr {[lindex [dict get $ends MT2_0] 0] - 0.48}] [expr {$vdd_x + 2.0}]
-via via3 metal3 metal4 [expr {$vdd_x + 2.0}] $vb_y
-hwire metal4 $vb_y [expr {$vdd_x + 2.0}] [expr {$cap_x0 - 12.0}] 1.0
-
-# VSS of the plates: one stack down to the guard ring of the row.
-vwire metal3 $cap_x0 10.3 [expr {$cap_y - 12.0}] 1.0
-via via2 metal2 metal3 $cap_x0 $ring_top
-via via1 metal1 metal2 $cap_x0 $ring_top 0.26 0.04
-rect viali [expr {$cap_x0 - 0.2}] [expr {$ring_top - 0.085}] [expr {$cap_x0 + 0.2}] [expr {$ring_top + 0.085}]
 
 # PORTS
-set x0 [unit_x 0]
-pin VDD18 1 metal1 [expr {$x97 - 0.8}] 10.0 [expr {$x97 + 0.8}] 11.4
-pin VSS 2 metal1 [expr {$x0 - 0.8}] 3.0 [expr {$x0 + 0.8}] 7.0
+# VDD18 and the bits on the right edge, VSS on the left edge beside the
+# string's VSS end, VB on the top edge on metal4.
+set edge [expr {$cell_right - 0.4}]
+pin VDD18 1 metal3 $edge [expr {$vdd_rail - 0.3}] $cell_right [expr {$vdd_rail + 0.3}]
+pin VSS 2 metal3 -0.265 [expr {$vss_top - 0.92}] 0.135 [expr {$vss_top + 0.92}]
 foreach bit {B2 B1 B0} index {3 4 5} {
     set y [dict get $track_up $bit]
-    set x [expr {$inv_x0 + [string index $bit 1] * $inv_pitch - 1.0}]
-    pin $bit $index metal3 [expr {$x - 0.4}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+    pin $bit $index metal3 $edge [expr {$y - 0.2}] $cell_right [expr {$y + 0.2}]
 }
-pin VB 6 metal4 [expr {$cap_x0 - 5}] [expr {$cap_y + 13.8}] $cap_x0 [expr {$cap_y + 14.8}]
+pin VB 6 metal4 [expr {$cap_left + 13.035}] [expr {$cell_top - 0.4}] [expr {$cap_right - 13.035}] $cell_top
 
+cellname delete (UNNAMED)
 select top cell
 writeall force
 gds write rovfbb_ladder

@@ -4,7 +4,9 @@ import sys
 
 import pya
 
-WIDTH = 800
+WIDTH = 800     # px, at least
+DETAIL = 13     # px per um, at least
+LONGEST = 1600  # px on either side, at most
 LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
@@ -21,10 +23,14 @@ def render(cell):
         view.load_layer_props(str(LAYERS))
     view.max_hier()
 
+    # A wide cell gets more than WIDTH, so that its smallest shapes stay visible
     box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(str(png), WIDTH, height, 0, 0, 0, box, False)
-    print(f"{png}: {WIDTH} x {height} px, {png.stat().st_size // 1024} kB")
+    scale = max(WIDTH / box.width(), DETAIL)
+    scale = min(scale, LONGEST / max(box.width(), box.height()))
+    width = round(scale * box.width())
+    height = max(1, round(scale * box.height()))
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
+    print(f"{png}: {width} x {height} px, {png.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":

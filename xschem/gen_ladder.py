@@ -216,8 +216,9 @@ for k, (x, y) in enumerate(cap_pos):
     lab("VSS", x, y + 30)
 
 # LAYOUT
-text("Drawn in layout/rovfbb_ladder.tcl: the units in one row with a dummy unit at each end, "
-     "both dummy ends on VSS. Netgen drops the dummies as shorted devices, so they are not "
+text("Drawn in layout/rovfbb_ladder.tcl: the units folded into 8 rows of 15 in one orientation, "
+     "a dummy unit at each row end and the 7 spare units of the last row as dummies, every "
+     "dummy end on VSS. Netgen drops the dummies as shorted devices, so they are not "
      "drawn here. The extracted netlist carries the wiring capacitance, so this schematic "
      "has no wire estimates.", CX - 100, CY + 350)
 
