@@ -51,10 +51,10 @@ proc stack {x y from to} {
     }
 }
 
-# A drawn leaf with its own origin at (x, y).
-proc leaf {cell x y} {
+# A drawn leaf with its own origin at (x, y), mirrored left to right if asked.
+proc leaf {cell x y {orientation 0}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -81,6 +81,8 @@ set bottom -2.5
 set vss_y -1.5
 set vb_y 18.6
 set vdd_y 20.4
+set cout_x 113.0
+set cout_y 9.0
 
 proc cs {x y} { return [list [expr {$::cs_x + $x}] [expr {$::cs_y + $y}]] }
 proc cg {x y} { return [list [expr {$::cg_x + $x}] [expr {$::cg_y + $y}]] }
@@ -91,10 +93,7 @@ proc mirror {x y} { return [list [expr {34.54 - $x}] [expr {0.21 + $y}]] }
 leaf rovfbb_cs $cs_x $cs_y
 leaf rovfbb_cg $cg_x $cg_y
 leaf rovfbb_ladder $ladder_x $ladder_y
-leaf rovfbb_mirror 0.21 0.21
-select cell [lindex [instance list children] end]
-sideways
-select clear
+leaf rovfbb_mirror 34.54 0.21 h
 
 # COUT
 # The generator's bottom plate contact column sits on the right, at metal 4.
@@ -103,12 +102,12 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cout w 15 l 15
 select cell cout
 set unit [cif scale out]
 lassign [box values] x1 y1 x2 y2
-move e [expr {112.0 - ($x1 + $x2) / 2.0 * $unit}]um
-move n [expr {9.0 - ($y1 + $y2) / 2.0 * $unit}]um
+move e [expr {$cout_x - ($x1 + $x2) / 2.0 * $unit}]um
+move n [expr {$cout_y - ($y1 + $y2) / 2.0 * $unit}]um
 lassign [box values] x1 y1 x2 y2
 set cout_right [expr {$x2 * $unit}]
 set cout_bottom [expr {$y1 * $unit}]
-set cout_strip [expr {112.0 - 0.73}]
+set cout_strip [expr {$cout_x - 0.73}]
 select clear
 
 # RFIN
@@ -218,7 +217,7 @@ vwire m4 $x_vb $y_vb $y_over
 # One metal 2 bar along the bottom edge joins the substrate rings of every
 # leaf. The rings also tap the substrate, so this is the one VSS.
 hwire m2 $vss_y 0.0 [lindex [ladder 94.0 0] 0] 1.6
-lassign [mirror 0.5 5.0] x y
+lassign [mirror 34.04 5.0] x y
 vwire m3 $x $vss_y $y 0.6
 stack $x $vss_y m2 m3
 lassign [cs 4.0 -4.6] x y
@@ -227,9 +226,9 @@ stack $x $vss_y m1 m2
 lassign [cg -35.8 7.5] x_cgvss y
 vwire m3 $x_cgvss $vss_y $y 0.6
 stack $x_cgvss $vss_y m2 m3
-lassign [ladder 93.9 28.8] x y
-set x_lvss [expr {$x + 1.0}]
-hwire m3 $y [expr {$x - 0.3}] [expr {$x_lvss + 0.3}] 1.0
+# The ladder's VSS strap stands on metal 3 along its left edge, so the
+# drop runs on inside the strap up to the port.
+lassign [ladder 1.0 78.56] x_lvss y
 vwire m3 $x_lvss $vss_y $y 0.6
 stack $x_lvss $vss_y m2 m3
 
@@ -258,9 +257,8 @@ foreach {name layer x1 y1 x2 y2} [list \
 # SAVE
 # Only the core and Cout are written, so the leaves stay as their own scripts left them.
 cellname delete (UNNAMED)
-save [instance list celldef cout]
 select top cell
-save rovfbb_core
+writeall force rovfbb_core [instance list celldef cout]
 gds write rovfbb_core
 lef write rovfbb_core -hide
 quit -noprompt

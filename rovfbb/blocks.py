@@ -59,13 +59,14 @@ def cout_size(text):
     found = re.findall(r"^xcout\s+D2\s+RFOUT\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)",
                        text, re.I | re.M)
     if len(found) != 1:
-        raise ValueError("no single Cout instance (xcout D2 RFOUT cap_mim_m3_1) in the top level")
+        raise ValueError("no single Cout instance (xcout D2 RFOUT cap_mim_m3_1) in the core")
     return tuple(spice_number(value) for value in found[0])
 
 
 def top_level():
     text = (ROOT / "lna/rovfbb_lna.sp").read_text()
-    return {"coils": bench.coil_values(text), "wires": wire_caps(text), "cout": cout_size(text)}
+    core = (ROOT / "lna/rovfbb_core.sp").read_text()
+    return {"coils": bench.coil_values(text), "wires": wire_caps(text), "cout": cout_size(core)}
 
 
 # DECKS

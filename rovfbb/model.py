@@ -102,6 +102,10 @@ def network(p, frequency):
     n["z_source"] = RS + 1 / (1j * w * p.cdc) + 1j * w * p.lg + 2 * math.pi * F0 * p.lg / p.q_lg
     n["y_gate_node"] = 1 / n["z_source"] + 1j * w * (p.cpad_in + p.wire["RFIN"]) + p.choke[k]
 
+    # source nodes: Ls and L4 with the wires from the core to them
+    n["y_s1"] = coil["xls"] + 1j * w * p.wire["S1"]
+    n["y_s2"] = coil["xl4"] + 1j * w * p.wire["S2"]
+
     # output L-match: Lload at D2, Cout in series, pad and 50 ohm at RFOUT
     y_rfout = 1 / RS + 1j * w * (p.cpad_out + p.wire["RFOUT"])
     y_arm = cout[0, 0] - cout[0, 1] * cout[1, 0] / (cout[1, 1] + y_rfout)
@@ -110,7 +114,7 @@ def network(p, frequency):
 
     # common-gate input with its drain load: Y_in2 = y_ss - y_sd y_ds / (y_dd + Y_D2)
     n["y_in2"] = cg["y_ss"] - cg["y_sd"] * cg["y_ds"] / n["y_d2"]
-    n["y_s2_outer"] = coil["xl4"] + n["y_in2"]
+    n["y_s2_outer"] = n["y_s2"] + n["y_in2"]
 
     # interstage: C4 in series into S2 against L5 at D1
     n["z_branch"] = 1 / (1j * w * cg["c4"]) + 1 / n["y_s2_outer"]
@@ -118,7 +122,7 @@ def network(p, frequency):
 
     # M1's output with Ls under it and the source at its gate
     cell = p.cs_y[k]
-    around = cell[np.ix_([0, 2], [0, 2])] + np.diag([n["y_gate_node"], coil["xls"]])
+    around = cell[np.ix_([0, 2], [0, 2])] + np.diag([n["y_gate_node"], n["y_s1"]])
     n["y_o1"] = cell[1, 1] - cell[1, [0, 2]] @ np.linalg.solve(around, cell[[0, 2], 1])
     n["y_d1_outer"] = n["y_d1_load"] - 1 / n["z_branch"] + n["y_o1"]
 
@@ -148,7 +152,7 @@ def network(p, frequency):
 def input_stage(p, n, currents):
     """vg, vs1, vd1 for currents (A) injected into G, S1 and D1."""
     k = n["k"]
-    y_external = np.diag([n["y_gate_node"], p.coil["xls"][k], n["y_d1_load"]])
+    y_external = np.diag([n["y_gate_node"], n["y_s1"], n["y_d1_load"]])
     cell = p.cs_y[k][np.ix_([0, 2, 1], [0, 2, 1])]          # ports in the order G, S, D
     return np.linalg.solve(cell + y_external, np.asarray(currents, dtype=complex))
 
@@ -157,7 +161,7 @@ def output_stage(p, n, current_s2, current_d2):
     """vs2, vd2 for currents injected into S2 and D2."""
     k = n["k"]
     cg = {name: value[k] for name, value in p.cg.items()}
-    y_s2 = p.coil["xl4"][k] + 1 / (1 / (1j * n["w"] * cg["c4"]) + 1 / n["y_d1_outer"])
+    y_s2 = n["y_s2"] + 1 / (1 / (1j * n["w"] * cg["c4"]) + 1 / n["y_d1_outer"])
     y_d2 = n["y_d2"] - cg["y_dd"]
     determinant = (cg["y_ss"] + y_s2) * (cg["y_dd"] + y_d2) - cg["y_sd"] * cg["y_ds"]
     vs2 = ((cg["y_dd"] + y_d2) * current_s2 - cg["y_sd"] * current_d2) / determinant

@@ -41,7 +41,7 @@ def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12
             "y_ss": zeros + g2, "y_sd": zeros, "y_ds": zeros - g2, "y_dd": zeros},
         coil={"xls": 1 / (1j * W * LS), "xl5": zeros + l5_conductance, "xl4": zeros + 1e-12,
               "xlload": zeros + 1e-12},
-        cout=cout, wire={"RFIN": 0.0, "RFOUT": 0.0, "D1": 0.0, "D2": 0.0},
+        cout=cout, wire={"RFIN": 0.0, "RFOUT": 0.0, "S1": 0.0, "D1": 0.0, "S2": 0.0, "D2": 0.0},
         choke=zeros, choke_noise=0.0, m1_noise=m1_noise, m1_gate_noise=0.0, m2_noise=0.0,
         m1_taylor=m1_taylor, m2_taylor=(-g2, 0.0, 0.0),
         lg=LG, cdc=1.0, cpad_in=0.0, cpad_out=0.0,
@@ -159,6 +159,7 @@ def test_spice_numbers_and_top_level():
     top = blocks.top_level()
     assert top["coils"]["xls"] == pytest.approx(2.13e-9)
     assert top["wires"]["RFIN"] == pytest.approx(20e-15)
+    assert top["cout"] == pytest.approx((15.0, 15.0))
     with pytest.raises(ValueError):
         blocks.wire_caps("* no wires here\n")
 
