@@ -214,6 +214,41 @@ Layout of the mirror
   (0.7325 against 0.7337 V) and 3.1 mV below at ff_cold. With it, S21 at tt
   fell from 13.194 to 13.148 dB (``signoff sim signoff/rovfbb.toml sparam
   --corner tt`` before and after the mirror's layout was configured), and the
-  row ``s21_typ_check`` reads -0.046 dB against its 0.05 dB bound. The trim
-  target S21_TYP (13.1945 dB in ``rovfbb/trim.py``) is still the one taken with
-  the schematic mirror; ``make trim-target`` would set it from the drawn one.
+  row ``s21_typ_check`` read -0.046 dB against its 0.05 dB bound. ``make
+  trim-target``, run once the core was assembled, set S21_TYP to 13.139 dB at
+  code 2 from the extracted core.
+
+Layout of the core
+------------------
+
+- The first core script saved with ``writeall force``, which wrote the leaves
+  and the kit's MOS cells again from the core's session. The MOS cells came
+  back without ``magscale 1 2``, their li and contact edges moved by 5 nm, and
+  the next DRC found li widths of 0.16 um inside M1 and M2, in the core and in
+  ``rovfbb_cs`` alone, since both read the same build folder. The script now
+  writes only the core and its Cout cell, and a clean build passes.
+- ``sideways`` after ``getcell`` turned no instance, so the mirror stayed the
+  right way round with its gate ports facing away from the RF cells. The VG1
+  route then ended on the mirror's VSS metal, and LVS reported RFIN shorted to
+  VSS. The mirror is now placed mirrored by ``getcell``'s own orientation
+  argument.
+- A via4 onto the top plate of C4, Cg2 or Cout is refused, because it
+  overlaps the MIM cell's own contacts. D1 and D2 meet the top plates through
+  the metal 4 strip that stands out of each MIM column, and G2 lands on M2's
+  gate stack beside Cg2.
+- The ladder's VSS strap runs on metal 3 along its left edge, and the first
+  VSS drop ran 0.1 um beside it (met3.2). The drop now runs inside the strap.
+  Cout then stood 1.3 um from that drop, under the 1.34 um of capm.11, and
+  moved 1 um to the right.
+
+Antenna check output
+--------------------
+
+Run as ``magic -dnull -noconsole``, ``antennacheck`` prints no line for a
+violation. It ends with "antennacheck finished." either way and records each
+violation as a feedback area. A check that read the output for violation
+lines would pass a gate carrying a 100 x 97 um metal 1 plate, which the test
+case ``tests/cases/antenna_gate_plate.tcl`` draws. ``tools/antenna.tcl`` clears
+the feedback before the check and prints the count and each entry after it,
+and ``tools/antenna_check.py`` fails on any entry, on a missing count and on a
+run that did not finish.
