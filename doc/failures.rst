@@ -229,7 +229,7 @@ Layout of the core
   writes only the core and its Cout cell, and a clean build passes.
 - ``sideways`` after ``getcell`` turned no instance, so the mirror stayed the
   right way round with its gate ports facing away from the RF cells. The VG1
-  route then ended on the mirror's VSS metal, and LVS reported RFIN shorted to
+  route then ended on the mirror's far edge, and LVS reported RFIN shorted to
   VSS. The mirror is now placed mirrored by ``getcell``'s own orientation
   argument.
 - A via4 onto the top plate of C4, Cg2 or Cout is refused, because it
