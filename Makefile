@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout antenna layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,10 @@ build/layout/rovfbb_core.mag: $(DRAWN:%=build/layout/%.mag)
 # signoff leaves antennas out, so Magic's own check runs on the core.
 antenna: layout
 	python3 tools/antenna_check.py rovfbb_core
+
+# The datasheet's pin table is generated from the core's LEF.
+pins: layout
+	python3 tools/pin_table.py
 
 # The pictures in doc/ are generated from the GDS.
 layout-png: layout

@@ -76,7 +76,7 @@ set cg_y 57.2
 set ladder_x 101.265
 set ladder_y 20.0
 set mirror_w 34.75
-set top 116.46
+set top 116.51        ;# top edge of the common-gate cell
 set bottom -2.5
 set vss_y -1.5
 set vb_y 18.6
@@ -205,13 +205,13 @@ hwire m4 $vdd_y $vdd_x1 $x_gap
 stack $x_gap $vdd_y m3 m4
 vwire m3 $x_gap $bottom $vdd_y 0.6
 
-# The ladder's VB is on metal 4 at its top edge.
-lassign [ladder 46.9 96.3] x_vb y_vb
-set y_over [expr {$top + 1.5}]
+# The ladder's VB strip rises on metal 4 to its top edge, over the switch
+# tree, where nothing else of the ladder is on metal 4. VB climbs the gap
+# beside the common-gate cell and meets the strip there.
+lassign [ladder 46.9 88.0] x_vb y_vb
 hwire m4 $vb_y $vb_x1 [expr {$x_gap + 1.0}]
-vwire m4 [expr {$x_gap + 1.0}] $vb_y $y_over
-hwire m4 $y_over [expr {$x_gap + 1.0}] $x_vb
-vwire m4 $x_vb $y_vb $y_over
+vwire m4 [expr {$x_gap + 1.0}] $vb_y [expr {$y_vb + 0.25}]
+hwire m4 $y_vb [expr {$x_gap + 1.0}] [expr {$x_vb + 0.25}]
 
 # VSS
 # One metal 2 bar along the bottom edge joins the substrate rings of every
@@ -233,8 +233,10 @@ vwire m3 $x_lvss $vss_y $y 0.6
 stack $x_lvss $vss_y m2 m3
 
 # PORTS
+# The mirror's IREF bus ends 0.05 um under the core's top edge.
 set index 1
 lassign [mirror 5.6 116.0] x_iref y
+rect m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $top
 foreach {name layer x1 y1 x2 y2} [list \
     RFIN  m4 [expr {$x_rfin - 0.25}] $bottom [expr {$x_rfin + 0.25}] [expr {$bottom + 1.0}] \
     S1    m3 [expr {$x_s1 - 0.3}] $bottom [expr {$x_s1 + 0.3}] [expr {$bottom + 1.0}] \

@@ -17,21 +17,31 @@ def rows(text=LEF):
 
 
 def test_positions_are_taken_from_the_lower_left_corner():
-    # ORIGIN 10 -5 moves the pin of B0 (RECT 110 5 112 9) to a centre at (121, 2).
-    layer, x, y, width, height = rows()["B0"]
+    # ORIGIN 10 -5 moves the pin of B0 (RECT 110 5 112 9) to 120 0 122 4, on the bottom edge.
+    layer, *rect, edge = rows()["B0"]
     assert layer == "metal 4"
-    assert (x, y, width, height) == pytest.approx((121.0, 2.0, 2.0, 4.0))
+    assert rect == pytest.approx([120.0, 0.0, 122.0, 4.0])
+    assert edge == "bottom"
+
+
+def test_edges_in_each_direction():
+    size = (200.0, 150.0)
+    assert pin_table.edges((0.0, 20.0, 2.0, 30.0), size) == "left"
+    assert pin_table.edges((198.0, 20.0, 200.0, 30.0), size) == "right"
+    assert pin_table.edges((50.0, 148.0, 52.0, 150.0), size) == "top"
+    assert pin_table.edges((50.0, 20.0, 52.0, 30.0), size) == "inside"
+    assert pin_table.edges((0.0, 0.0, 2.0, 150.0), size) == "left and bottom and top"
 
 
 def test_largest_shape_stands_for_the_pin_in_either_order():
-    assert rows()["RFIN"][:3] == ("metal 3", pytest.approx(3.0), pytest.approx(20.0))
+    assert rows()["RFIN"][:3] == ("metal 3", pytest.approx(0.0), pytest.approx(15.0))
     small_first = LEF.replace(
         "      LAYER met3 ;\n        RECT -10.000 20.000 -4.000 30.000 ;\n      LAYER met4 ;\n"
         "        RECT -10.000 5.000 -8.000 9.000 ;\n",
         "      LAYER met4 ;\n        RECT -10.000 5.000 -8.000 9.000 ;\n      LAYER met3 ;\n"
         "        RECT -10.000 20.000 -4.000 30.000 ;\n")
     assert small_first != LEF
-    assert rows(small_first)["RFIN"][:3] == ("metal 3", pytest.approx(3.0), pytest.approx(20.0))
+    assert rows(small_first)["RFIN"][:3] == ("metal 3", pytest.approx(0.0), pytest.approx(15.0))
 
 
 def test_size_is_read():
