@@ -27,6 +27,8 @@ ROWS = {  # row: label, limit, format
     "ladder_current": ("ladder current (uA)", "printed", ".1f"),
     "body_current": ("body current at 70 C (uA)", "printed", ".1e"),
     "gate_bias": ("RF gate bias (V)", "printed", ".3f"),
+    "gate_settle": ("gate bias settling, 10 pF DC block (us)", "<= 5", ".2f"),
+    "gate_settle_bound": ("gate bias settling, 11 pF DC block (us)", "<= 5", ".2f"),
     "iip3": ("IIP3, least over the codes, model (dBm)", ">= -13", ".1f"),
     "model_s21": ("model S21 error, largest over the codes (dB)", "<= 0.75", ".3f"),
 }
