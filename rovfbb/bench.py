@@ -193,15 +193,23 @@ def vb_loaded(corner, code):
     return printed(spice.run(deck, corner.folder, f"body_{code}"), "v_b")
 
 
+def body_current_ua(v_open, r_th, v_b):
+    """Current out of the ladder's tap into both p-wells, from its Thevenin source."""
+    if not r_th > 0:
+        raise ValueError(f"ladder source resistance {r_th} ohm is not positive")
+    return 1e6 * (v_open - v_b) / r_th
+
+
 def body(corner):
     code, _ = trim_die(corner)
     v_open, r_th = ladder_alone(corner, code)
     v_b = vb_loaded(corner, code)
-    v_open7, _ = ladder_alone(corner, 7)
+    v_open7, r_th7 = ladder_alone(corner, 7)
     v_b7 = vb_loaded(corner, 7)
     return {
         "code": code,
-        "i_body_ua": 1e6 * (v_open - v_b) / r_th,
+        "i_body_ua": body_current_ua(v_open, r_th, v_b),
+        "i_body7_ua": body_current_ua(v_open7, r_th7, v_b7),
         "vb_droop_mv": 1e3 * (v_open - v_b),
         "vb7_droop_mv": 1e3 * (v_open7 - v_b7),
         "r_th_kohm": r_th / 1e3,

@@ -90,3 +90,16 @@ def test_peak_at_the_sweep_edge_fails():
     import numpy as np
     with pytest.raises(ValueError):
         bench.peak_frequency(np.array([1e9, 2e9, 3e9]), np.array([3.0, 2.0, 1.0]))
+
+
+# BODY CURRENT
+def test_body_current_known_answer():
+    # 0.38 V open, 8 kOhm source, 0.37 V under load: 1.25 uA into the p-wells
+    assert bench.body_current_ua(0.38, 8e3, 0.37) == pytest.approx(1.25)
+    assert bench.body_current_ua(0.37, 8e3, 0.38) == pytest.approx(-1.25)
+
+
+@pytest.mark.parametrize("r_th", [0.0, -8e3, float("nan")])
+def test_body_current_without_a_source_resistance_fails(r_th):
+    with pytest.raises(ValueError):
+        bench.body_current_ua(0.38, r_th, 0.37)
