@@ -46,6 +46,26 @@ The figures come from ``signoff run signoff/rovfbb.toml`` (folders
 ``rovfbb_cs``, ``rovfbb_cg`` and ``rovfbb_ladder`` are extracted, and the
 mirror is a schematic.
 
+Codes left at each end
+----------------------
+
+The corners use the trim range to both ends. The table below counts, for
+each corner, the codes of the range left below and above the pick, and gives
+the S21 change that the end code makes from the pick. It comes from the same
+run and is written by the same ``make doc-tables``.
+
+.. include:: generated/trim_ends.rst
+
+Four corners pick code 6 (ss_cold, ss_hot, tt_rc_high and ff_rc_high), and
+three pick code 0 (ff_hot, ff_cold and tt_rc_low). At ff, code 0 still reads
+0.06 dB over S21_TYP, so a die faster than the ff corner has no code left to
+lower its gain and keeps what it reads at code 0. At the top, a die slower
+than ss can still pick code 7, but only once code 6 leaves it 0.49 dB or
+more below S21_TYP (half of the 0.98 dB step at ss), and code 7 is an
+extrapolation of the device models (``doc/datasheet.rst``). Note that tt
+leaves 0.19 dB below its pick and 0.62 dB above it, so the typical die is
+not centred in the range.
+
 Untrimmed and trimmed spread
 ----------------------------
 

@@ -225,6 +225,39 @@ def trim_table(run, corners=CORNERS, target=None, typical_code=None):
     return list_table(run, caption, rows)
 
 
+# TRIM RANGE LEFT AT EACH END
+def trim_ends(s21, code, inner=bench.INNER_CODES):
+    """Codes of the trim range left below and above the pick, and the S21 change to each end."""
+    inner = list(inner)
+    missing = [str(index) for index in inner if index not in s21]
+    if missing:
+        raise TableError(f"no S21 for code {', '.join(missing)}")
+    if code not in s21:
+        raise TableError(f"no S21 for the picked code {code}")
+    for index in (*inner, code):
+        if not math.isfinite(s21[index]):
+            raise TableError(f"S21 of code {index} is not finite")
+    below = [index for index in inner if index < code]
+    above = [index for index in inner if index > code]
+    return {"below": len(below), "above": len(above),
+            "down_db": s21[below[0]] - s21[code] if below else 0.0,
+            "up_db": s21[above[-1]] - s21[code] if above else 0.0}
+
+
+def trim_ends_table(run, corners=CORNERS, target=None, typical_code=None):
+    low, high = min(bench.INNER_CODES), max(bench.INNER_CODES)
+    rows = [["corner", "code picked", "codes below", f"S21 change to code {low} (dB)",
+             "codes above", f"S21 change to code {high} (dB)"]]
+    for row in trim_rows(run, corners, target, typical_code):
+        ends = trim_ends(row["s21"], row["code"])
+        rows.append([row["corner"], str(row["code"]), str(ends["below"]), f"{ends['down_db']:+.2f}",
+                     str(ends["above"]), f"{ends['up_db']:+.2f}"])
+    caption = (f"Trim codes left at each end of the range (codes {low} to {high}) and the S21 change "
+               f"they give from the picked code, at {bench.TRIM_TEMP:g} C, {bench.TRIM_VDD:.2f} V and "
+               f"{bench.TRIM_VDD18:.2f} V")
+    return list_table(run, caption, rows)
+
+
 # CORNER RESULTS
 def model_figures(run, corner):
     path = corner_folder(run, "model", corner) / "command.log"
@@ -280,6 +313,7 @@ def iip3_code(run, corners=CORNERS):
 
 TABLES = {  # option: builder, file
     "trim": (trim_table, "trim_table.rst"),
+    "trim_ends": (trim_ends_table, "trim_ends.rst"),
     "corners": (corner_results, "corner_results.rst"),
     "iip3": (iip3_code, "iip3_code.rst"),
 }

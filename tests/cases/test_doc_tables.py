@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 
@@ -149,6 +150,51 @@ def test_main_fails_without_model_folders(tmp_path):
     out = tmp_path / "out"
     assert doc_tables.main([str(run), "--only", "corners", "--out", str(out)]) == 1
     assert not out.exists()
+
+
+# TRIM RANGE LEFT AT EACH END
+RAMP_DB = dict(enumerate([12.0, 12.25, 12.5, 12.75, 13.0, 13.25, 13.5, 14.5]))
+
+
+def test_trim_ends_known_answer():
+    ends = doc_tables.trim_ends(RAMP_DB, 2)
+    assert ends == {"below": 2, "above": 4, "down_db": pytest.approx(-0.5), "up_db": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("code, below, above", [(0, 0, 6), (6, 6, 0)])
+def test_trim_ends_at_either_end(code, below, above):
+    ends = doc_tables.trim_ends(RAMP_DB, code)
+    assert (ends["below"], ends["above"]) == (below, above)
+    assert ends["down_db"] == pytest.approx(12.0 - RAMP_DB[code])
+    assert ends["up_db"] == pytest.approx(13.5 - RAMP_DB[code])
+
+
+def test_trim_ends_leave_code_7_out():
+    ends = doc_tables.trim_ends(RAMP_DB, 7)
+    assert (ends["below"], ends["above"]) == (7, 0)
+    assert ends["down_db"] == pytest.approx(-2.5)
+    assert ends["up_db"] == 0.0
+
+
+@pytest.mark.parametrize("s21", [{**RAMP_DB, 4: math.nan}, {c: v for c, v in RAMP_DB.items() if c != 0}])
+def test_trim_ends_garbled_sweep_fails(s21):
+    with pytest.raises(TableError):
+        doc_tables.trim_ends(s21, 2)
+
+
+def test_trim_ends_table_both_orders(tmp_path):
+    # tt picks code 3 and ss_hot code 2, so the two ends swap sizes between the rows.
+    run = trim_run(tmp_path, TRIM_DB, CORNER_DB, TARGET, {"tt": 3, "ss_hot": 2})
+    text = doc_tables.trim_ends_table(run, ["tt", "ss_hot"], TARGET, TYPICAL_CODE)
+    cells = table_cells(text)
+    assert cells["tt"] == ["3", "3", "-0.90", "3", "+0.90"]
+    assert cells["ss_hot"] == ["2", "2", "-0.60", "4", "+1.20"]
+
+
+def test_trim_ends_table_refuses_a_disagreeing_bench_record(tmp_path):
+    run = trim_run(tmp_path, TRIM_DB, CORNER_DB, TARGET, {"tt": 2})
+    with pytest.raises(TableError, match="picked code 2"):
+        doc_tables.trim_ends_table(run, ["tt"], TARGET, TYPICAL_CODE)
 
 
 # MODEL LOG
