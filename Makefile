@@ -55,10 +55,13 @@ test: packages netlists
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-# One typical two-tone run on the schematic, beside the model at the same corner.
+# Two-tone transients on the extracted layout beside the model. One corner at a
+# time, so the bench's own two ngspice runs are all that load the machine.
 two-tone: packages netlists layout
-	signoff sim benches/two_tone.toml two_tone --corner tt --schematic
-	signoff sim $(CONFIG) model --corner tt --schematic
+	signoff sim -j 1 benches/two_tone.toml two_tone --corner tt,ss_hot,ff_cold --out build/signoff/two_tone
+	signoff sim -j 1 $(CONFIG) model --corner tt,ss_hot,ff_cold --out build/signoff/two_tone_model
+	python3 -m rovfbb.two_tone --compare build/signoff/two_tone/spec/two_tone build/signoff/two_tone_model/spec/model \
+		--corners tt,ss_hot,ff_cold --table doc/generated/two_tone.rst
 
 # Three model sets over the nine corners, about two minutes at two cores.
 error-budget: packages netlists layout

@@ -188,3 +188,26 @@ and the source at its gate. The same equations now give S21 and S11. The
 transfers of the injected currents agree within 1 %, the model's NF is within
 0.01 dB of ``.noise`` at every corner, and S21 within 0.05 dB (bench
 ``model`` in ``signoff run signoff/rovfbb.toml``).
+
+Model IIP3 low at ff_cold
+-------------------------
+
+The model read IIP3 1.5 dB below the two-tone transients at ff_cold (-10.65
+against -9.14 dBm at code 0, ``signoff sim benches/two_tone.toml two_tone
+--corner ff_cold`` on the extracted leaves), 0.8 dB below at tt and level at
+ss_hot. It fitted M1's current against VG alone and M2's against its source
+voltage alone, with the other terminals held, and fed each stage's
+second-order current back through its own controlling voltage only.
+
+M2's drain swings 3.6 to 4.8 times its source, the most at ff_cold, and its
+current has a term of -10.8 mA/V2 in the product of its source and drain
+voltages (ff_cold, code 0) that the fit never saw. On the ff_cold block runs (an
+exploration, not kept) the cross-stage products alone moved the model
+0.6 dB further low, to -11.25 dBm, and adding M2's drain terms brought it
+to -9.40 dBm. M1's drain terms then moved it 0.14 dB, to -9.26 dBm.
+
+The fix fits each device's current to a polynomial in every terminal that
+moves at RF, from a grid of DC sweeps, and solves the second-order currents
+of both devices through one nodal matrix of the amplifier (``doc/model.rst``).
+The model now reads 0.05 to 0.14 dB below the transients at tt, ss_hot and
+ff_cold (``make two-tone``).

@@ -37,13 +37,14 @@ the 10 MHz tone spacing exactly.
      - VG at the gate, VB, drain and source fed through the DC resistance of
        L5 and Ls, each code
      - operating point, Y matrix of G, D and S, drain and gate short-circuit
-       noise, and drain current against VG over 100 mV either side with drain
-       and source held
+       noise, and drain current against VG over 100 mV either side at nine
+       source and nine drain steps over 60 mV either side
    * - ``rovfbb_cg``
      - VG at the gate through an RF choke (Cg2 holds it), VB, S2 and D2 fed
        through L4 and Lload, each code
      - operating point, Y matrix of D1, S2 and D2, drain short-circuit noise,
-       and drain current against the source voltage
+       and drain current against the source voltage at nine drain steps over
+       60 mV either side
 
 The RF terminals are driven through 1 F and fed through 1 H, so each block
 sits at its own DC point while its admittances are read at RF. The body is
@@ -103,40 +104,47 @@ ngspice's summary per device (not kept as a bench), gave 0.18, 0.14, 0.016 to
 IIP3
 ----
 
-A polynomial of degree 6 over 60 mV either side of the bias point gives g1,
-g2 and g3 of M1's drain current against VG and of M2's against its source
-voltage. Each stage's second-order current flows back through its own
-network, at the tone spacing and at 2 f0, which gives
+Each device's drain current is fitted about its operating point by a
+polynomial of degree 6 in the voltages of the terminals that move at RF:
+gate, source and drain for M1 (the body is held at VB), source and drain for
+M2 (gate and body held). The fit keeps the grid points within 60 mV of the
+operating point on every axis. Its second and third-order terms give, for
+each device, a matrix H and a tensor C over its terminal voltages u.
 
-    g3,eff = g3 + (2/3) g2^2 (2 F(dw) + F(2w)),
+The whole amplifier is one nodal matrix of G, S1, D1, S2 and D2, built from
+the same Y matrices and loads as the S21 equations. For two tones of EMF A,
+the second-order currents of both devices (u.H.u* at the tone spacing and
+u.H.u / 2 at 2 f0) flow from drain to source, and the matrix at each of those
+frequencies gives the second-order voltage v at every terminal. Each device
+then carries a current at 2 f1 - f2 of
 
-where F is the controlling voltage (M1's VGS, M2's source voltage) per ampere
-of channel current. The IM3 currents of both stages are carried to the output
-and added as phasors,
+    A^3 ((3/4) C(u, u, u*) + u.H.v(dw) + u*.H.v(2w)),
 
-    IM3 = (3/4) (g3,eff1 |vgs|^2 vgs T1 + g3,eff2 |vs2|^2 vs2 T2),
+with u and v per volt of EMF. Both currents go back into the matrix at f0,
+and the intercept is the EMF at which the third-order output A^3 vout3 is as
+large as the fundamental A vout. IIP3 is the available power A^2 / (8 Rs).
 
-with vgs and vs2 per volt of source EMF and T1, T2 the output volts per ampere
-of channel current. The EMF of each tone at the intercept is A^2 = (4/3)
-|vout| / |IM3|, and IIP3 is the available power A^2 / (8 Rs).
-
-``model_params.csv`` also gives each stage alone. In the same run at tt, code
-0, M1 alone
-would give -3.5 dBm and M2 alone -9.2 dBm. M2's IM3
-is mostly its g2 at 2 f0 against the 50 ohm of S2 at 4.88 GHz, so the second
-stage sets IIP3 and the sum reads -9.9 dBm. The reference paper's equation
-(20), (2/3) (g1/g3) / Re(Zin) for M1 alone, reads +4.6 dBm, 14 dB high,
-because it leaves out Q_in squared (1.44 here) and the second stage.
+This holds each stage's own second-order feedback, the mixing of one stage's
+second-order voltage with the other's fundamental, and the drain-voltage
+terms of both devices. The drain terms matter for M2, whose drain swings 3.6
+(ss_hot) to 4.8 (ff_cold) times its source at f0, so they move the model
+most at ff. ``model_params.csv`` also gives each stage alone, with the
+other device linear. In ``make two-tone`` at tt, code 0, M1 alone
+would give -3.8 dBm and M2 alone -7.4 dBm, and both together read -9.3 dBm.
+The reference paper's equation (20), (2/3) (g1/g3) / Re(Zin) for M1 alone,
+reads +5.0 dBm, 14 dB high, because it leaves out Q_in squared (1.44 here)
+and the second stage.
 
 Agreement with the transistors
 ------------------------------
 
 From ``signoff run signoff/rovfbb.toml``, on the extracted core:
 
-- Row ``model_s21``: the largest |model S21 - transistor S21| at 2.44 GHz over
-  the eight codes is 0.041 dB (ss_rc_low), 0.034 dB at tt, against 0.75 dB.
-- Row ``iip3``: the least model IIP3 over the eight codes is -10.65 dBm
-  (ff_cold, code 0), -9.88 dBm at tt, against -13 dBm. Code 0 is the lowest at
+- Row ``model_s21``: the largest difference between model and transistor S21
+  at 2.44 GHz over the eight codes is 0.041 dB (ss_rc_low), 0.034 dB at tt,
+  against 0.75 dB.
+- Row ``iip3``: the least model IIP3 over the eight codes is -9.90 dBm
+  (ss_cold, code 0), -9.25 dBm at tt, against -13 dBm. Code 0 is the lowest at
   every corner.
 - At the picked code, the model's NF is within 0.01 dB of ``.noise`` on the
   whole amplifier, and its S11 at 2.44 GHz within 0.27 dB of the transistors'
@@ -148,50 +156,36 @@ IIP3 against code (``doc/iip3_code.png``).
 Two-tone check
 --------------
 
-``make two-tone`` runs ``signoff sim benches/two_tone.toml two_tone --corner tt
---schematic`` and then ``signoff sim signoff/rovfbb.toml model --corner tt
---schematic``, both on the schematic at tt. The two-tone bench
-(``rovfbb/two_tone.py``) drives tones at 2.435 and 2.445 GHz from a 50 ohm
-source at -55 to -35 dBm per tone, settles 100 ns and reads a 200 ns coherent
-window. It uses the weaker fundamental and the stronger IM3 product at each
-level. A run 20 dB lower puts the numerical floor 60 dB under the smallest IM3
-used. Transient devices are noiseless in ngspice, which does not matter for
-this check.
+``make two-tone`` runs the two-tone bench (``rovfbb/two_tone.py``) on the
+extracted leaves at tt, ss_hot and ff_cold, then the bench ``model`` at the
+same corners, and sets the two side by side with ``python3 -m rovfbb.two_tone
+--compare``, which fails when they differ by more than 1 dB. The corners are
+run one at a time, with two transients in parallel (about 23 minutes in all).
 
-.. list-table::
-   :header-rows: 1
+The bench drives tones at 2.435 and 2.445 GHz from a 50 ohm source at -55 to
+-35 dBm per tone, settles 100 ns and reads a 200 ns coherent window. It uses
+the weaker fundamental and the stronger IM3 product at each level, and fails
+when the IM3 slope is more than 0.05 from 3 or the fundamental's more than
+0.02 from 1. The fundamental compresses near -25 dBm a tone (slope 0.92 to
+0.94 in design review R31), so the sweep stops at -35 dBm. A run 20 dB lower puts the numerical floor 60 dB
+under the smallest IM3 used. Transient devices are noiseless in ngspice,
+which does not matter for this check. The mirror is a schematic.
 
-   * - code
-     - two-tone IIP3 (dBm)
-     - IM3 slope
-     - fundamental slope
-     - model IIP3 (dBm)
-     - model less two-tone (dB)
-   * - 0
-     - -9.56
-     - 3.006
-     - 0.997
-     - -10.34
-     - -0.78
-   * - 2 (typical)
-     - -9.32
-     - 3.007
-     - 0.997
-     - -10.15
-     - -0.83
+.. include:: generated/two_tone.rst
 
-The model reads 0.8 dB low at both codes, which is within the 1 dB that the
-design review asks, and on the safe side of the ``iip3`` row. The fit leaves
-out the drain-voltage swing of both devices (Av of M1 is 0.84) and the body
-node. We also evaluated M1's second-order current at 2 f0 carried through C4
-into M2's g2, from the block runs of the extracted core at tt, code 0. Added
-alone it moves the model 0.7 dB further down, so it is left out until the
-drain-swing terms are fitted with it.
+The model reads 0.05 to 0.14 dB below the transients at all three corners and
+both codes, on the safe side of the ``iip3`` row. It has no nonlinear
+capacitance, and the fit's degree and span move it little. Degrees 5 to 8
+over 60 mV, and 5 and 6 over 45 mV, moved the model by 0.06 dB at most at
+ff_cold (exploration runs on the same block sweeps, not kept).
 
 Planted fault
 -------------
 
 ``tests/faults/iref_decade_low.patch`` enters the reference as 0.01 mA where
-0.10 mA is meant. Its ``[[fault]]`` reruns row ``iip3``, which must fail. At tt
-the bench ``model`` (``signoff sim signoff/rovfbb.toml model --corner tt``,
-extracted leaves) then reads -18.1 dBm at code 0, with M1 at 0.20 mA.
+0.10 mA is meant. Its ``[[fault]]`` reruns row ``iip3``, which must fail. In
+the fault run of ``signoff run signoff/rovfbb.toml`` (extracted leaves), M1
+runs at 0.20 mA at tt, code 0, and the row fails at five of the nine corners,
+down to -14.96 dBm at ff_cold. At tt it reads -13.51 dBm (code 6). There M1
+alone would give -17.1 dBm at code 0, and M2's IM3 partly cancels it, so the
+fault fails by a smaller margin than M1 alone suggests.

@@ -195,23 +195,32 @@ def cs_stage(corner, vg, vb, r_ls, r_l5):
 
 
 def cs_sweeps(corner, vg, vb, stage):
-    # Drain and source held at their operating points, so the fit sees M1 alone.
+    # M1 against G, S1 and D1
     circuit = "\n".join(["xcs g d s b vdd 0 rovfbb_cs", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
                          f"Vg g 0 dc {vg:.6g}", "Vd d 0 dc 0", "Vs s 0 dc 0"])
     control = []
     for code in CODES:
-        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd dc = {stage[code]['vd']:.6g}",
-                    f"alter vs dc = {stage[code]['vs']:.6g}",
-                    sweep_line("vg", vg),
-                    "let id = -i(vd)", spice.wrdata_lines(f"model_cs_sweep_{code}.txt", ["id"])]
-    deck = block_deck(corner, "rovfbb model: M1 drain current against gate voltage", circuit,
-                      "\n".join(control))
+        control.append(f"alter vb dc = {vb[code]:.6g}")
+        for step_s, source in enumerate(OFFSETS):
+            for step_d, drain in enumerate(OFFSETS):
+                control += [f"alter vs dc = {stage[code]['vs'] + source:.6g}",
+                            f"alter vd dc = {stage[code]['vd'] + drain:.6g}",
+                            sweep_line("vg", vg), "let id = -i(vd)",
+                            spice.wrdata_lines(f"model_cs_sweep_{code}_{step_s}_{step_d}.txt", ["id"])]
+    deck = block_deck(corner, "rovfbb model: M1 drain current against gate, source and drain",
+                      circuit, "\n".join(control))
     spice.run(deck, corner.folder, "model_cs_sweep")
-    return {code: read_sweep(corner.folder / f"model_cs_sweep_{code}.txt", vg) for code in CODES}
+    sweeps = {}
+    for code in CODES:
+        parts = [(read_sweep(corner.folder / f"model_cs_sweep_{code}_{step_s}_{step_d}.txt", vg), (source, drain))
+                 for step_s, source in enumerate(OFFSETS) for step_d, drain in enumerate(OFFSETS)]
+        sweeps[code] = stack_sweeps(parts)
+    return sweeps
 
 
 SWEEP_SPAN = 0.1
 SWEEP_STEP = 0.002
+OFFSETS = np.linspace(-0.06, 0.06, 9)      # outer steps of the grids, V from the operating point
 
 
 def sweep_line(source, center):
@@ -226,6 +235,16 @@ def read_sweep(path, center):
     if len(voltage) != expected:
         raise spice.SpiceError(f"{path}: {len(voltage)} sweep points where {expected} were asked")
     return {"v": voltage - center, "i": data["id"]}
+
+
+def stack_sweeps(parts):
+    """One table of terminal voltages (swept one first) and currents from sweeps at fixed outer steps."""
+    voltages, currents = [], []
+    for sweep, outer in parts:
+        count = len(sweep["v"])
+        voltages.append(np.column_stack([sweep["v"], *(np.full(count, value) for value in outer)]))
+        currents.append(sweep["i"])
+    return {"v": np.vstack(voltages), "i": np.concatenate(currents)}
 
 
 # COMMON-GATE STAGE
@@ -256,20 +275,23 @@ def cg_stage(corner, vg, vb, vd1, r_l4, r_lload):
             "id": values[f"id_{code}"], "vd": values[f"vd_{code}"], "vs": values[f"vs_{code}"],
             "y": read_admittance(corner.folder, f"model_cg_{code}", ["d1", "s2", "d2"]),
             "drain_noise": noise_density(corner.folder, f"model_cg_{code}_drain.txt")}
+    # M2 against S2 and D2
     circuit = "\n".join(["xcg d1 s2 g d2 b vdd 0 rovfbb_cg", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
                          f"Vg g 0 dc {vg:.6g}", "Vd d2 0 dc 0", "Vs s2 0 dc 0", "Vd1 d1 0 dc 0"])
     control = []
     for code in CODES:
-        vs = stage[code]["vs"]
-        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd dc = {stage[code]['vd']:.6g}",
-                    f"alter vd1 dc = {vd1[code]:.6g}",
-                    sweep_line("vs", vs),
-                    "let id = -i(vd)", spice.wrdata_lines(f"model_cg_sweep_{code}.txt", ["id"])]
-    deck = block_deck(corner, "rovfbb model: M2 drain current against source voltage", circuit,
+        control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd1 dc = {vd1[code]:.6g}"]
+        for step_d, drain in enumerate(OFFSETS):
+            control += [f"alter vd dc = {stage[code]['vd'] + drain:.6g}",
+                        sweep_line("vs", stage[code]["vs"]), "let id = -i(vd)",
+                        spice.wrdata_lines(f"model_cg_sweep_{code}_{step_d}.txt", ["id"])]
+    deck = block_deck(corner, "rovfbb model: M2 drain current against source and drain", circuit,
                       "\n".join(control))
     spice.run(deck, corner.folder, "model_cg_sweep")
     for code in CODES:
-        stage[code]["sweep"] = read_sweep(corner.folder / f"model_cg_sweep_{code}.txt", stage[code]["vs"])
+        parts = [(read_sweep(corner.folder / f"model_cg_sweep_{code}_{step_d}.txt", stage[code]["vs"]), (drain,))
+                 for step_d, drain in enumerate(OFFSETS)]
+        stage[code]["sweep"] = stack_sweeps(parts)
     return stage
 
 

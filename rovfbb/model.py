@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import math
 import sys
 
@@ -25,14 +26,56 @@ def grid_index(frequency):
 
 
 # TAYLOR COEFFICIENTS
+def monomials(dimension, degree):
+    """Exponents of every monomial in dimension variables up to degree, lowest order first."""
+    return [powers for total in range(degree + 1)
+            for powers in itertools.product(range(total + 1), repeat=dimension) if sum(powers) == total]
+
+
 def taylor(sweep):
-    """g1, g2, g3 of i = I0 + g1 v + g2 v^2 + g3 v^3 about the bias point."""
-    v, i = np.asarray(sweep["v"]), np.asarray(sweep["i"])
-    window = np.abs(v) <= FIT_SPAN + 1e-9
-    if window.sum() < FIT_DEGREE + 3:
+    """Gradient g, matrix H and tensor C of i = I0 + g.v + v.H.v + C(v, v, v) about the bias point.
+
+    The columns of sweep["v"] are the terminal voltages from the bias point, the swept one first.
+    """
+    v = np.asarray(sweep["v"], dtype=float)
+    i = np.asarray(sweep["i"], dtype=float)
+    if v.ndim == 1:
+        v = v[:, np.newaxis]
+    if v.ndim != 2 or len(v) != len(i):
+        raise ValueError("the sweep needs one current for every row of terminal voltages")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise ValueError("the sweep holds a value that is not finite")
+    dimension = v.shape[1]
+    terms = monomials(dimension, FIT_DEGREE)
+    window = np.all(np.abs(v) <= FIT_SPAN + 1e-9, axis=1)
+    if window.sum() < len(terms) + 3:
         raise ValueError("too few sweep points about the bias point for the fit")
-    coefficients = np.polynomial.polynomial.polyfit(v[window], i[window], FIT_DEGREE)
-    return coefficients[1], coefficients[2], coefficients[3]
+
+    # Scaled to the span so that the terms of each order are of one size
+    scaled = v[window] / FIT_SPAN
+    matrix = np.column_stack([np.prod(scaled ** np.array(powers), axis=1) for powers in terms])
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, i[window], rcond=None)
+    if rank < len(terms):
+        raise ValueError("the sweep points do not fix every term of the fit")
+
+    # Each monomial shared evenly over the symmetric entries of its order
+    tensors = {1: np.zeros(dimension), 2: np.zeros((dimension,) * 2), 3: np.zeros((dimension,) * 3)}
+    for powers, value in zip(terms, coefficients):
+        order = sum(powers)
+        if order not in tensors:
+            continue
+        axes = tuple(axis for axis, power in enumerate(powers) for _ in range(power))
+        entries = set(itertools.permutations(axes))
+        for entry in entries:
+            tensors[order][entry] += value / FIT_SPAN ** order / len(entries)
+    return tensors[1], tensors[2], tensors[3]
+
+
+def along(direction, g1, g2, g3):
+    """Taylor tensors of a current that depends on one combination of the terminal voltages."""
+    direction = np.asarray(direction, dtype=float)
+    return (g1 * direction, g2 * np.einsum("i,j", direction, direction),
+            g3 * np.einsum("i,j,k", direction, direction, direction))
 
 
 # M1: HYBRID-PI FROM ITS Y MATRIX (G, D, S; BODY AT AC GROUND)
@@ -166,13 +209,13 @@ def output_stage(p, n, current_s2, current_d2):
 
 
 def transfers(p, n):
-    """Output volts per ampere at each internal point, and the controlling voltages."""
+    """Output volts per ampere at each internal point."""
     out_per_d1 = n["vout"] / n["vd1"]
-    vg, vs1, vd1 = input_stage(p, n, [0, 1, -1])             # M1 channel, D1 to S1
+    _, _, vd1 = input_stage(p, n, [0, 1, -1])                 # M1 channel, D1 to S1
     _, _, vd1_s1 = input_stage(p, n, [0, 1, 0])
     _, _, vd1_d1 = input_stage(p, n, [0, 0, 1])
     _, _, vd1_g = input_stage(p, n, [1, 0, 0])
-    vs2, vd2 = output_stage(p, n, 1, -1)                      # M2 channel, D2 to S2
+    _, vd2 = output_stage(p, n, 1, -1)                        # M2 channel, D2 to S2
     _, vd2_s2 = output_stage(p, n, 1, 0)
     _, vd2_d2 = output_stage(p, n, 0, 1)
     return {
@@ -180,11 +223,9 @@ def transfers(p, n):
         "gate": vd1_g * out_per_d1,
         "s1": vd1_s1 * out_per_d1,
         "m1_channel": vd1 * out_per_d1,
-        "m1_vgs_per_channel": vg - vs1,
         "d1": vd1_d1 * out_per_d1,
         "s2": vd2_s2 * n["out_per_d2"],
         "m2_channel": vd2 * n["out_per_d2"],
-        "m2_vs_per_channel": vs2,
         "d2": vd2_d2 * n["out_per_d2"],
     }
 
@@ -217,33 +258,86 @@ def noise_figure_db(p, frequency, temp_c):
     return 10 * math.log10(1 + sum(noise_shares(p, frequency, temp_c).values()))
 
 
-# IIP3 FROM THE TAYLOR COEFFICIENTS OF BOTH STAGES
-def g3_effective(g2, g3, f_difference, f_second):
-    # second-order products fed back through the stage's own network
-    return g3 + (2 / 3) * g2 ** 2 * (2 * f_difference + f_second)
+# WHOLE AMPLIFIER AS ONE NODAL MATRIX
+G, S1, D1, S2, D2 = range(5)
+DEVICES = {  # device: nodes in the order of its fit, drain, source
+    "m1": ((G, S1, D1), D1, S1),
+    "m2": ((S2, D2), D2, S2),
+}
+
+
+def nodal_matrix(p, n):
+    """Admittance of G, S1, D1, S2 and D2, from the same elements as network()."""
+    k, w = n["k"], n["w"]
+    cg = {name: value[k] for name, value in p.cg.items()}
+    coil = {name: value[k] for name, value in p.coil.items()}
+    c4 = 1j * w * cg["c4"]
+    matrix = np.zeros((5, 5), dtype=complex)
+    matrix[np.ix_([G, D1, S1], [G, D1, S1])] += p.cs_y[k]
+    matrix[np.ix_([D1, S2, D2], [D1, S2, D2])] += np.array([
+        [c4 + 1j * w * cg["c4_plate"], -c4, 0],
+        [-c4, cg["y_ss"] + c4, cg["y_sd"]],
+        [0, cg["y_ds"], cg["y_dd"]]])
+    matrix += np.diag([n["y_gate_node"], coil["xls"], coil["xl5"] + 1j * w * p.wire["D1"],
+                       coil["xl4"], n["y_d2"] - cg["y_dd"]])
+    return matrix
+
+
+def channel_currents(currents):
+    """Node currents of extra channel currents, each flowing from drain to source."""
+    vector = np.zeros(5, dtype=complex)
+    for name, current in currents.items():
+        _, drain, source = DEVICES[name]
+        vector[drain] -= current
+        vector[source] += current
+    return vector
+
+
+def source_nodes(p, n):
+    """Node voltages per volt of source EMF."""
+    drive = np.zeros(5, dtype=complex)
+    drive[G] = 1 / n["z_source"]
+    return np.linalg.solve(nodal_matrix(p, n), drive)
+
+
+# IIP3 FROM THE TAYLOR TENSORS OF BOTH STAGES
+def iip3_devices_dbm(p, devices, frequency=F0):
+    """IIP3 in dBm of available power per tone, with only the named devices nonlinear."""
+    fundamental = network(p, frequency)
+    nodes = source_nodes(p, fundamental)
+    taylors = {"m1": p.m1_taylor, "m2": p.m2_taylor}
+    terminals = {name: list(DEVICES[name][0]) for name in devices}
+    u = {name: nodes[terminals[name]] for name in devices}
+
+    # second-order voltages at the tone spacing and at 2 f0
+    difference = np.linalg.solve(
+        nodal_matrix(p, network(p, SPACING)),
+        channel_currents({name: u[name] @ taylors[name][1] @ np.conj(u[name]) for name in devices}))
+    second = np.linalg.solve(
+        nodal_matrix(p, network(p, 2 * frequency)),
+        channel_currents({name: 0.5 * u[name] @ taylors[name][1] @ u[name] for name in devices}))
+
+    # third-order currents at 2 f1 - f2, per cubed volt of EMF
+    third = {}
+    for name in devices:
+        _, hessian, cubic = taylors[name]
+        here = terminals[name]
+        third[name] = (0.75 * np.einsum("ijk,i,j,k", cubic, u[name], u[name], np.conj(u[name]))
+                       + u[name] @ hessian @ difference[here]
+                       + np.conj(u[name]) @ hessian @ second[here])
+    im3 = np.linalg.solve(nodal_matrix(p, fundamental), channel_currents(third))[D2]
+    if not im3:
+        return math.inf
+    return 10 * math.log10(abs(nodes[D2]) / abs(im3) / (8 * RS) / 1e-3)
 
 
 def iip3_stages_dbm(p, frequency=F0):
     """IIP3 of M1 alone, of M2 alone and of both, in dBm of available power per tone."""
-    n = network(p, frequency)
-    t = transfers(p, n)
-    t_difference = transfers(p, network(p, SPACING))
-    t_second = transfers(p, network(p, 2 * frequency))
-
-    g1, g2, g3 = p.m1_taylor
-    g3_m1 = g3_effective(g2, g3, t_difference["m1_vgs_per_channel"], t_second["m1_vgs_per_channel"])
-    a1, a2, a3 = p.m2_taylor
-    g3_m2 = g3_effective(a2, a3, t_difference["m2_vs_per_channel"], t_second["m2_vs_per_channel"])
-
-    # IM3 at the output per cubed volt of EMF, both stages adding as phasors
-    im3_m1 = 0.75 * g3_m1 * abs(n["vgs"]) ** 2 * n["vgs"] * t["m1_channel"]
-    im3_m2 = 0.75 * g3_m2 * abs(n["vs2"]) ** 2 * n["vs2"] * t["m2_channel"]
-    return tuple(10 * math.log10(abs(n["vout"]) / abs(im3) / (8 * RS) / 1e-3) if im3 else math.inf
-                 for im3 in (im3_m1, im3_m2, im3_m1 + im3_m2))
+    return tuple(iip3_devices_dbm(p, devices, frequency) for devices in (("m1",), ("m2",), ("m1", "m2")))
 
 
 def iip3_dbm(p, frequency=F0):
-    return iip3_stages_dbm(p, frequency)[2]
+    return iip3_devices_dbm(p, ("m1", "m2"), frequency)
 
 
 def figures(p, temp_c):
@@ -272,15 +366,15 @@ def figures(p, temp_c):
         "gm_ms": 1e3 * abs(n["i_d1"]),
         "gm_first_cut_ms": 1e3 * w_t / (2 * w0 * RS),
         "a_int_db": 20 * math.log10(abs(n["a_int"])),
-        "m1_g1_over_g3_v2": p.m1_taylor[0] / p.m1_taylor[2],
-        "m2_g1_over_g3_v2": p.m2_taylor[0] / p.m2_taylor[2],
+        "m1_g1_over_g3_v2": p.m1_taylor[0][0] / p.m1_taylor[2][0, 0, 0],
+        "m2_g1_over_g3_v2": p.m2_taylor[0][0] / p.m2_taylor[2][0, 0, 0],
         "iip3_eq20_dbm": iip3_eq20_dbm(p),
     }
 
 
 def iip3_eq20_dbm(p):
     # The paper's first estimate, (2/3) (g1/g3) / Re(Zin): M1 alone, no Q_in
-    g1, _, g3 = p.m1_taylor
+    g1, g3 = p.m1_taylor[0][0], p.m1_taylor[2][0, 0, 0]
     return 10 * math.log10((2 / 3) * abs(g1 / g3) / RS / 1e-3)
 
 

@@ -21,7 +21,12 @@ LS = RS * CGS / GM
 LG = 1 / (W0 ** 2 * CGS) - LS
 
 
-def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12):
+VGS = (1.0, -1.0, 0.0)             # M1's gate less its source, over G, S1 and D1
+VS2, VD2 = (1.0, 0.0), (0.0, 1.0)  # M2's source and drain, over S2 and D2
+
+
+def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12,
+          m2_taylor=None):
     zeros = np.zeros_like(W, dtype=complex)
     cs_y = np.zeros((len(W), 3, 3), dtype=complex)
     g, d, s = 0, 1, 2
@@ -43,7 +48,8 @@ def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12
               "xlload": zeros + 1e-12},
         cout=cout, wire={"RFIN": 0.0, "RFOUT": 0.0, "D1": 0.0, "D2": 0.0},
         choke=zeros, choke_noise=0.0, m1_noise=m1_noise, m1_gate_noise=0.0, m2_noise=0.0,
-        m1_taylor=m1_taylor, m2_taylor=(-g2, 0.0, 0.0),
+        m1_taylor=model.along(VGS, *m1_taylor),
+        m2_taylor=model.along(VS2, -g2, 0.0, 0.0) if m2_taylor is None else m2_taylor,
         lg=LG, cdc=1.0, cpad_in=0.0, cpad_out=0.0,
         q_lg=math.inf if r_lg == 0 else W0 * LG / r_lg)
 
@@ -92,24 +98,108 @@ def test_iip3_of_cubic_stage():
     assert model.iip3_dbm(stronger) == pytest.approx(expected - 10 * math.log10(2), abs=0.05)
 
 
-def test_second_order_feedback():
-    # g3 + (2/3) g2^2 (2 F(dw) + F(2w)), with F in volts per ampere
-    assert model.g3_effective(0.5, -0.1, 0.1, 0.4) == pytest.approx(-0.1 + (2 / 3) * 0.25 * 0.6)
-    assert model.g3_effective(-0.5, -0.1, 0.1, 0.4) == model.g3_effective(0.5, -0.1, 0.1, 0.4)
+def test_second_order_feedback_of_one_stage():
+    # With M1 alone nonlinear, the nodal solution must give the closed form
+    # g3 + (2/3) g2^2 (2 F(dw) + F(2w)), F being M1's VGS per ampere of its channel.
+    g2, g3 = 0.2, -0.1
+    p = ideal(m1_taylor=(GM, g2, g3))
+    f_channel = {}
+    for frequency in (model.SPACING, 2 * model.F0):
+        vg, vs1, _ = model.input_stage(p, model.network(p, frequency), [0, 1, -1])
+        f_channel[frequency] = vg - vs1
+    g3_effective = g3 + (2 / 3) * g2 ** 2 * (2 * f_channel[model.SPACING] + f_channel[2 * model.F0])
+    n = model.network(p, model.F0)
+    im3 = 0.75 * g3_effective * abs(n["vgs"]) ** 2 * n["vgs"] * model.transfers(p, n)["m1_channel"]
+    expected = 10 * math.log10(abs(n["vout"]) / abs(im3) / (8 * RS) / 1e-3)
+    assert model.iip3_devices_dbm(p, ("m1",)) == pytest.approx(expected, abs=0.01)
+    # the square term must matter here, or the check above proves nothing
+    assert abs(model.iip3_devices_dbm(p, ("m1",)) - model.iip3_dbm(ideal(m1_taylor=(GM, 0.0, g3)))) > 0.1
+
+
+def test_nodal_matrix_matches_the_network():
+    p = ideal()
+    for frequency in (model.SPACING, model.F0, 2 * model.F0):
+        n = model.network(p, frequency)
+        nodes = model.source_nodes(p, n)
+        for index, name in ((model.G, "vg"), (model.S1, "vs1"), (model.D1, "vd1"), (model.S2, "vs2"),
+                            (model.D2, "vd2")):
+            assert nodes[index] == pytest.approx(n[name], rel=1e-9, abs=1e-12)
+
+
+def test_drain_and_source_of_m2_in_both_orders():
+    # C4 and Cout are shorts, so M2 sees vs2 = i / 30 mS and vd2 = 50 ohm x 30 mS x vs2.
+    # A cube of vd2 makes 1.5^3 the IM3 current of the same cube of vs2: 5.28 dB lower IIP3.
+    cube = -0.1
+    on_drain = ideal(m2_taylor=model.along(VD2, 0.0, 0.0, cube))
+    on_source = ideal(m2_taylor=model.along(VS2, 0.0, 0.0, cube))
+    n = model.network(on_source, model.F0)
+    assert abs(n["vd2"] / n["vs2"]) == pytest.approx(1.5, rel=1e-3)
+    drain, source = (model.iip3_devices_dbm(p, ("m2",)) for p in (on_drain, on_source))
+    assert source - drain == pytest.approx(30 * math.log10(1.5), abs=0.02)
+
+
+def test_stages_alone_and_together():
+    p = ideal(m1_taylor=(GM, 0.0, -0.1), m2_taylor=model.along(VS2, -30e-3, 0.0, 0.05))
+    m1, m2, both = model.iip3_stages_dbm(p)
+    assert m1 == pytest.approx(model.iip3_devices_dbm(p, ("m1",)))
+    assert m2 == pytest.approx(model.iip3_devices_dbm(p, ("m2",)))
+    assert math.isfinite(both) and both != m1
+    assert model.iip3_devices_dbm(ideal(), ("m1", "m2")) == math.inf
 
 
 # TAYLOR FIT
 def test_taylor_recovers_known_polynomial():
     v = np.arange(-0.1, 0.1001, 0.002)
     i = 1e-3 + 0.02 * v + 0.06 * v ** 2 - 0.1 * v ** 3
-    g1, g2, g3 = model.taylor({"v": v, "i": i})
-    assert (g1, g2, g3) == pytest.approx((0.02, 0.06, -0.1), rel=1e-6)
+    gradient, hessian, cubic = model.taylor({"v": v, "i": i})
+    assert gradient == pytest.approx([0.02], rel=1e-6)
+    assert hessian == pytest.approx(np.array([[0.06]]), rel=1e-6)
+    assert cubic == pytest.approx(np.array([[[-0.1]]]), rel=1e-6)
+
+
+def test_taylor_recovers_cross_terms():
+    # i = 0.02 x - 0.001 y + 0.06 x^2 - 0.004 x y + 0.0002 y^2 - 0.1 x^3 + 0.03 x^2 y
+    x, y = (axis.ravel() for axis in np.meshgrid(np.arange(-0.1, 0.1001, 0.002), np.linspace(-0.06, 0.06, 9)))
+    i = 0.02 * x - 0.001 * y + 0.06 * x ** 2 - 0.004 * x * y + 0.0002 * y ** 2 - 0.1 * x ** 3 + 0.03 * x ** 2 * y
+    gradient, hessian, cubic = model.taylor({"v": np.column_stack([x, y]), "i": i})
+    assert gradient == pytest.approx([0.02, -0.001], rel=1e-6)
+    assert hessian == pytest.approx(np.array([[0.06, -0.002], [-0.002, 0.0002]]), rel=1e-6)
+    assert cubic[0, 0, 0] == pytest.approx(-0.1, rel=1e-6)
+    for entry in ((0, 0, 1), (0, 1, 0), (1, 0, 0)):
+        assert cubic[entry] == pytest.approx(0.01, rel=1e-6)
+    assert cubic[0, 1, 1] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_taylor_refuses_short_sweep():
     v = np.array([-0.002, 0.0, 0.002])
     with pytest.raises(ValueError):
         model.taylor({"v": v, "i": v})
+
+
+def test_taylor_refuses_a_grid_with_one_outer_step():
+    v = np.arange(-0.1, 0.1001, 0.002)
+    with pytest.raises(ValueError, match="every term"):
+        model.taylor({"v": np.column_stack([v, np.zeros_like(v)]), "i": v})
+
+
+@pytest.mark.parametrize("bad", ["nan", "short"])
+def test_taylor_refuses_garbled_sweep(bad):
+    v = np.arange(-0.1, 0.1001, 0.002)
+    i = 0.02 * v
+    if bad == "nan":
+        i[10] = math.nan
+    else:
+        i = i[:-1]
+    with pytest.raises(ValueError):
+        model.taylor({"v": v, "i": i})
+
+
+def test_stacked_sweeps_carry_their_outer_steps():
+    sweep = {"v": np.array([-0.002, 0.0, 0.002]), "i": np.array([1.0, 2.0, 3.0])}
+    table = blocks.stack_sweeps([(sweep, (0.01, -0.02)), (sweep, (0.03, 0.04))])
+    assert table["v"].shape == (6, 3)
+    assert table["v"][4].tolist() == pytest.approx([0.0, 0.03, 0.04])
+    assert table["i"].tolist() == [1.0, 2.0, 3.0, 1.0, 2.0, 3.0]
 
 
 # PICKS
