@@ -46,8 +46,8 @@ At tt, 27 C, VDD 0.60 V, VDD18 1.80 V, typical code 2, on the extracted core
      - -14.1 dB at worst
      - -7 dB or less
    * - IIP3, least over the codes (model)
-     - -9.9 dBm
-     - -10.6 dBm at worst
+     - -9.3 dBm
+     - -9.9 dBm at worst
      - -13 dBm or more
    * - Rollett K, 0.1 to 10 GHz, every code
      - 2.82
@@ -154,8 +154,16 @@ Trim
 The die is trimmed once at 27 C, 0.60 V and 1.80 V to the code whose S21 is
 nearest 13.19 dB. Codes 0 to 6 form the trim range, with steps of 0.33 dB at
 most. Code 7 lies above the trim range, 0.72 to 0.97 dB over code 6, and no
-corner picks it. ``doc/trim.rst`` gives the procedure and the code table per
-corner, and ``doc/error_budget.rst`` splits what is left after trim.
+corner picks it. ``doc/trim.rst`` gives the procedure, the code table per
+corner and the codes left at each end of the range, and
+``doc/error_budget.rst`` splits what is left after trim.
+
+The kit documents the nfet_01v8 and nfet_01v8_lvt models as valid for VBS
+from +0.3 V to -1.95 V (SkyWater PDK documentation, "Device details"). Codes
+0 to 6 hold VB at 0.18 V or less at every corner (0.175 V at most, bench
+``ladder``), inside that range. Code 7 puts VB at 0.35 to 0.39 V, so every
+figure at code 7 (S21, K, S12, ``vbs_max``, the body current and the model's
+IIP3) is an extrapolation of the device models.
 
 .. image:: s21_code.png
 
@@ -163,8 +171,9 @@ IIP3 against code
 -----------------
 
 IIP3 comes from the model, because two-tone transients at every corner and
-code are too long for CI. One two-tone run on the schematic at tt reads 0.8 dB
-above the model at code 0 and at code 2 (``doc/model.rst``).
+code are too long for CI. ``make two-tone`` runs them on the extracted leaves
+at tt, ss_hot and ff_cold, at code 0 and code 2, and the model reads 0.05 to
+0.14 dB below them (``doc/model.rst``).
 
 .. include:: generated/iip3_code.rst
 
@@ -179,7 +188,10 @@ extracted core. At tt with code 2, the core rail carries 1.74 mA in M1 and
 ``model_params.csv``), and the 1.8 V rail carries the 0.10 mA reference and
 the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.03 mW in all. The
 reference current is counted, although on a chip it comes from a shared PTAT
-generator. Body current is below 1 nA at 70 C (bench ``body``).
+generator. Body current at the picked code is below 1 nA at 70 C (bench
+``body``). With code 7 held, the highest forward bias, it is 0.046 uA at
+ss_hot and 0.117 uA at ff_hot (row ``body_current_code7``), which is
+negligible against the supply currents.
 
 Area
 ----
