@@ -8,39 +8,41 @@ p-wells sit in deep n-well, lifted above their sources by a 3-bit res_high_po
 ladder on the chip's 1.8 V rail. The ladder code trims the gain once per die at
 27 C, 0.60 V and 1.80 V and is then held over supply and temperature.
 
-```
-                                      VDD 0.60 V
-                        +------------------+-----------------+
-                        | L5 7 nH          | Lload 7 nH      |
- port 1 -- Cdc -- Lg -- RFIN --+           |                 |
- (50 ohm)  (off-chip, Q 30)    |   [M1 D] --- [C4 2 pF] --- [M2 S]   [M2 D] -- Cout -- RFOUT -- port 2
-                   Rchk1 ------+-- G [M1]                    [M2] G -- Rchk2, [Cg2 5 pF]   (50 ohm)
-                               +-[Cex]-S                      |
-                                       Ls 2.13 nH             L4 7 nH
-                                       VSS                    VSS
- IREF (PTAT, 0.10 mA at 27 C, from VDD18) -> mirror Mr1..Mr3 (body at VSS) -> RF gates through the chokes
- VDD18 1.8 V -> [ladder] (97 unit res_high_po, 8 taps, 0 to 0.371 V, nfet tree, B2 B1 B0) -> VB
- VB -> p-wells of M1 and M2 (deep n-well at VDD)
+The IP is one drawn macro, `rovfbb_core` (195 x 119 um, 23,246 um2), which
+holds both RF devices, C4, Cex, Cg2, the gate-bias mirror with its chokes, the
+ladder and Cout. The four coils, the off-chip gate coil and the pads stay
+outside it.
 
- [ ] drawn in Magic and simulated extracted; coils are lumped models (Q 10, 20 fF per nH)
+```
+                     rovfbb_core (drawn)                                     VDD 0.60 V
+          +-------------------------------------------------------+     +-------+--------+
+          |                                                       |     | L5    | Lload  |
+ port 1 --+-- Cdc -- Lg -- RFIN -+--G [M1] D --+-- D1 ------------|-----+ 7 nH  | 7 nH   |
+ (50 ohm)    (off-chip, Q 30)    |   [Cex]     |  [C4 2 pF]       |             |        |
+          |                      |     S1 -----|---|--- S2 -------|-- L4 7 nH   |        |
+          |                      |             |  [M2] S  D  D2 --|-------------+        |
+          |                      |             |   G              |                      |
+          |   IREF --[mirror Mr1..Mr3]--Rchk1--+   +--Rchk2, [Cg2 5 pF]                  |
+          |                                                 D2 --[Cout 0.46 pF]-- RFOUT -|-- port 2 (50 ohm)
+          |   VDD18 --[ladder: 97 units, 8 taps, nfet tree]-- VB --> p-wells of M1, M2   |
+          |           B2 B1 B0                               (deep n-wells on VDD)       |
+          +--------------------------------------------------------------------------+
+   S1 -- Ls 2.13 nH -- VSS, S2 -- L4 -- VSS; coils are lumped models (Q 10, 20 fF per nH)
 ```
 
 ## Results
 
 The figures below come from one `signoff run signoff/rovfbb.toml` of this
 revision, and `make results` rewrites the tables from that run's
-`build/signoff/rovfbb/spec/`. The netlist is the extracted core under a
-schematic top level: `rovfbb_cs`, `rovfbb_cg` and `rovfbb_ladder` are drawn in
-Magic and extracted by signoff (capacitance only), while the mirror
-`rovfbb_mirror` stays an xschem schematic, and the hand-written
-`lna/rovfbb_lna.sp` adds the lumped coils, Cout and the estimated top-level
-wires. The application circuit is `benches/rovfbb_tb.sp`. signoff calls every
-such figure "on the schematic" because one leaf, the mirror, is still a
-schematic. The verdict of that run is SIGNOFF PASS. `signoff run
-signoff/rovfbb.toml --release`, which allows nothing open, also ended SIGNOFF
-PASS, and so did `--release` on `signoff/rovfbb_cs.toml`,
-`signoff/rovfbb_cg.toml` and `signoff/rovfbb_ladder.toml`. One target of the
-design review, which is not a limit of the specification, stays open in
+`build/signoff/rovfbb/spec/`. Every whole-circuit bench simulates the flat
+extraction of `rovfbb_core` (capacitance only) that signoff makes from the
+layout, with the hand-written `lna/rovfbb_lna.sp` around it (the coils and
+the estimated wires from the core's pins to the coils and pads). The
+application circuit is `benches/rovfbb_tb.sp`. signoff ends each bench run
+with "Configured netlists" and no "Schematic of" line, so every figure here is
+from an extracted layout. The verdict of that run is SIGNOFF PASS, and so is
+that of every other configuration in `signoff/`. One target of the design
+review, which is not a limit of the specification, stays open in
 `signoff/pending`: untrimmed S21 moves more than 0.2 dB between the passive
 corners (`r9_passive_shift`, out of reach after three recorded attempts in
 `doc/failures.rst`).
@@ -55,47 +57,95 @@ the ladder's 50 uA and the body current.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.19 | 13.11 | 12.69 | 13.19 | 13.45 | 13.20 | 13.17 | 12.94 | 13.60 |
-| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.08 | -0.50 | +0.00 | +0.25 | +0.01 | -0.03 | -0.26 | +0.40 |
-| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.88 | -1.09 | +0.13 | +0.42 | -0.64 | +0.15 | -0.18 | -0.23 |
-| NF at 2.44 GHz (dB) | <= 4.5 | 2.10 | 2.05 | 2.65 | 2.12 | 1.67 | 2.13 | 1.99 | 2.42 | 1.78 |
-| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -17.0 | -14.4 | -14.1 | -16.5 | -15.8 | -14.3 | -17.0 | -18.0 | -14.3 |
-| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.82 | 2.91 | 3.21 | 2.71 | 2.52 | 2.90 | 2.75 | 3.02 | 2.64 |
-| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.6 | -43.7 | -43.6 | -39.3 | -39.4 | -42.4 | -40.6 | -41.6 | -41.1 |
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.14 | 12.96 | 12.52 | 13.41 | 13.64 | 12.99 | 13.41 | 13.13 | 13.36 |
+| S21 less typical, after trim (dB) | -1 to 1 | +0.00 | -0.18 | -0.62 | +0.27 | +0.50 | -0.15 | +0.27 | -0.01 | +0.22 |
+| S21 less typical, untrimmed (dB) | printed | +0.00 | -0.97 | -1.21 | +0.40 | +0.69 | -0.80 | +0.45 | +0.16 | -0.44 |
+| NF at 2.44 GHz (dB) | <= 4.5 | 2.13 | 2.07 | 2.68 | 2.16 | 1.70 | 2.18 | 2.01 | 2.45 | 1.83 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -15.8 | -13.6 | -13.2 | -19.6 | -18.8 | -13.5 | -19.8 | -20.1 | -13.6 |
+| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 3.03 | 3.14 | 3.45 | 2.89 | 2.70 | 3.11 | 2.94 | 3.23 | 2.83 |
+| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.8 | -43.9 | -43.7 | -39.6 | -39.7 | -42.7 | -40.9 | -41.8 | -41.3 |
 | VB at code 7 (V) | <= 0.4 | 0.371 | 0.353 | 0.352 | 0.389 | 0.390 | 0.371 | 0.371 | 0.352 | 0.390 |
-| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.33 | 0.25 | 0.18 | 0.24 | 0.27 | 0.25 | 0.23 | 0.26 |
-| power at tt (mW) | <= 5 | 2.03 |  |  |  |  |  |  |  |  |
-| power at tt against the budget (mW) | <= 2.5 | 2.03 |  |  |  |  |  |  |  |  |
-| NF at tt, stretch (dB) | <= 3.5 | 2.10 |  |  |  |  |  |  |  |  |
-| S21 at 0.50 V, stretch (dB) | >= 8 | 12.82 |  |  |  |  |  |  |  |  |
-| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.000 |  |  |  |  |  |  |  |  |
-| M1 inversion coefficient, code 0 | >= 2 | 2.69 | 2.61 | 2.56 | 2.75 | 3.01 | 2.70 | 2.69 | 2.56 | 3.02 |
+| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.32 | 0.24 | 0.19 | 0.25 | 0.27 | 0.25 | 0.23 | 0.28 |
+| power at tt (mW) | <= 5 | 2.01 |  |  |  |  |  |  |  |  |
+| power at tt against the budget (mW) | <= 2.5 | 2.01 |  |  |  |  |  |  |  |  |
+| NF at tt, stretch (dB) | <= 3.5 | 2.13 |  |  |  |  |  |  |  |  |
+| S21 at 0.50 V, stretch (dB) | >= 8 | 12.76 |  |  |  |  |  |  |  |  |
+| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | +0.000 |  |  |  |  |  |  |  |  |
+| M1 inversion coefficient, code 0 | >= 2 | 2.65 | 2.66 | 2.59 | 2.63 | 2.87 | 2.65 | 2.64 | 2.58 | 2.88 |
 | VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | ladder current (uA) | printed | 50.0 | 42.3 | 41.0 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
-| body current at 70 C (uA) | printed |  |  | 3.0e-04 | -2.5e-05 |  |  |  |  |  |
-| RF gate bias (V) | printed | 0.734 | 0.777 | 0.774 | 0.689 | 0.693 | 0.734 | 0.734 | 0.774 | 0.693 |
-| IIP3, least over the codes, model (dBm) | >= -13 | -9.9 | -10.1 | -8.5 | -9.2 | -10.6 | -9.4 | -10.2 | -9.3 | -9.8 |
-| model S21 error, largest over the codes (dB) | <= 0.75 | 0.034 | 0.039 | 0.038 | 0.025 | 0.028 | 0.032 | 0.035 | 0.041 | 0.027 |
+| body current at 70 C, picked code (uA) | printed |  |  | 3.0e-04 | -2.4e-05 |  |  |  |  |  |
+| body current at 70 C, code 7 (uA) | printed |  |  | 0.046 | 0.119 |  |  |  |  |  |
+| RF gate bias (V) | printed | 0.732 | 0.778 | 0.774 | 0.686 | 0.690 | 0.732 | 0.732 | 0.774 | 0.690 |
+| gate bias settling, 10 pF DC block (us) | <= 5 | 3.81 | 4.27 | 4.27 | 3.33 | 3.33 | 4.36 | 3.25 | 3.20 | 4.44 |
+| gate bias settling, 11 pF DC block (us) | <= 5 | 4.19 | 4.68 | 4.68 | 3.65 | 3.65 | 4.76 | 3.57 | 3.49 | 4.87 |
+| IIP3, least over the codes, model (dBm) | >= -13 | -9.3 | -9.7 | -8.4 | -8.6 | -9.5 | -8.8 | -9.6 | -9.4 | -8.9 |
+| model S21 error, largest over the codes (dB) | <= 0.75 | 0.048 | 0.048 | 0.048 | 0.038 | 0.043 | 0.043 | 0.053 | 0.060 | 0.038 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ratio_cs | at most 0.05 | 0.022957  | tt, sigma/mean of 30 samples | met on the schematic |
-| ratio_cg | at most 0.05 | 0.03049  | tt, sigma/mean of 30 samples | met on the schematic |
-| vb7_mismatch | at most 0.4 | 0.3906 V | ff_cold sample 28 | met on the schematic |
-| trim_mismatch | at least -1, at most 1 | -0.045792 dB | tt sample 20 | met on the schematic (stretch) |
-| s21_mismatch_corners | at least -1, at most 1 | -0.659 dB | ss_hot sample 12 | met on the schematic |
-| s21_spread_crossings | at least -1, at most 1 | -0.50233 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
-| nf_crossings | at most 4.5 | 2.6461 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| ratio_cs | at most 0.05 | 0.020557  | tt, sigma/mean of 30 samples | met |
+| ratio_cg | at most 0.05 | 0.033207  | tt, sigma/mean of 30 samples | met |
+| vb7_mismatch | at most 0.4 | 0.39032 V | ff_cold sample 27 | met |
+| trim_mismatch | at least -1, at most 1 | 0.047429 dB | tt sample 14 | met (stretch) |
+| s21_mismatch_corners | at least -1, at most 1 | -0.71577 dB | ss_hot sample 17 | met |
+| s21_spread_crossings | at least -1, at most 1 | -0.621 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
+| nf_crossings | at most 4.5 | 2.6764 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
 | coil_srf | at least 2 | 2.0842  | tt | met |
 
 <!-- end of results -->
 
 The rows `iip3` and `model_s21` come from the Python model (bench `model`,
 `rovfbb/model.py`), built at each corner from simulations of the extracted
-leaves at the same process, passives, temperature and rails, and compared
-there with the whole amplifier on transistors. IIP3 is a model figure; one
-typical two-tone run on the schematic (`make two-tone`) reads 0.78 dB above
-the model at code 0 and 0.83 dB at code 2 (`doc/model.rst`).
+leaves at the same process, passives, temperature and rails, with the
+capacitance that the core's own extraction adds on each RF net. The model is
+compared there with the whole amplifier on transistors. IIP3 is a model
+figure, and `make two-tone` checks it against two-tone transients on the
+extracted core at tt, ss_hot and ff_cold (`doc/model.rst`).
+
+The gate bias settles through Rchk1 and the off-chip input DC block. The rows
+`gate_settle` and `gate_settle_bound` time M1's current to within 2 % of its
+final value after the references switch on, with every capacitor empty
+(bench `settle`), for the application circuit's 10 pF block and for 11 pF, the
+largest that the datasheet allows.
+
+## Drawn cells
+
+Every cell is drawn by a short Magic Tcl script in `layout/` that places the
+kit's device procedures and joins them with straight wires. Each has a
+configuration of its own with DRC in the kit's KLayout deck and Magic's full
+rules, LVS, capacitance extraction and one row on the cell alone at tt, ss_hot
+and ff_cold, and each ends SIGNOFF PASS in CI. The figures below are from
+`signoff run signoff/CELL.toml` on the extracted cell, and the area is its
+LVS figure `CELL.area_um2`.
+
+| cell | configuration | row on the cell alone | tt | ss_hot | ff_cold | area |
+|---|---|---|---|---|---|---|
+| `rovfbb_cs` | `signoff/rovfbb_cs.toml` | fT of M1 with Cex, 11.5 to 20 GHz | 14.1 GHz | 12.2 GHz | 16.3 GHz | 424 um2 |
+| `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.37 dB | +0.67 dB | -0.14 dB | 5,707 um2 |
+| `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.733 V | 0.774 V | 0.690 V | 4,047 um2 |
+| `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.353 V | 0.390 V | 9,123 um2 |
+| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 13.14 dB | 11.93 dB | 13.82 dB | 23,246 um2 |
+
+`rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). Its
+routes run on metal 3 and 4, and on metal 5 over the MIMs, with one metal 2
+VSS bar along the bottom edge that joins every leaf's substrate ring. The
+script also writes the GDS and a LEF (`build/layout/rovfbb_core.gds` and
+`.lef`, not committed), and signoff's LEF check reads the LEF. The core's
+configuration adds the project row `core_area` (30,000 um2 or less). signoff
+does not check antennas, so `make antenna` runs Magic's antenna check on the
+core in CI (`tools/antenna_check.py`), and it reports no violation.
+
+![rovfbb_core](doc/rovfbb_core.png)
+
+Two planted faults are circuit slips. `tests/faults/cout_dropped_digit.patch`
+draws Cout at 5 x 5 um in both the core's netlist and its script, so LVS
+still matches and `s21_tt` fails. `tests/faults/iref_decade_low.patch` enters
+the reference a decade low, which fails the model's `iip3` row. The layout
+fault `tests/faults/cg2_not_mirrored.patch` draws Cg2 unmirrored, which shorts
+G to VSS, and LVS of `rovfbb_cg` catches it. The pictures in `doc/` of each
+cell are generated by `make layout-png` (`tools/layout_png.py`) from the GDS
+that the scripts write.
 
 ## Documents
 
@@ -111,40 +161,14 @@ the model at code 0 and 0.83 dB at code 2 (`doc/model.rst`).
 The plots in `doc/` (`s21_corners.png`, `s11_corners.png`, `nf_corners.png`,
 `s21_code.png`, `iip3_code.png`) are generated by `make plots`
 (`tools/plots.py`), and the tables in `doc/generated/` by `make doc-tables`
-and `make error-budget`, all from the last full `signoff run`. `make
+and `make error-budget`, all from the last full `signoff run`, except the
+two-tone table (`make two-tone`) and the pin table (`make pins`). `make
 touchstone` writes a Touchstone file for each corner and code into
 `build/touchstone/`, which is not committed.
 
 The design has no logic. The ladder's three inverters are transistors inside a
 drawn analog cell, and the code is held by the chip outside the IP, so there
 is no trim logic, no RTL, no Icarus reset test and no OpenROAD flow.
-
-## Drawn cells
-
-Each drawn leaf has a configuration of its own, with DRC in the kit's KLayout
-deck and Magic's full rules, LVS, capacitance extraction and one row on the
-leaf alone at tt, ss_hot and ff_cold. Each of the three ends SIGNOFF PASS in CI.
-The figures below are from `signoff run signoff/CELL.toml` on the extracted
-cell, and the area is its LVS figure `CELL.area_um2`.
-
-| cell | row, tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `rovfbb_cs` | fT 13.8 GHz | 12.2 GHz | 15.7 GHz |
-| `rovfbb_cg` | C4 transfer +0.43 dB | +0.69 dB | +0.02 dB |
-| `rovfbb_ladder` | VB at code 7 0.371 V | 0.353 V | 0.390 V |
-
-
-| cell | configuration | row on the cell alone | area |
-|---|---|---|---|
-| `rovfbb_cs` | `signoff/rovfbb_cs.toml` | fT of M1 with Cex, 11.5 to 20 GHz | 424 um2 |
-| `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | 5708 um2 |
-| `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 25072 um2 |
-
-The planted layout fault (`tests/faults/cg2_not_mirrored.patch`) draws Cg2
-unmirrored, which shorts G to VSS, and LVS of `rovfbb_cg` catches it. The
-pictures `doc/rovfbb_cs.png`, `doc/rovfbb_cg.png` and `doc/rovfbb_ladder.png`
-are generated by `make layout-png` (`tools/layout_png.py`) from the GDS that
-the scripts write.
 
 ## Quick start
 
@@ -164,31 +188,33 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds the netlists and layouts from
-source, runs `make test`, runs `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+source, runs Magic's antenna check on the core (`make antenna`), runs `make
+test`, runs `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`.
 
 Runs that CI leaves out are make targets, and their results are recorded in
 the documents:
 
 | target | runs | time |
 |---|---|---|
-| `make two-tone` | two-tone transients at tt on the schematic, and the model at the same corner | about 3 min |
+| `make two-tone` | two-tone transients on the extracted core at tt, ss_hot and ff_cold, the model at the same corners, and their comparison | about 25 min |
 | `make error-budget` | the model bench three times at each of the nine corners | about 2 min |
 | `make trim-target` | the tt trim sweep, which writes `rovfbb/trim.py` and `rovfbb/trim_code.sp` | under 1 min |
 | `make results`, `make doc-tables`, `make plots`, `make touchstone` | tables, plots and Touchstone files from the last full `signoff run` | seconds |
+| `make pins`, `make layout-png` | the core's pin table from its LEF, and the layout pictures | seconds |
 
 ## Files
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics `rovfbb_cs`, `rovfbb_cg`, `rovfbb_mirror`, `rovfbb_ladder` (typed out by `gen_ladder.py`) |
-| `layout/` | Magic Tcl scripts of the three drawn leaves |
-| `lna/` | hand-written top level `rovfbb_lna.sp` and the coil model `rovfbb_coil.sp` |
+| `layout/` | Magic Tcl scripts of the four drawn leaves and of the core |
+| `lna/` | hand-written `rovfbb_core.sp` (the core's level above its leaves), the top level `rovfbb_lna.sp` and the coil model `rovfbb_coil.sp` |
 | `benches/` | application circuit `rovfbb_tb.sp`, the plain decks and the decks of the drawn cells alone |
-| `rovfbb/` | command benches, S-parameter and noise reductions, trim pick, trim target (`trim.py` and `trim_code.sp` are generated by `make trim-target`), the model (`model.py` with its block simulations in `blocks.py`) and the two-tone bench (`two_tone.py`) |
+| `rovfbb/` | command benches, S-parameter and noise reductions, trim pick, trim target (`trim.py` and `trim_code.sp` are generated by `make trim-target`), the model (`model.py` with its block simulations in `blocks.py` and the core's extracted capacitance in `parasitics.py`) and the two-tone bench (`two_tone.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases and planted faults |
-| `tools/` | results table, layout pictures, plots, Touchstone files, document tables and the error budget |
+| `tools/` | results table, layout pictures, pin table, antenna check, plots, Touchstone files, document tables and the error budget |
 | `doc/` | datasheet, model, trim, error budget, design review, design failures, plots and layout pictures |
 
 ## Ports
