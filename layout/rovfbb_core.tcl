@@ -98,7 +98,7 @@ leaf rovfbb_mirror 34.54 0.21 h
 # COUT
 # The generator's bottom plate contact column sits on the right, at metal 4.
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cout w 15 l 15
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cout w 13.75 l 13.75
 select cell cout
 set unit [cif scale out]
 lassign [box values] x1 y1 x2 y2

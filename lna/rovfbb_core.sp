@@ -12,5 +12,5 @@ xladder VDD18 VSS B2 B1 B0 VB rovfbb_ladder
 
 * OUTPUT MATCH
 * Bottom plate on RFOUT, where the 50 ohm port swamps its substrate capacitance.
-xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15       $ 0.46 pF series arm with Lload
+xcout D2 RFOUT sky130_fd_pr__cap_mim_m3_1 W=13.75 L=13.75   $ 0.41 pF with its drawn plate edges, which centres the output match
 .ends rovfbb_core

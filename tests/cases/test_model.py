@@ -249,7 +249,7 @@ def test_spice_numbers_and_top_level():
     top = blocks.top_level()
     assert top["coils"]["xls"] == pytest.approx(2.13e-9)
     assert top["wires"]["RFIN"] == pytest.approx(20e-15)
-    assert top["cout"] == pytest.approx((15.0, 15.0))
+    assert top["cout"] == pytest.approx((13.75, 13.75))
     with pytest.raises(ValueError):
         blocks.wire_caps("* no wires here\n")
 
