@@ -181,6 +181,11 @@ meets it.
 The trim absorbs the shift: trimmed, the same dies read +0.01 and -0.03 dB
 (row ``s21_spread``). The row stays in signoff/pending with its best figure.
 
+On the assembled core, with Cout at 13.75 um (see "Output match on the
+assembled core" below), the same dies read -0.32 and -0.24 dB untrimmed and
++0.07 and -0.06 dB trimmed (``signoff run signoff/rovfbb.toml``). That is the
+best figure so far, and it still misses the 0.2 dB.
+
 Model noise and distortion read through the cascade
 ---------------------------------------------------
 
@@ -275,3 +280,46 @@ moves at RF, from a grid of DC sweeps, and solves the second-order currents
 of both devices through one nodal matrix of the amplifier (``doc/model.rst``).
 The model now reads 0.05 to 0.14 dB below the transients at tt, ss_hot and
 ff_cold (``make two-tone``).
+
+Output match on the assembled core
+----------------------------------
+
+Assembled, the core read nearly the S21 of its leaves at tt (13.14 against
+13.17 dB at code 2, ff_cold 13.82 against 13.53 dB), but the corners spread
+wider. Untrimmed, tt_rc_high read -0.80, tt_rc_low +0.45, ss_hot -1.21 and
+ff_cold +0.69 dB, and eight of the nine corners picked code 0 or code 6, so
+the trim kept no code in hand at either end (``signoff run
+signoff/rovfbb.toml`` with Cout at 15 um). The core's extraction adds 21 fF
+across Cout from the edges of its drawn plates, and 11 fF of route on D2
+(``rovfbb/parasitics.py`` on the model's netlist), which pulled the output
+match's centre below 2.44 GHz. The model, built from the leaves, read up to
+0.29 dB from the transistors for the same reason, until it took in the
+core's own extraction.
+
+The fix draws Cout at 13.75 um, 0.39 pF and 0.41 pF with its plate edges. A
+sweep of Cout on the extracted core (``signoff sim signoff/rovfbb.toml
+sparam`` at every corner, in a scratch checkout, not kept), with the trim
+target taken again at each size, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cout (um)
+     - S21_TYP (dB)
+     - trimmed S21 less S21_TYP (dB)
+     - corners at code 0 or 6
+   * - 15.0
+     - 13.14
+     - -0.62 to +0.50
+     - 8 of 9
+   * - 14.0
+     - 13.12
+     - -0.46 to +0.27
+     - 0 of 9
+   * - 13.75
+     - 13.02
+     - -0.32 to +0.36
+     - 0 of 9
+
+13.75 um gives the tightest spread and leaves one code or more at each end
+at every corner, for 0.12 dB of typical gain. The coils are unchanged.

@@ -57,40 +57,40 @@ the ladder's 50 uA and the body current.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.14 | 12.96 | 12.52 | 13.41 | 13.64 | 12.99 | 13.41 | 13.13 | 13.36 |
-| S21 less typical, after trim (dB) | -1 to 1 | +0.00 | -0.18 | -0.62 | +0.27 | +0.50 | -0.15 | +0.27 | -0.01 | +0.22 |
-| S21 less typical, untrimmed (dB) | printed | +0.00 | -0.97 | -1.21 | +0.40 | +0.69 | -0.80 | +0.45 | +0.16 | -0.44 |
-| NF at 2.44 GHz (dB) | <= 4.5 | 2.13 | 2.07 | 2.68 | 2.16 | 1.70 | 2.18 | 2.01 | 2.45 | 1.83 |
-| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -15.8 | -13.6 | -13.2 | -19.6 | -18.8 | -13.5 | -19.8 | -20.1 | -13.6 |
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.02 | 13.07 | 12.70 | 12.93 | 13.30 | 13.09 | 12.96 | 12.71 | 13.39 |
+| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | +0.05 | -0.32 | -0.09 | +0.28 | +0.07 | -0.06 | -0.31 | +0.36 |
+| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.42 | -0.67 | -0.36 | -0.07 | -0.32 | -0.24 | -0.48 | -0.02 |
+| NF at 2.44 GHz (dB) | <= 4.5 | 2.13 | 2.15 | 2.75 | 2.07 | 1.60 | 2.25 | 1.93 | 2.36 | 1.89 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -16.3 | -13.5 | -13.1 | -17.6 | -16.4 | -13.4 | -18.1 | -19.6 | -13.7 |
 | Rollett K, 0.1 to 10 GHz, all codes | > 1 | 3.03 | 3.14 | 3.45 | 2.89 | 2.70 | 3.11 | 2.94 | 3.23 | 2.83 |
-| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.8 | -43.9 | -43.7 | -39.6 | -39.7 | -42.7 | -40.9 | -41.8 | -41.3 |
+| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.1 | -43.2 | -43.0 | -39.2 | -39.2 | -42.0 | -40.4 | -41.3 | -40.7 |
 | VB at code 7 (V) | <= 0.4 | 0.371 | 0.353 | 0.352 | 0.389 | 0.390 | 0.371 | 0.371 | 0.352 | 0.390 |
-| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.32 | 0.24 | 0.19 | 0.25 | 0.27 | 0.25 | 0.23 | 0.28 |
+| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.32 | 0.25 | 0.19 | 0.25 | 0.28 | 0.25 | 0.23 | 0.28 |
 | power at tt (mW) | <= 5 | 2.01 |  |  |  |  |  |  |  |  |
 | power at tt against the budget (mW) | <= 2.5 | 2.01 |  |  |  |  |  |  |  |  |
 | NF at tt, stretch (dB) | <= 3.5 | 2.13 |  |  |  |  |  |  |  |  |
-| S21 at 0.50 V, stretch (dB) | >= 8 | 12.76 |  |  |  |  |  |  |  |  |
-| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | +0.000 |  |  |  |  |  |  |  |  |
+| S21 at 0.50 V, stretch (dB) | >= 8 | 12.65 |  |  |  |  |  |  |  |  |
+| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.000 |  |  |  |  |  |  |  |  |
 | M1 inversion coefficient, code 0 | >= 2 | 2.65 | 2.66 | 2.59 | 2.63 | 2.87 | 2.65 | 2.64 | 2.58 | 2.88 |
 | VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | ladder current (uA) | printed | 50.0 | 42.3 | 41.0 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
-| body current at 70 C, picked code (uA) | printed |  |  | 3.0e-04 | -2.4e-05 |  |  |  |  |  |
+| body current at 70 C, picked code (uA) | printed |  |  | 5.9e-05 | 8.3e-05 |  |  |  |  |  |
 | body current at 70 C, code 7 (uA) | printed |  |  | 0.046 | 0.119 |  |  |  |  |  |
 | RF gate bias (V) | printed | 0.732 | 0.778 | 0.774 | 0.686 | 0.690 | 0.732 | 0.732 | 0.774 | 0.690 |
-| gate bias settling, 10 pF DC block (us) | <= 5 | 3.81 | 4.27 | 4.27 | 3.33 | 3.33 | 4.36 | 3.25 | 3.20 | 4.44 |
-| gate bias settling, 11 pF DC block (us) | <= 5 | 4.19 | 4.68 | 4.68 | 3.65 | 3.65 | 4.76 | 3.57 | 3.49 | 4.87 |
-| IIP3, least over the codes, model (dBm) | >= -13 | -9.3 | -9.7 | -8.4 | -8.6 | -9.5 | -8.8 | -9.6 | -9.4 | -8.9 |
-| model S21 error, largest over the codes (dB) | <= 0.75 | 0.048 | 0.048 | 0.048 | 0.038 | 0.043 | 0.043 | 0.053 | 0.060 | 0.038 |
+| gate bias settling, 10 pF DC block (us) | <= 5 | 3.82 | 4.27 | 4.27 | 3.33 | 3.32 | 4.35 | 3.26 | 3.19 | 4.44 |
+| gate bias settling, 11 pF DC block (us) | <= 5 | 4.18 | 4.68 | 4.67 | 3.65 | 3.64 | 4.77 | 3.56 | 3.49 | 4.86 |
+| IIP3, least over the codes, model (dBm) | >= -13 | -9.2 | -9.7 | -8.6 | -8.4 | -9.2 | -8.9 | -9.4 | -9.3 | -8.8 |
+| model S21 error, largest over the codes (dB) | <= 0.75 | 0.050 | 0.059 | 0.054 | 0.045 | 0.048 | 0.047 | 0.056 | 0.061 | 0.041 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ratio_cs | at most 0.05 | 0.020557  | tt, sigma/mean of 30 samples | met |
-| ratio_cg | at most 0.05 | 0.033207  | tt, sigma/mean of 30 samples | met |
-| vb7_mismatch | at most 0.4 | 0.39032 V | ff_cold sample 27 | met |
-| trim_mismatch | at least -1, at most 1 | 0.047429 dB | tt sample 14 | met (stretch) |
-| s21_mismatch_corners | at least -1, at most 1 | -0.71577 dB | ss_hot sample 17 | met |
-| s21_spread_crossings | at least -1, at most 1 | -0.621 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
-| nf_crossings | at most 4.5 | 2.6764 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
+| ratio_cs | at most 0.05 | 0.020487  | tt, sigma/mean of 30 samples | met |
+| ratio_cg | at most 0.05 | 0.03321  | tt, sigma/mean of 30 samples | met |
+| vb7_mismatch | at most 0.4 | 0.39018 V | ff_cold sample 23 | met |
+| trim_mismatch | at least -1, at most 1 | -0.045764 dB | tt sample 14 | met (stretch) |
+| s21_mismatch_corners | at least -1, at most 1 | -0.42565 dB | ss_hot sample 3 | met |
+| s21_spread_crossings | at least -1, at most 1 | -0.34216 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met |
+| nf_crossings | at most 4.5 | 2.7517 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
 | coil_srf | at least 2 | 2.0842  | tt | met |
 
 <!-- end of results -->
