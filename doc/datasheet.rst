@@ -30,35 +30,35 @@ At tt, 27 C, VDD 0.60 V, VDD18 1.80 V, typical code 2, on the extracted core
      - over the corners
      - specification
    * - S21 at 2.44 GHz
-     - 13.19 dB
-     - 12.69 to 13.60 dB
+     - 13.02 dB
+     - 12.70 to 13.39 dB
      - 8 dB or more
    * - S21 less typical, after trim
      - 0.00 dB
-     - -0.50 to +0.40 dB
+     - -0.32 to +0.36 dB
      - within 1 dB
    * - NF at 2.44 GHz
-     - 2.10 dB
-     - 1.67 to 2.65 dB
+     - 2.13 dB
+     - 1.60 to 2.75 dB
      - 4.5 dB or less
    * - S11, 2.40 to 2.48 GHz
-     - -17.0 dB
-     - -14.1 dB at worst
+     - -16.3 dB
+     - -13.1 dB at worst
      - -7 dB or less
    * - IIP3, least over the codes (model)
-     - -9.3 dBm
-     - -9.9 dBm at worst
+     - -9.2 dBm
+     - -9.7 dBm at worst
      - -13 dBm or more
    * - Rollett K, 0.1 to 10 GHz, every code
-     - 2.82
-     - 2.52 at least
+     - 3.03
+     - 2.70 at least
      - above 1
    * - S12, 0.1 to 10 GHz, every code
-     - -41.6 dB
-     - -39.3 dB at worst
+     - -41.1 dB
+     - -39.2 dB at worst
      - -20 dB or less
    * - total power, code picked at tt
-     - 2.03 mW
+     - 2.01 mW
      -
      - 5 mW or less
 
@@ -137,9 +137,9 @@ Results per corner
 
 Each die is trimmed at 27 C, 0.60 V and 1.80 V and then run at its corner
 with the code held. The table is written by ``make doc-tables`` from
-``signoff run signoff/rovfbb.toml``. The cells ``rovfbb_cs``, ``rovfbb_cg``
-and ``rovfbb_ladder`` are extracted (capacitance only), and ``rovfbb_mirror``
-is a schematic. The model rows come from the bench ``model`` of the same run
+``signoff run signoff/rovfbb.toml``, in which every whole-circuit bench
+simulates the flat extraction of the drawn core ``rovfbb_core`` (capacitance
+only). The model rows come from the bench ``model`` of the same run
 (``doc/model.rst``), at the code that each corner picks.
 
 .. include:: generated/corner_results.rst
@@ -152,9 +152,10 @@ Trim
 ----
 
 The die is trimmed once at 27 C, 0.60 V and 1.80 V to the code whose S21 is
-nearest 13.19 dB. Codes 0 to 6 form the trim range, with steps of 0.33 dB at
-most. Code 7 lies above the trim range, 0.72 to 0.97 dB over code 6, and no
-corner picks it. ``doc/trim.rst`` gives the procedure, the code table per
+nearest 13.02 dB. Codes 0 to 6 form the trim range, with steps of 0.32 dB at
+most. Code 7 lies above the trim range, 0.76 to 0.98 dB over code 6, and no
+corner picks it. Every corner picks a code from 2 to 5, so one code or more
+is left at each end of the range. ``doc/trim.rst`` gives the procedure, the code table per
 corner and the codes left at each end of the range, and
 ``doc/error_budget.rst`` splits what is left after trim.
 
@@ -183,20 +184,24 @@ Power
 -----
 
 All figures here are from ``signoff run signoff/rovfbb.toml`` on the
-extracted core. At tt with code 2, the core rail carries 1.74 mA in M1 and
-1.19 mA in M2 (1.76 mW, block runs of the bench ``model``, in its
+extracted core. At tt with code 2, the core rail carries 1.72 mA in M1 and
+1.17 mA in M2 (1.73 mW, block runs of the bench ``model``, in its
 ``model_params.csv``), and the 1.8 V rail carries the 0.10 mA reference and
-the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.03 mW in all. The
+the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.01 mW in all. The
 reference current is counted, although on a chip it comes from a shared PTAT
 generator. Body current at the picked code is below 1 nA at 70 C (bench
 ``body``). With code 7 held, the highest forward bias, it is 0.046 uA at
 ss_hot and 0.117 uA at ff_hot (row ``body_current_code7``), which is
 negligible against the supply currents.
 
-Area
-----
+Layout
+------
 
-The drawn core is three Magic cells, with their areas from LVS:
+The IP is one drawn macro, ``rovfbb_core``, of 195.3 by 119.0 um (23,246 um2
+from LVS, against a budget of 30,000 um2). ``layout/rovfbb_core.tcl`` places
+the four drawn leaves and Cout and joins them with straight routes on metal 3
+and 4, and on metal 5 over the MIMs. The coils, the off-chip gate coil, the
+DC block and the pads are outside it.
 
 .. list-table::
    :header-rows: 1
@@ -205,21 +210,68 @@ The drawn core is three Magic cells, with their areas from LVS:
      - contents
      - area
    * - ``rovfbb_cs``
-     - M1 (80 um, 16 fingers, L 0.15) and Cex
+     - M1 (80 um, 16 fingers, L 0.15) and Cex, in deep n-well
      - 424 um2
    * - ``rovfbb_cg``
-     - M2 (60 um, 12 fingers), C4 (2 x 22.3 um) and Cg2 (3 x 28.8 um)
-     - 5708 um2
+     - M2 (60 um, 12 fingers) in deep n-well, C4 (2 x 22.3 um) and Cg2
+       (3 x 28.8 um)
+     - 5,707 um2
+   * - ``rovfbb_mirror``
+     - Mr1 to Mr3 (3 x 20 um, L 0.15), the chokes (2 x 57 kOhm) and Cfil
+       (4 x 25 um)
+     - 4,047 um2
    * - ``rovfbb_ladder``
-     - 97 res_high_po units, a tree of 14 nfet switches and three inverters
-     - 25072 um2
+     - 97 res_high_po units and 23 dummies in 8 rows, a tree of 14 nfet
+       switches, three inverters and the VB capacitor (4 x 25 um) over the
+       rows
+     - 9,123 um2
+   * - ``rovfbb_core``
+     - the four cells above and Cout (13.75 um)
+     - 23,246 um2
 
-The three cells take 0.031 mm2. The coils, Cout, the mirror and the routes
-between cells are not drawn.
+``make layout`` writes ``build/layout/rovfbb_core.gds`` and
+``build/layout/rovfbb_core.lef`` from the scripts. Neither is committed. The
+LEF marks every pin on its metal and covers the rest of the cell with
+obstructions on each layer, and signoff's LEF check reads it. Metal fill and
+density are left to the chip, and signoff's density rules are not run on the
+core. signoff does not check antennas, and Magic's antenna check (``make
+antenna``) reports no violation on the core.
 
-.. image:: rovfbb_cs.png
-.. image:: rovfbb_cg.png
-.. image:: rovfbb_ladder.png
+.. include:: generated/core_pins.rst
+
+VSS is a metal 2 bar along the bottom edge, and it is the only ground: every
+leaf's substrate ring is tied to it, and the deep n-wells of M1 and M2 are on
+VDD. The table is written by ``make pins`` (``tools/pin_table.py``) from the
+LEF.
+
+.. image:: rovfbb_core.png
+
+Input DC block
+--------------
+
+The gate bias reaches RFIN through the 57 kOhm choke Rchk1, so the off-chip
+DC block at the input sets how fast the bias settles after the references
+switch on. The bench ``settle`` starts with every capacitor empty, as after
+standby with the gate node at VSS, and times M1's current to within 2 % of
+its final value (``signoff run signoff/rovfbb.toml``, rows ``gate_settle``
+and ``gate_settle_bound``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC block
+     - tt
+     - slowest corner
+   * - 10 pF (the application circuit)
+     - 3.82 us
+     - 4.44 us (ff_rc_high)
+   * - 11 pF
+     - 4.18 us
+     - 4.86 us (ff_rc_high)
+
+The DC block must be 11 pF or less for the bias to settle within 5 us at
+every corner. The slowest corners are those with high resistors, where the
+choke is largest.
 
 Logic
 -----
@@ -239,7 +291,7 @@ Open items
 
 One review target is not met. The design review asks that untrimmed S21 at
 the typical code move 0.2 dB or less between the passive corners. It moves
--0.64 dB at tt_rc_high and +0.15 dB at tt_rc_low, and the trim absorbs it
-(+0.01 and -0.03 dB trimmed). Three recorded attempts in
+-0.32 dB at tt_rc_high and -0.24 dB at tt_rc_low, and the trim absorbs it
+(+0.07 and -0.06 dB trimmed). Three recorded attempts in
 ``doc/failures.rst`` show it out of reach with this interstage, and it stays
 in ``signoff/pending``.

@@ -5,10 +5,11 @@ The plan was reviewed before design work began. Each failing case below was
 worked by hand from the kit's model parameters and the reference paper. The
 plan was then fixed, and the table names the row or run that now covers each
 case. Figures are from ``signoff run signoff/rovfbb.toml`` unless another
-run is named, on the extracted core (``rovfbb_cs``, ``rovfbb_cg`` and
-``rovfbb_ladder`` drawn and extracted, the mirror a schematic) under the
-schematic top level. R1 to R11 are from the first review, C1 and C2 from a
-second review of the plan, and R12 to R20 from the review of the first cut.
+run is named, on the flat extraction of the drawn core ``rovfbb_core`` under
+the hand-written top level. R1 to R11 are from the first review, C1 and C2
+from a second review of the plan, R12 to R20 from the review of the first
+cut, and R21 to R25 and R31 from the review of the drawn leaves and the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -26,26 +27,24 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - serious
      - Typical code at 37 mV, inner taps 18.6 mV apart, coarse outer codes,
        L4 of 7 nH with C4 of 2 pF, M2 at 0.68 of M1's current
-     - Row ``s21_spread`` at every corner: -0.50 to +0.40 dB. Held code at tt
+     - Row ``s21_spread`` at every corner: -0.32 to +0.36 dB. Held code at tt
        (``signoff sim signoff/rovfbb.toml sparam --corner tt --at temp=0,70``):
        +0.09 dB at 0 C, -0.17 dB at 70 C. Largest inner step (row
-       ``trim_step``): 0.33 dB at ss_cold
+       ``trim_step``): 0.32 dB at ss_cold
    * - R2
      - M1 at IC 0.8 to 0.9 at code 0 with Q_in of 1.5 to 2 gives IIP3 of -12
        to -18 dBm, and equation (20) of the paper reads several dB high
      - serious
      - M1 at IC 2 or more at code 0, Q_in of 1.5, a model fit of both stages
        with Q_in squared
-     - Row ``ic_code0``: IC 2.56 at ss_rc_low, 3.02 at most, 2.69 at tt, from
+     - Row ``ic_code0``: IC 2.58 at ss_rc_low, 2.88 at most, 2.65 at tt, from
        the terminal gm over ID (doc/failures.rst). Row ``iip3`` (bench
-       ``model``): -10.65 dBm at worst (ff_cold, code 0), -9.88 dBm at tt.
-       ``make two-tone`` at tt on the schematic: -9.56 and -9.32 dBm at codes
-       0 and 2 against the model's -10.34 and -10.15 dBm, 0.78 and 0.83 dB
-       apart (doc/model.rst). Q_in as VGS over the source EMF (bench
-       ``model``) is 1.26 to 1.54 at the picked codes, so ss_rc_low (1.54,
-       code 1) is above the 1.5 asked, with its IIP3 at -9.33 dBm. The bias
-       bench divides by twice the port voltage and reads 1.30 at tt, where the
-       model reads 1.42
+       ``model``): -9.71 dBm at worst (ss_cold, code 0), -9.20 dBm at tt.
+       ``make two-tone`` at tt, ss_hot and ff_cold (R31). Q_in as VGS over
+       the source EMF (bench ``model``) is 1.29 to 1.51 at the picked codes,
+       so ss_rc_low (1.51, code 4) is just above the 1.5 asked, with its IIP3
+       at -9.33 dBm. The bias bench divides by twice the port voltage and
+       reads 1.32 at tt, where the model reads 1.42
    * - R3
      - A resistor given ``temp=16.85`` is noisy at 317 K in this ngspice, and a
        noisy port-2 load is counted, so a 6 dB pad reads 9.03 dB
@@ -58,30 +57,30 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - A stale trim target lets a die pass while it is 1.05 dB from typical
      - serious
      - ``make trim-target`` writes S21_TYP from the tt run
-     - Row ``s21_typ_check`` at tt: -0.00003 dB
+     - Row ``s21_typ_check`` at tt: -0.00005 dB
    * - R5
      - A probe or an ammeter for the body current does not survive extraction
        and would void the power figure
      - serious
      - Body bench of its own, i_body = (V_open - V_B) / R_th, power from the
        supply currents alone
-     - ``signoff sim signoff/rovfbb.toml body --corner ff_hot``: on the
-       extracted core the die picks code 0, whose VB is VSS, so the body
-       current reads -0.02 nA through a 0.28 kOhm tap. With ``--schematic``
-       the die picks code 2 and reads 0.25 pA. Both are round-off, far under
-       the 1 uA of the plan, so the 10 % comparison has no meaning here. VB
-       at code 7 droops 0.65 mV on the extracted core and 0.57 mV on the
-       schematic. Row ``body_current`` at ss_hot: 0.30 nA
+     - Bench ``body`` at ff_hot on the extracted core: the die picks code 5
+       and the body current reads 0.08 nA through a 2.1 kOhm tap. Before the
+       core was drawn, the same run read -0.02 nA on the extracted leaves
+       (code 0) and 0.25 pA with ``--schematic`` (code 2). All of these are
+       far under the 1 uA of the plan, so the 10 % comparison has no
+       meaning here. VB at code 7 droops 0.66 mV at ff_hot. Row
+       ``body_current`` at ss_hot: 0.06 nA, and R22 for code 7
    * - R6
      - Sizing without Cgd's Miller term and the pad gives Re(Zin) of 11 to
        26 ohm and S11 of -4 to -7 dB
      - serious
      - Input capacitance with Cgd (1 + Av) and Cpad, Ls from gm1 Ls / C_in,
        and Cex across M1 (see doc/failures.rst)
-     - Row ``s11`` at tt: -17.0 dB, ``s21_tt`` 13.19 dB. Bias bench at tt:
-       gm1 19.8 mS at the terminals. Row ``ft_cs`` of ``signoff/rovfbb_cs.toml``
-       on the extracted cell: gm 20.8 mS over 239 fF at the gate (Cex and the
-       wiring included), 13.8 GHz. The first cut's schematic read Cgs 43 fF,
+     - Row ``s11`` at tt: -16.3 dB, ``s21_tt`` 13.02 dB. Bias bench at tt:
+       gm1 19.7 mS at the terminals. Row ``ft_cs`` of ``signoff/rovfbb_cs.toml``
+       on the extracted cell: 14.1 GHz at tt, with Cex and the wiring
+       included. The first cut's schematic read Cgs 43 fF,
        Cgd 1.7 fF and Cgg 55 fF from device probes, which extraction
        does not keep
    * - R7
@@ -89,7 +88,7 @@ second review of the plan, and R12 to R20 from the review of the first cut.
        a quarter of ff dies over 0.4 V
      - minor
      - Code 7 at 0.371 V (20 of 97 equal units), wide 5.73 um units
-     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3906 V at
+     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3902 V at
        most over 30 samples each at ff_cold and ff_hot. Row ``vb7_alone`` of
        ``signoff/rovfbb_ladder.toml`` on the extracted ladder: 0.3897 V at
        ff_cold
@@ -98,7 +97,7 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - minor
      - Mr of 7.5 um2 with M1's finger width, now 9 um2 in three segments
        (R16)
-     - Rows ``ratio_cs`` 2.3 % and ``ratio_cg`` 3.0 % at tt
+     - Rows ``ratio_cs`` 2.0 % and ``ratio_cg`` 3.3 % at tt
    * - R9
      - L4 of 2 nH with C4 of 1 pF moves A_int by -0.78 dB at the high
        capacitor corner
@@ -107,10 +106,10 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - The interstage alone holds: on the extracted core at tt, C4 raised by
        the 11.5 % of the high MIM corner moves S21 by -0.08 dB (an
        exploration sweep, not kept). The whole amplifier does not, as
-       written. Untrimmed S21 at the typical code moves by -0.64 dB at
-       ``tt_rc_high`` and +0.15 dB at ``tt_rc_low``. The input match carries
-       most of it (Cex alone -0.28 dB, Cout -0.13 dB on the schematic).
-       Trimmed, the same dies read +0.01 and -0.03 dB. Out of reach after
+       written. Untrimmed S21 at the typical code moves by -0.32 dB at
+       ``tt_rc_high`` and -0.24 dB at ``tt_rc_low`` on the drawn core. The
+       input match carries most of it (Cex alone -0.28 dB, Cout -0.13 dB on
+       the schematic). Trimmed, the same dies read +0.07 and -0.06 dB. Out of reach after
        the three attempts recorded in doc/failures.rst, and listed in
        signoff/pending
    * - R10
@@ -123,15 +122,15 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - 0.8 uA of body current through a 15 kOhm tap droops VB by 12 mV
      - minor
      - Ladder at 50 uA, tap source resistance of 8 kOhm or less
-     - Body bench at ff_hot on the extracted core: 0.65 mV of droop at code
-       7, and 0.86 mV at most at the crossings of ss_cold
+     - Body bench at ff_hot on the extracted core: 0.66 mV of droop at code
+       7, and 0.34 mV at ss_hot
    * - C1
      - Coarse outer steps near the ss pick leave dies between the tested
        corners up to 0.5 dB off target
      - serious
      - Steps of 0.5 dB or less over every code a corner picks (codes 0 to 6)
-     - Row ``trim_step`` at every corner: 0.33 dB at most. The corners pick
-       codes 0 to 6
+     - Row ``trim_step`` at every corner: 0.32 dB at most. The corners pick
+       codes 2 to 5
    * - C2
      - The table never runs a slow die at high rails and low temperature, so
        a die can leave the window unseen
@@ -154,25 +153,26 @@ second review of the plan, and R12 to R20 from the review of the first cut.
        amplifier and more than an on-chip PTAT generator delivers
      - serious
      - Replica of three series segments at 0.10 mA, gate area kept
-     - Row ``power_budget``: 2.03 mW at tt against 2.5 mW. Mirror bench at
-       tt: ``iref_ua`` 100. Rows ``ratio_cs`` 2.3 %, ``ratio_cg`` 3.0 % and
-       ``ic_code0`` 2.56 or more still met
+     - Row ``power_budget``: 2.01 mW at tt against 2.5 mW. Mirror bench at
+       tt: ``iref_ua`` 100. Rows ``ratio_cs`` 2.0 %, ``ratio_cg`` 3.3 % and
+       ``ic_code0`` 2.58 or more still met
    * - R13
      - A 16.3 nH load coil with no winding capacitance cannot be built, since
        the kit's 9.9 nH spiral already resonates near 3.5 GHz
      - serious
      - 20 fF per nH across every coil, Q 10 kept, coils chosen again on the
-       extracted core, output match with a 7 nH coil and Cout of 0.46 pF
+       extracted core, output match with a 7 nH coil and Cout of 0.46 pF,
+       now 0.41 pF on the drawn core (doc/failures.rst)
      - Bench ``coils`` prints each self-resonance: Ls 16.7 GHz, L5, L4 and
        Lload 5.09 GHz (row ``coil_srf``: 2.08 f0). Every row at every corner
-       is met with the new model, S21 12.69 dB at worst (ss_hot)
+       is met with the new model, S21 12.70 dB at worst (ss_hot)
    * - R14
      - The mismatch and bias decks held the typical code as a literal, so a
        new trim target would judge the wrong die
      - minor
      - ``make trim-target`` writes ``rovfbb/trim_code.sp`` beside
        ``rovfbb/trim.py``, and every deck includes it
-     - After ``make trim-target``: row ``s21_typ_check`` -0.00003 dB, rows
+     - After ``make trim-target``: row ``s21_typ_check`` -0.00005 dB, rows
        ``ratio_cs`` and ``ratio_cg`` at code 2
    * - R15
      - Code 7 sits about 1 dB above code 6 and no corner picks it, while the
@@ -182,8 +182,8 @@ second review of the plan, and R12 to R20 from the review of the first cut.
        range
      - ``doc/trim.rst`` and ``doc/datasheet.rst`` state it, with the code
        table per corner from ``signoff run signoff/rovfbb.toml``: code 7 sits
-       0.72 to 0.97 dB above code 6 at the trim conditions (0.86 dB at tt),
-       and the corners pick codes 0 to 6
+       0.76 to 0.98 dB above code 6 at the trim conditions (0.88 dB at tt),
+       and the corners pick codes 2 to 5
    * - R16
      - A replica with one longer channel leaves about 60 mV of M1's process
        shift uncancelled, so an ff die at code 0 sits 2.5 dB above S21_TYP
@@ -191,18 +191,18 @@ second review of the plan, and R12 to R20 from the review of the first cut.
      - Three segments of L 0.15 with 4 fingers of 5 um each, IREF of 0.10 mA
        set by simulation
      - Bias bench on the extracted core at 27 C (``signoff sim
-       signoff/rovfbb.toml bias --corner ss_hot --at temp=27``, likewise
-       ff_cold and tt): M1 at 17.4 times IREF at tt, 16.1 at ss and 19.1
-       at ff, IC at code 0 of 2.69, 2.57 and 2.88. The ff_cold die at code 0
-       and 27 C sits +0.06 dB above S21_TYP (the trim sweep of ``signoff sim
-       signoff/rovfbb.toml sparam --corner ff_cold``). Held code from
-       27 C to 0 and 70 C at tt: +0.09 and -0.17 dB, and row
-       ``s21_spread_crossings`` at ss and ff: -0.50 to +0.25 dB
+       signoff/rovfbb.toml bias --corner tt,ss_hot,ff_cold --at temp=27``):
+       M1 at 17.2 times IREF at tt (code 2), 16.3 at ss and 18.4 at ff (code
+       5 both), IC at code 0 of 2.65, 2.61 and 2.75. At 27 C the ff die
+       reads 12.58 to 13.27 dB over codes 0 to 6 against S21_TYP of
+       13.02 dB, and the ss die 12.41 to 13.36 dB (``doc/trim.rst``). Held
+       code from 27 C to 0 and 70 C at tt: +0.09 and -0.17 dB, and row
+       ``s21_spread_crossings`` at ss and ff: -0.34 to +0.29 dB
    * - R17
      - The budget's currents made 2.64 mW, over the 2.5 mW budget
      - minor
      - RF currents of 1.74 and 1.19 mA, IREF of 0.10 mA
-     - Row ``power_budget``: 2.03 mW at tt
+     - Row ``power_budget``: 2.01 mW at tt
    * - R18
      - At 20 fF per nH a 10 nH coil resonates at 3.56 GHz and breaks the
        2 f0 rule
@@ -229,3 +229,84 @@ second review of the plan, and R12 to R20 from the review of the first cut.
 Checked and found sound by the reviews: DC headroom at every corner, the deep
 n-well reverse-biased by 0.12 V or more, either rail coming up first, a code
 change while powered, and the CI time.
+
+Review of the drawn leaves and the model
+----------------------------------------
+
+The landed design with three drawn leaves and a schematic mirror was read as
+layout, extracted netlists and documents, and run at seven crossings that CI
+does not run. Every row held. R21 to R25 and R31 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R21
+     - The IP was three drawn leaves beside a schematic mirror. No layout of
+       the assembled core existed, so its DRC and LVS never ran, the routes
+       between leaves were four fixed capacitors, and signoff labelled every
+       figure as from a schematic. Cfil was one 50 um MIM and the mirror held
+       an ideal 10 fF wire capacitor
+     - serious
+     - The mirror drawn with Cfil as four 25 um units and no wire capacitor,
+       and ``rovfbb_core`` assembled from the four leaves and Cout in one
+       Magic script. Every whole-circuit bench simulates the core's flat
+       extraction
+     - ``signoff run signoff/rovfbb_mirror.toml`` and ``signoff run
+       signoff/rovfbb_core.toml`` end SIGNOFF PASS: zero DRC errors in both
+       decks, LVS match, the LEF check, and rows ``vg1_alone`` (0.690 to
+       0.774 V), ``s21_core`` (12.36 dB at worst, ss_hot) and ``core_area``
+       (23,246 um2 against 30,000). ``signoff sim signoff/rovfbb.toml sparam
+       --corner tt`` ends "Configured netlists" with no "Schematic of" line,
+       and ``signoff run signoff/rovfbb.toml`` meets every row on the
+       extraction. ``make antenna`` finds no violation on the core. The
+       assembly moved the output match, and Cout was drawn again at 13.75 um
+       (doc/failures.rst)
+   * - R22
+     - The body current was printed only at the picked code, and ff_hot
+       picked code 0, where VB is VSS, so the 70 C figure said nothing about
+       the highest forward bias
+     - minor
+     - The body bench also prints the current at code 7
+     - Row ``body_current_code7`` (printed): 0.046 uA at ss_hot and 0.119 uA
+       at ff_hot
+   * - R23
+     - The trim range was used to both ends: ff dies picked code 0 and ss dies
+       code 6, so a die beyond the corners had no code to spare
+     - minor
+     - The trim document prints the codes left at each end for every corner
+     - ``doc/trim.rst`` (table written by ``make doc-tables``). With Cout at
+       13.75 um every corner picks code 2 to 5 and keeps one or two codes
+       above (+0.22 to +0.47 dB) and four or five below (-0.36 to -0.65 dB)
+   * - R24
+     - The kit documents the nfet models as valid for VBS up to +0.3 V, and
+       code 7 sits at 0.35 to 0.39 V
+     - minor
+     - The datasheet states the range and that figures at code 7 are
+       extrapolated
+     - ``doc/datasheet.rst``, section Trim: codes 0 to 6 stay at 0.175 V or
+       less (bench ``ladder``), and every figure at code 7 is named an
+       extrapolation
+   * - R25
+     - The ladder's picture was 800 by 54 pixels, and its 620 um row made the
+       ladder 25,072 um2, four times the RF cells
+     - minor
+     - The string folded into 8 rows of 15 equal units in one orientation,
+       a dummy at each row end, the VB capacitor stacked over the rows
+     - ``signoff run signoff/rovfbb_ladder.toml``: SIGNOFF PASS, area
+       9,123 um2. ``doc/rovfbb_ladder.png`` is 1239 by 1270 pixels, and its
+       dummies, ring and taps can be read
+   * - R31
+     - The model's IIP3 read 1.5 dB low at ff_cold and level at ss_hot,
+       while the two-tone check ran at tt alone
+     - minor
+     - ``make two-tone`` at tt, ss_hot and ff_cold, with tones of -35 dBm or
+       less. The model was mended: each device is fitted in every terminal
+       that moves at RF, and the second-order currents of both devices are
+       solved together (doc/failures.rst)
+     - TWO_TONE_RESULT

@@ -46,6 +46,16 @@ the 10 MHz tone spacing exactly.
        and drain current against the source voltage at nine drain steps over
        60 mV either side
 
+The leaves' extractions leave out what the assembly adds: the routes between
+leaves and Cout's plate edges as drawn. ``rovfbb/parasitics.py`` reads the
+core's flat extraction from the same netlist and subtracts its leaves'
+extractions, net by net. At tt this adds 6.2 fF at RFIN, 1.4 fF at S1,
+11.5 fF at D1, 10.7 fF at D2 and 6.2 fF at RFOUT, all to ground, and 17.6 fF
+from D2 to RFOUT, which joins Cout. Capacitance between D1 and S2 joins C4,
+and between any other two RF nets (under 0.5 fF here) it goes to ground at
+both ends. Before this was added, the model read up to 0.29 dB from the
+transistors (ff_cold, with Cout at 15 um).
+
 The RF terminals are driven through 1 F and fed through 1 H, so each block
 sits at its own DC point while its admittances are read at RF. The body is
 held at VB as an AC ground. In a hand deck of the whole amplifier at tt, code
@@ -77,9 +87,9 @@ S11 follows from the source current, S21 from the output voltage, and A_int
 is M2's drain current over M1's. The first-cut figures of the design are
 printed beside them in the bench's ``model_params.csv``: C_in = Cgs1 + Cgb1 + Cgd1 (1 +
 Av) + Cpad, Q_in = 1 / (2 w0 Rs C_in) and Gm = wT / (2 w0 Rs) with wT = gm1 /
-C_in. In ``signoff run signoff/rovfbb.toml`` at tt, code 2, they read C_in 377 fF, Q_in 1.73 and Gm 35.2 mS, where the
-node equations give Q_in 1.42 and Gm 27.9 mS, because the match is not
-lossless and Av is 0.84.
+C_in. In ``signoff run signoff/rovfbb.toml`` at tt, code 2, they read C_in
+383 fF, Q_in 1.70 and Gm 34.4 mS, where the node equations give Q_in 1.42 and
+Gm 27.8 mS, because the match is not lossless and Av is 0.82.
 
 Noise
 -----
@@ -95,11 +105,11 @@ as in the ``noise`` bench. Gate noise of the kit's nfet_01v8_lvt is about
 so is the choke of M2, whose noise reaches the output through Cg2's 13 ohm.
 The bench writes each source's share of the source's noise into
 ``model_params.csv``. In ``signoff run signoff/rovfbb.toml`` at tt, code 2,
-they are 0.19 each for M1 and M2, 0.14
-for Lg, 0.016 to 0.032 for the coils and 0.014 for the choke.
-A hand deck of ``.noise`` on the whole amplifier at the same point, with
-ngspice's summary per device (not kept as a bench), gave 0.18, 0.14, 0.016 to
-0.032 and 0.014.
+they are 0.21 for M1 and 0.18 for M2, 0.14
+for Lg, 0.017 to 0.033 for the coils and 0.014 for the choke.
+A hand deck of ``.noise`` on the whole amplifier at the same point, on the
+extracted leaves before the core was assembled, with ngspice's summary per
+device (not kept as a bench), gave 0.18, 0.14, 0.016 to 0.032 and 0.014.
 
 IIP3
 ----
@@ -129,8 +139,9 @@ second-order voltage with the other's fundamental, and the drain-voltage
 terms of both devices. The drain terms matter for M2, whose drain swings 3.6
 (ss_hot) to 4.8 (ff_cold) times its source at f0, so they move the model
 most at ff. ``model_params.csv`` also gives each stage alone, with the
-other device linear. In ``make two-tone`` at tt, code 0, M1 alone
-would give -3.8 dBm and M2 alone -7.4 dBm, and both together read -9.3 dBm.
+other device linear. In ``signoff run signoff/rovfbb.toml`` at tt, code 0,
+M1 alone would give -4.1 dBm and M2 alone -7.3 dBm, and both together read
+-9.2 dBm.
 The reference paper's equation (20), (2/3) (g1/g3) / Re(Zin) for M1 alone,
 reads +5.0 dBm, 14 dB high, because it leaves out Q_in squared (1.44 here)
 and the second stage.
@@ -141,10 +152,10 @@ Agreement with the transistors
 From ``signoff run signoff/rovfbb.toml``, on the extracted core:
 
 - Row ``model_s21``: the largest difference between model and transistor S21
-  at 2.44 GHz over the eight codes is 0.041 dB (ss_rc_low), 0.034 dB at tt,
+  at 2.44 GHz over the eight codes is 0.061 dB (ss_rc_low), 0.050 dB at tt,
   against 0.75 dB.
-- Row ``iip3``: the least model IIP3 over the eight codes is -9.90 dBm
-  (ss_cold, code 0), -9.25 dBm at tt, against -13 dBm. Code 0 is the lowest at
+- Row ``iip3``: the least model IIP3 over the eight codes is -9.71 dBm
+  (ss_cold, code 0), -9.20 dBm at tt, against -13 dBm. Code 0 is the lowest at
   every corner.
 - At the picked code, the model's NF is within 0.01 dB of ``.noise`` on the
   whole amplifier, and its S11 at 2.44 GHz within 0.27 dB of the transistors'
@@ -184,8 +195,13 @@ Planted fault
 
 ``tests/faults/iref_decade_low.patch`` enters the reference as 0.01 mA where
 0.10 mA is meant. Its ``[[fault]]`` reruns row ``iip3``, which must fail. In
-the fault run of ``signoff run signoff/rovfbb.toml`` (extracted leaves), M1
-runs at 0.20 mA at tt, code 0, and the row fails at five of the nine corners,
-down to -14.96 dBm at ff_cold. At tt it reads -13.51 dBm (code 6). There M1
-alone would give -17.1 dBm at code 0, and M2's IM3 partly cancels it, so the
-fault fails by a smaller margin than M1 alone suggests.
+the fault run of ``signoff run signoff/rovfbb.toml`` on the extracted core,
+M1 runs at 0.20 mA at tt, code 0, and the row fails at one corner of the
+nine, at -13.78 dBm (ff_cold, code 6), and the other eight read -12.90 to
+-11.60 dBm. At tt it reads -12.26 dBm (code 7). There M1 alone would give
+-17.0 dBm at code 0, and M2's IM3 partly cancels it, so the fault fails by a
+smaller margin than M1 alone suggests. On the extracted leaves, before the
+core was assembled, it failed at five corners, down to -14.96 dBm. The
+margin is thin, but the run is deterministic, and
+``tests/faults/cout_dropped_digit.patch`` moves the model's S21 as well,
+since the model reads Cout's size from the core's netlist.

@@ -125,7 +125,7 @@ LVS figure `CELL.area_um2`.
 | `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.37 dB | +0.67 dB | -0.14 dB | 5,707 um2 |
 | `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.733 V | 0.774 V | 0.690 V | 4,047 um2 |
 | `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.353 V | 0.390 V | 9,123 um2 |
-| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 13.14 dB | 11.93 dB | 13.82 dB | 23,246 um2 |
+| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 13.02 dB | 12.36 dB | 12.95 dB | 23,246 um2 |
 
 `rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). Its
 routes run on metal 3 and 4, and on metal 5 over the MIMs, with one metal 2
