@@ -17,7 +17,7 @@ and IREF at 0.10 mA. The input is matched with the application circuit
 
 1. Apply code 0 and measure S21 at 2.44 GHz.
 2. Repeat for codes 1 to 7.
-3. Keep the code whose S21 is nearest S21_TYP = 13.19 dB. When two codes are
+3. Keep the code whose S21 is nearest S21_TYP = 13.02 dB. When two codes are
    equally near, keep the lower one.
 4. Program that code and hold it over supply and temperature.
 
@@ -42,38 +42,36 @@ only after the code is held.
 
 The figures come from ``signoff run signoff/rovfbb.toml`` (folders
 ``build/signoff/rovfbb/spec/sparam/CORNER/``), and ``make doc-tables``
-(``tools/doc_tables.py``) writes the table from that run. The cells
-``rovfbb_cs``, ``rovfbb_cg`` and ``rovfbb_ladder`` are extracted, and the
-mirror is a schematic.
+(``tools/doc_tables.py``) writes the table from that run, on the flat
+extraction of the drawn core.
 
 Codes left at each end
 ----------------------
 
-The corners use the trim range to both ends. The table below counts, for
-each corner, the codes of the range left below and above the pick, and gives
-the S21 change that the end code makes from the pick. It comes from the same
-run and is written by the same ``make doc-tables``.
+The table below counts, for each corner, the codes of the range left below
+and above the pick, and gives the S21 change that the end code makes from the
+pick. It comes from the same run and is written by the same ``make
+doc-tables``.
 
 .. include:: generated/trim_ends.rst
 
-Four corners pick code 6 (ss_cold, ss_hot, tt_rc_high and ff_rc_high), and
-three pick code 0 (ff_hot, ff_cold and tt_rc_low). At ff, code 0 still reads
-0.06 dB over S21_TYP, so a die faster than the ff corner has no code left to
-lower its gain and keeps what it reads at code 0. At the top, a die slower
-than ss can still pick code 7, but only once code 6 leaves it 0.49 dB or
-more below S21_TYP (half of the 0.98 dB step at ss), and code 7 is an
-extrapolation of the device models (``doc/datasheet.rst``). Note that tt
-leaves 0.19 dB below its pick and 0.62 dB above it, so the typical die is
-not centred in the range.
+Every corner picks a code from 2 to 5. The slowest dies pick code 5 and
+keep code 6 (+0.22 to +0.30 dB), and the dies that pick code 4 keep two codes
+above (+0.43 to +0.47 dB). Every corner keeps four or five codes below. The
+typical die sits at code 2, with 0.19 dB below its pick and 0.63 dB above it,
+so it is not centred in the range, and the corners, whose untrimmed S21 all
+lies at or below S21_TYP, use the upper codes. Before Cout was drawn again at
+13.75 um on the assembled core, eight corners picked code 0 or code 6 and
+kept no code at one end (``doc/failures.rst``).
 
 Untrimmed and trimmed spread
 ----------------------------
 
-Held at the typical code, S21 spreads from -1.09 dB (ss_hot) to +0.42 dB
-(ff_cold) about S21_TYP over the nine corners. After trim it spreads from
--0.50 dB (ss_hot) to +0.40 dB (ff_rc_high), inside the 1 dB window of the
-specification. The largest step between adjacent codes 0 to 6 is 0.33 dB
-(ss_cold), so a die between the tested corners trims to within 0.17 dB of
+Held at the typical code, S21 spreads from -0.67 dB (ss_hot) to -0.02 dB
+(ff_rc_high) about S21_TYP over the nine corners. After trim it spreads from
+-0.32 dB (ss_hot) to +0.36 dB (ff_rc_high), inside the 1 dB window of the
+specification. The largest step between adjacent codes 0 to 6 is 0.32 dB
+(ss_cold), so a die between the tested corners trims to within 0.16 dB of
 S21_TYP at 27 C. What is left after trim is the drift of the held code with
 supply and temperature, which ``doc/error_budget.rst`` splits by cause.
 
@@ -81,10 +79,10 @@ Code 7
 ------
 
 Code 7 lies above the trim range. Its tap is the top of the ladder (0.371 V at
-tt, 0.390 V at ff_cold with VDD18 at 1.89 V), and its S21 sits 0.72 to 0.97 dB
-above code 6 at the trim conditions (0.86 dB at tt), while the inner steps at
-the corners are 0.18 to 0.33 dB. A die would pick code 7 only if code 6 left
-it more than half that step (0.36 to 0.49 dB) below S21_TYP, and no corner
+tt, 0.390 V at ff_cold with VDD18 at 1.89 V), and its S21 sits 0.76 to 0.98 dB
+above code 6 at the trim conditions (0.88 dB at tt), while the inner steps at
+the corners are 0.19 to 0.32 dB. A die would pick code 7 only if code 6 left
+it more than half that step (0.38 to 0.49 dB) below S21_TYP, and no corner
 does. Codes 0 to 6 are the trim range. Code 7 stays usable, and every row that
 covers all codes (K, S12, the VB bound ``vbs_max`` and the model's IIP3)
 includes it.
