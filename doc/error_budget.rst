@@ -15,25 +15,27 @@ whole amplifier on transistors at the same point, so every part of the split
 is shown for both. ``make error-budget`` (``tools/error_budget.py``) makes the
 runs into ``build/error_budget/`` and writes the tables below, and checks the
 transistor totals against the rows ``s21_spread`` and ``nf`` of
-``signoff run signoff/rovfbb.toml``. The cells ``rovfbb_cs``, ``rovfbb_cg``
-and ``rovfbb_ladder`` are extracted and the mirror is a schematic.
+``signoff run signoff/rovfbb.toml``, on the flat extraction of the drawn
+core.
 
 Findings
 --------
 
-- The model's split follows the transistors' within 0.04 dB in every part, for
-  S21 and NF.
-- Process: held at the typical code, S21 moves -0.84 dB (ss) to +0.21 dB (ff)
-  at the trim conditions on transistors, and -0.64 dB at tt_rc_high. The trim
-  takes this out to a trim step of 0.11 dB or less.
-- Supply: the low rails of the ss corners cost 0.09 to 0.13 dB, and the high
-  rails of the ff corners add 0.11 to 0.14 dB. At the tt crossings of passives the rails
-  do not move.
-- Temperature: the held code loses 0.27 dB at 70 C on ss and gains 0.18 dB at
-  0 C on ff with high passives. Heat and the low rails add up at ss_hot, which
-  sets the worst trimmed figure, -0.50 dB.
+- The model's split follows the transistors' within 0.06 dB in every part of
+  S21 (the trim step at ss_rc_low), and within 0.02 dB for NF.
+- Process: held at the typical code, S21 moves -0.22 dB (ss_rc_low) to
+  -0.39 dB (ss) at the trim conditions on transistors, and every corner reads
+  below the typical die. The trim takes this out to a trim step of 0.08 dB or
+  less.
+- Supply: the low rails of the ss corners cost 0.10 to 0.12 dB, and the high
+  rails of the ff corners add 0.12 to 0.13 dB. At the tt crossings of
+  passives the rails do not move.
+- Temperature: the held code loses 0.19 to 0.24 dB at 70 C and gains 0.13 to
+  0.15 dB at 0 C. Heat and the low rails add up at ss_hot, which sets the
+  lowest trimmed figure, -0.32 dB, and cold, the high rails and the trim step
+  add up at ff_rc_high, +0.36 dB.
 - NF rises with temperature (+0.28 to +0.37 dB at 70 C) and with the slow
-  process (+0.15 dB), and the worst corner, ss_hot, reads 2.65 dB against the
+  process (+0.21 dB), and the worst corner, ss_hot, reads 2.75 dB against the
   4.5 dB limit.
 
 .. include:: generated/error_budget.rst
