@@ -137,16 +137,16 @@ model.
      - serious
      - Rail and temperature crossings for each process, and four corners with
        passives opposed to the transistors
-     - Row ``s21_spread_crossings``: -0.50 dB at worst (ss, 70 C, 0.57 V,
-       1.71 V). Row ``nf_crossings``: 2.65 dB at worst (ss, 70 C, 0.57 V).
-       Row ``s21_spread`` at the four crossing corners: -0.26 to +0.40 dB.
+     - Row ``s21_spread_crossings``: -0.34 dB at worst (ff, 70 C, 0.57 V,
+       1.71 V). Row ``nf_crossings``: 2.75 dB at worst (ss, 70 C, 0.57 V).
+       Row ``s21_spread`` at the four crossing corners: -0.31 to +0.36 dB.
        On the extracted core, the ladder, mirror, bias, body, power and
        sparam benches were run once outside CI at ss_cold and ff_hot at the
        same crossings (``signoff sim ... --at vdd=0.57,0.63 --at
        vdd18=1.71,1.89 --at temp=0,70``). Every block worked, the ladder
-       stayed monotonic, VB at code 7 reached 0.3906 V at most over the
-       mismatch samples, IC at code 0 stayed at 2.56 or more, S11 at -14.1 dB
-       or less, K at 2.52 or more, and power reached 2.66 mW at ss, 70 C
+       stayed monotonic, VB at code 7 reached 0.3902 V at most over the
+       mismatch samples, IC at code 0 stayed at 2.52 or more, S11 at -13.1 dB
+       or less, K at 2.70 or more, and power reached 2.64 mW at ff, 70 C
        with both rails high
    * - R12
      - IREF of 1.15 mA costs 2.07 mW of the 3.81 mW at tt, more than the
