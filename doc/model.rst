@@ -31,7 +31,8 @@ the 10 MHz tone spacing exactly.
      - PTAT reference scaled from the testbench's ``iref27``
      - gate bias VG, the choke's admittance and noise current at VG1
    * - coils and Cout
-     - each ``rovfbb_coil`` of the top level, the kit's MIM at the corner
+     - each ``rovfbb_coil`` of the top level, and the kit's MIM at the corner
+       at the size of Cout in ``lna/rovfbb_core.sp``
      - admittance of each coil and its DC resistance, Cout as a two-port
    * - ``rovfbb_cs``
      - VG at the gate, VB, drain and source fed through the DC resistance of
@@ -168,10 +169,10 @@ Two-tone check
 --------------
 
 ``make two-tone`` runs the two-tone bench (``rovfbb/two_tone.py``) on the
-extracted leaves at tt, ss_hot and ff_cold, then the bench ``model`` at the
-same corners, and sets the two side by side with ``python3 -m rovfbb.two_tone
+flat extraction of the drawn core at tt, ss_hot and ff_cold, then the bench
+``model`` at the same corners, and sets the two side by side with ``python3 -m rovfbb.two_tone
 --compare``, which fails when they differ by more than 1 dB. The corners are
-run one at a time, with two transients in parallel (about 23 minutes in all).
+run one at a time, with two transients in parallel (about 30 minutes in all).
 
 The bench drives tones at 2.435 and 2.445 GHz from a 50 ohm source at -55 to
 -35 dBm per tone, settles 100 ns and reads a 200 ns coherent window. It uses
@@ -180,12 +181,13 @@ when the IM3 slope is more than 0.05 from 3 or the fundamental's more than
 0.02 from 1. The fundamental compresses near -25 dBm a tone (slope 0.92 to
 0.94 in design review R31), so the sweep stops at -35 dBm. A run 20 dB lower puts the numerical floor 60 dB
 under the smallest IM3 used. Transient devices are noiseless in ngspice,
-which does not matter for this check. The mirror is a schematic.
+which does not matter for this check.
 
 .. include:: generated/two_tone.rst
 
-The model reads 0.05 to 0.14 dB below the transients at all three corners and
-both codes, on the safe side of the ``iip3`` row. It has no nonlinear
+The model reads 0.09 to 0.15 dB below the transients at all three corners and
+both codes, on the safe side of the ``iip3`` row. On the extracted leaves,
+before the core was assembled, the same check read 0.05 to 0.14 dB. It has no nonlinear
 capacitance, and the fit's degree and span move it little. Degrees 5 to 8
 over 60 mV, and 5 and 6 over 45 mV, moved the model by 0.06 dB at most at
 ff_cold (exploration runs on the same block sweeps, not kept).
