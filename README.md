@@ -14,20 +14,23 @@ ladder and Cout. The four coils, the off-chip gate coil and the pads stay
 outside it.
 
 ```
-                     rovfbb_core (drawn)                                     VDD 0.60 V
-          +-------------------------------------------------------+     +-------+--------+
-          |                                                       |     | L5    | Lload  |
- port 1 --+-- Cdc -- Lg -- RFIN -+--G [M1] D --+-- D1 ------------|-----+ 7 nH  | 7 nH   |
- (50 ohm)    (off-chip, Q 30)    |   [Cex]     |  [C4 2 pF]       |             |        |
-          |                      |     S1 -----|---|--- S2 -------|-- L4 7 nH   |        |
-          |                      |             |  [M2] S  D  D2 --|-------------+        |
-          |                      |             |   G              |                      |
-          |   IREF --[mirror Mr1..Mr3]--Rchk1--+   +--Rchk2, [Cg2 5 pF]                  |
-          |                                                 D2 --[Cout 0.46 pF]-- RFOUT -|-- port 2 (50 ohm)
-          |   VDD18 --[ladder: 97 units, 8 taps, nfet tree]-- VB --> p-wells of M1, M2   |
-          |           B2 B1 B0                               (deep n-wells on VDD)       |
-          +--------------------------------------------------------------------------+
-   S1 -- Ls 2.13 nH -- VSS, S2 -- L4 -- VSS; coils are lumped models (Q 10, 20 fF per nH)
+                                      VDD 0.60 V                           VDD 0.60 V
+                                          |                                    |
+                                       L5 7 nH                            Lload 7 nH
+                                          |                                    |
+ port 1 - Cdc - Lg - RFIN -+- G [M1] D -- D1 -- [C4 2 pF] -- S2 -- S [M2] D -- D2 -- [Cout 0.39 pF] - RFOUT - port 2
+ (50 ohm) (off-chip, Q 30) |     S                           |        G                                     (50 ohm)
+                           |   [Cex]                      L4 7 nH     +-- [Cg2 5 pF] -- VSS
+                           |     S1                          |        |
+                           |  Ls 2.13 nH                    VSS       |
+                           |    VSS                                   |
+                        [Rchk1]                                    [Rchk2]
+                           |                                          |
+ IREF -- [mirror Mr1..Mr3]-+-----------------------------------------+
+ VDD18 -- [ladder: 97 units, 8 taps, nfet tree] -- VB -- p-wells of M1 and M2 (deep n-wells on VDD)
+          B2 B1 B0
+
+ [ ] drawn in Magic as rovfbb_core and extracted with its routes; coils are lumped models (Q 10, 20 fF per nH)
 ```
 
 ## Results
