@@ -99,7 +99,8 @@ resonates by itself at 2.2 GHz, below the band. S21 at tt fell from 13.9 to
 --corner tt`` on the schematic, with only the coil model changed).
 
 The output match now uses a 7 nH coil and a 0.46 pF Cout (15 x 15 um), both
-chosen by sweeps on the extracted core. Every coil is 7 nH or less, so each
+chosen by sweeps on the extracted leaves. On the assembled core Cout is
+13.75 um (see "Output match on the assembled core"). Every coil is 7 nH or less, so each
 resonates above 5 GHz (``coils`` bench).
 
 Device probes on the extracted core

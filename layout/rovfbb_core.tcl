@@ -75,7 +75,6 @@ set cg_x 74.4
 set cg_y 57.2
 set ladder_x 101.265
 set ladder_y 20.0
-set mirror_w 34.75
 set top 116.51        ;# top edge of the common-gate cell
 set bottom -2.5
 set vss_y -1.5
@@ -87,7 +86,7 @@ set cout_y 9.0
 proc cs {x y} { return [list [expr {$::cs_x + $x}] [expr {$::cs_y + $y}]] }
 proc cg {x y} { return [list [expr {$::cg_x + $x}] [expr {$::cg_y + $y}]] }
 proc ladder {x y} { return [list [expr {$::ladder_x + $x}] [expr {$::ladder_y + $y}]] }
-proc mirror {x y} { return [list [expr {34.54 - $x}] [expr {0.21 + $y}]] }
+proc mirror {x y} { return [list [expr {34.54 - $x}] [expr {0.21 + $y}]] }   ;# turned over
 
 # LEAVES
 leaf rovfbb_cs $cs_x $cs_y
@@ -107,7 +106,7 @@ move n [expr {$cout_y - ($y1 + $y2) / 2.0 * $unit}]um
 lassign [box values] x1 y1 x2 y2
 set cout_right [expr {$x2 * $unit}]
 set cout_bottom [expr {$y1 * $unit}]
-set cout_strip [expr {$cout_x - 0.73}]
+set cout_strip [expr {$cout_x - 0.73}]   ;# top plate strip, left of the MIM's centre
 select clear
 
 # RFIN
@@ -200,7 +199,7 @@ stack $x $y m1 m3
 vwire m3 $x $vdd_y $y 0.4
 stack $x $vdd_y m3 m4
 
-set x_gap 99.6
+set x_gap 99.6          ;# between the common-gate cell and the ladder
 hwire m4 $vdd_y $vdd_x1 $x_gap
 stack $x_gap $vdd_y m3 m4
 vwire m3 $x_gap $bottom $vdd_y 0.6

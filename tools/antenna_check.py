@@ -16,7 +16,7 @@ class AntennaError(Exception):
 
 
 def verdict(log):
-    """Number of violations in a log of tools/antenna.tcl; a log that did not finish fails."""
+    """Violations listed in a log of tools/antenna.tcl; a log that did not finish fails."""
     if FINISHED not in log:
         raise AntennaError("the antenna check did not finish")
     counts = COUNT.findall(log)

@@ -44,7 +44,9 @@ the estimated wires from the core's pins to the coils and pads). The
 application circuit is `benches/rovfbb_tb.sp`. signoff ends each bench run
 with "Configured netlists" and no "Schematic of" line, so every figure here is
 from an extracted layout. The verdict of that run is SIGNOFF PASS, and so is
-that of every other configuration in `signoff/`. One target of the design
+that of every other configuration in `signoff/`. `signoff run --release`,
+which allows nothing open, also ended SIGNOFF PASS on all six
+configurations. One target of the design
 review, which is not a limit of the specification, stays open in
 `signoff/pending`: untrimmed S21 moves more than 0.2 dB between the passive
 corners (`r9_passive_shift`, out of reach after three recorded attempts in
@@ -142,7 +144,7 @@ core in CI (`tools/antenna_check.py`), and it reports no violation.
 ![rovfbb_core](doc/rovfbb_core.png)
 
 Two planted faults are circuit slips. `tests/faults/cout_dropped_digit.patch`
-draws Cout at 5 x 5 um in both the core's netlist and its script, so LVS
+draws Cout at 3.75 x 3.75 um in both the core's netlist and its script, so LVS
 still matches and `s21_tt` fails. `tests/faults/iref_decade_low.patch` enters
 the reference a decade low, which fails the model's `iip3` row. The layout
 fault `tests/faults/cg2_not_mirrored.patch` draws Cg2 unmirrored, which shorts
