@@ -165,8 +165,9 @@ def network(p, frequency):
     n["z_source"] = RS + 1 / (1j * w * p.cdc) + 1j * w * p.lg + 2 * math.pi * F0 * p.lg / p.q_lg
     n["y_gate_node"] = 1 / n["z_source"] + 1j * w * (p.cpad_in + p.wire["RFIN"]) + p.choke[k]
 
-    # source nodes: Ls and L4 with the wires from the core to them
+    # coil nodes: Ls, L5 and L4 with the wires from the core to them
     n["y_s1"] = coil["xls"] + 1j * w * p.wire["S1"]
+    n["y_d1"] = coil["xl5"] + 1j * w * p.wire["D1"]
     n["y_s2"] = coil["xl4"] + 1j * w * p.wire["S2"]
 
     # output L-match: Lload at D2, Cout in series, pad and 50 ohm at RFOUT
@@ -181,7 +182,7 @@ def network(p, frequency):
 
     # interstage: C4 in series into S2 against L5 at D1
     n["z_branch"] = 1 / (1j * w * cg["c4"]) + 1 / n["y_s2_outer"]
-    n["y_d1_load"] = coil["xl5"] + 1j * w * (cg["c4_plate"] + p.wire["D1"]) + 1 / n["z_branch"]
+    n["y_d1_load"] = n["y_d1"] + 1j * w * cg["c4_plate"] + 1 / n["z_branch"]
 
     # M1's output with Ls under it and the source at its gate
     cell = p.cs_y[k]
@@ -294,7 +295,6 @@ def nodal_matrix(p, n):
     """Admittance of G, S1, D1, S2 and D2, from the same elements as network()."""
     k, w = n["k"], n["w"]
     cg = {name: value[k] for name, value in p.cg.items()}
-    coil = {name: value[k] for name, value in p.coil.items()}
     c4 = 1j * w * cg["c4"]
     matrix = np.zeros((5, 5), dtype=complex)
     matrix[np.ix_([G, D1, S1], [G, D1, S1])] += p.cs_y[k]
@@ -302,8 +302,7 @@ def nodal_matrix(p, n):
         [c4 + 1j * w * cg["c4_plate"], -c4, 0],
         [-c4, cg["y_ss"] + c4, cg["y_sd"]],
         [0, cg["y_ds"], cg["y_dd"]]])
-    matrix += np.diag([n["y_gate_node"], n["y_s1"], coil["xl5"] + 1j * w * p.wire["D1"],
-                       n["y_s2"], n["y_d2"] - cg["y_dd"]])
+    matrix += np.diag([n["y_gate_node"], n["y_s1"], n["y_d1"], n["y_s2"], n["y_d2"] - cg["y_dd"]])
     return matrix
 
 
