@@ -58,73 +58,83 @@ set cap_pitch 27.0
 set y_top 116.04
 
 # STACK
-# Mr1, Mr2 and Mr3 in one row, 4 fingers of 5 um each, on a 2.88 um pitch,
-# which keeps the gates on M1's 0.48 um grid across the gaps. Per device the
-# columns sit at -0.96 (S), -0.48 (D), 0 (S), 0.48 (D) and 0.96 (S) from its
-# centre. At L 0.15 the kit staggers the gate contacts, so the stagger is
-# switched off (min_allc 0) and the contact rows are merged into bars, as in
-# rovfbb_cs.
-set pitch 2.88
+# Mr1, Mr2 and Mr3 in one row, 8 fingers of 2.5 um each (M1's finger), on a
+# 4.8 um pitch, which keeps the gates on M1's 0.48 um grid across the gaps.
+# Per device the source columns sit at -1.92, -0.96, 0, 0.96 and 1.92 um
+# from its centre and the drain columns between them. At L 0.15 the kit
+# staggers the gate contacts, so the stagger is switched off (min_allc 0) and
+# the contact rows are merged into bars, as in rovfbb_cs.
+set finger 2.5
+set fingers 8
+set half [expr {$fingers * 0.24}]        ;# centre to the outer source column
+set edge [expr {$finger / 2.0}]          ;# centre to the diffusion edge
+set pitch [expr {2 * $half + 0.96}]
 set x_g $x_bus                   ;# IREF column: gates, drain of Mr1, chokes, Cfil
-set x1 [expr {$x_g + 2.555}]
+set x1 [expr {$x_g + $half + 1.595}]
 set x2 [expr {$x1 + $pitch}]
 set x3 [expr {$x2 + $pitch}]
-set x_vss [expr {$x3 + 2.4}]     ;# VSS column: source of Mr3, Cfil, port
+set x_vss [expr {$x3 + $half + 1.44}]     ;# VSS column: source of Mr3, Cfil, port
 foreach name {Mr1 Mr2 Mr3} x [list $x1 $x2 $x3] {
-    place sky130_fd_pr__nfet_01v8_lvt $name $x $y_t 0 w 5 l 0.15 nf 4 \
+    place sky130_fd_pr__nfet_01v8_lvt $name $x $y_t 0 w $finger l 0.15 nf $fingers \
         topc 1 botc 1 min_allc 0 guard 0
 }
 
 # GATE BARS
-set gx1 [expr {$x1 - 0.885}]
-set gx2 [expr {$x3 + 0.885}]
+set gx1 [expr {$x1 - $half + 0.075}]
+set gx2 [expr {$x3 + $half - 0.075}]
 foreach s {-1 1} {
-    set yo [expr {$y_t + $s * 2.61}]
-    set yi [expr {$y_t + $s * 2.94}]
+    set yo [expr {$y_t + $s * ($edge + 0.11)}]
+    set yi [expr {$y_t + $s * ($edge + 0.44)}]
     rect poly $gx1 [expr {min($yo, $yi)}] $gx2 [expr {max($yo, $yi)}]
-    rect li $gx1 [expr {$y_t + $s * 2.69}] $gx2 [expr {$y_t + $s * 2.86}]
-    rect m1 [expr {$x_g - 0.25}] [expr {$y_t + $s * 2.66}] [expr {$x3 + 0.865}] [expr {$y_t + $s * 3.19}]
+    rect li $gx1 [expr {$y_t + $s * ($edge + 0.19)}] $gx2 [expr {$y_t + $s * ($edge + 0.36)}]
+    rect m1 [expr {$x_g - 0.25}] [expr {$y_t + $s * ($edge + 0.16)}] [expr {$gx2 - 0.02}] [expr {$y_t + $s * ($edge + 0.69)}]
 }
-# The IREF column joins both bars and rises to the bus.
+# The IREF column joins both bars and the chokes' lower ends, and rises to the bus.
 rect m1 [expr {$x_g - 0.25}] [expr {$y_t - 3.19}] [expr {$x_g + 0.25}] [expr {$y_b + 0.3}]
 
 # DUMMY POLY
 # Poly must clear the diffusion by 0.075 um, so the dummies stand on field
 # oxide 0.09 um beyond the finger pitch, one at each end of the row. Each is
 # tied to the ring's bottom row in local interconnect.
-foreach x [list [expr {$x1 - 1.29}] [expr {$x3 + 1.29}]] {
-    rect poly [expr {$x - 0.075}] [expr {$y_t - 3.72}] [expr {$x + 0.075}] [expr {$y_t + 2.94}]
+foreach x [list [expr {$x1 - $half - 0.33}] [expr {$x3 + $half + 0.33}]] {
+    rect poly [expr {$x - 0.075}] [expr {$y_t - 3.72}] [expr {$x + 0.075}] [expr {$y_t + $edge + 0.44}]
     rect poly [expr {$x - 0.135}] [expr {$y_t - 3.72}] [expr {$x + 0.135}] [expr {$y_t - 3.39}]
     rect pc [expr {$x - 0.085}] [expr {$y_t - 3.64}] [expr {$x + 0.085}] [expr {$y_t - 3.47}]
     rect li [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] [expr {$y_t - 3.39}]
 }
 
 # SOURCE AND DRAIN STRAPS
-# Two metal 2 bands cross the row: the lower band at -1.24 um, the upper at
-# +0.96 um from the centre. Mr1's source and Mr2's drain (n1) share the upper
-# band, Mr2's source and Mr3's drain (n2) the lower one, so the stack needs no
-# crossing. Mr1's drain leaves on the lower band to the IREF column, and Mr3's
-# source on the upper band to the VSS column.
+# Two metal 2 bands cross the row, 0.55 um below and above the centre. Mr1's
+# source and Mr2's drain (n1) share the upper band, Mr2's source and Mr3's
+# drain (n2) the lower one, so the stack needs no crossing. Mr1's drain leaves
+# on the lower band to the IREF column, and Mr3's source on the upper band to
+# the VSS column.
 proc strap {xs y} {
     foreach x $xs {
-        box [expr {$x - 0.13}]um [expr {$y - 0.6}]um [expr {$x + 0.13}]um [expr {$y + 0.6}]um
+        box [expr {$x - 0.13}]um [expr {$y - 0.3}]um [expr {$x + 0.13}]um [expr {$y + 0.3}]um
         sky130::via1_draw
     }
 }
-set y_lo [expr {$y_t - 1.24}]
-set y_up [expr {$y_t + 0.96}]
+set y_lo [expr {$y_t - 0.55}]
+set y_up [expr {$y_t + 0.55}]
 proc cols {x offsets} { lmap o $offsets { expr {$x + $o} } }
-set drain {-0.48 0.48}
-set source {-0.96 0 0.96}
+set source {}
+set drain {}
+for {set k 0} {$k <= $fingers} {incr k} {
+    set offset [expr {-$half + 0.48 * $k}]
+    if {$k % 2} { lappend drain $offset } else { lappend source $offset }
+}
+set d_end [expr {$half - 0.28}]          ;# beyond the last drain column
+set s_end [expr {$half + 0.2}]           ;# beyond the last source column
 
 strap [concat $x_g [cols $x1 $drain]] $y_lo                  ;# IREF
-rect m2 [expr {$x_g - 0.25}] [expr {$y_lo - 0.7}] [expr {$x1 + 0.68}] [expr {$y_lo + 0.7}]
+rect m2 [expr {$x_g - 0.25}] [expr {$y_lo - 0.35}] [expr {$x1 + $d_end}] [expr {$y_lo + 0.35}]
 strap [concat [cols $x1 $source] [cols $x2 $drain]] $y_up    ;# n1
-rect m2 [expr {$x1 - 1.16}] [expr {$y_up - 0.7}] [expr {$x2 + 0.68}] [expr {$y_up + 0.7}]
+rect m2 [expr {$x1 - $s_end}] [expr {$y_up - 0.35}] [expr {$x2 + $d_end}] [expr {$y_up + 0.35}]
 strap [concat [cols $x2 $source] [cols $x3 $drain]] $y_lo    ;# n2
-rect m2 [expr {$x2 - 1.16}] [expr {$y_lo - 0.7}] [expr {$x3 + 0.68}] [expr {$y_lo + 0.7}]
+rect m2 [expr {$x2 - $s_end}] [expr {$y_lo - 0.35}] [expr {$x3 + $d_end}] [expr {$y_lo + 0.35}]
 strap [cols $x3 $source] $y_up                               ;# VSS
-rect m2 [expr {$x3 - 1.16}] [expr {$y_up - 0.7}] [expr {$x_vss + 0.3}] [expr {$y_up + 0.7}]
+rect m2 [expr {$x3 - $s_end}] [expr {$y_up - 0.35}] [expr {$x_vss + 0.3}] [expr {$y_up + 0.35}]
 
 # CHOKES
 # Rchk1 (VG1) and Rchk2 (VG2), each one straight 60 um res_high_po segment
