@@ -3,10 +3,11 @@ import os
 import pathlib
 import re
 import sys
+import tomllib
 
 import numpy as np
 
-from . import noise, pick, rf, spice, trim
+from . import noise, pick, resistance, rf, spice, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F0 = 2.44e9
@@ -30,7 +31,8 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vdd18 = float(os.environ["SIGNOFF_VDD18"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        # Extraction gives no resistance, so the gate estimates are added to a copy
+        self.netlist = resistance.write_netlist(os.environ["SIGNOFF_NETLIST"], self.folder)
         self.models = self._models(pathlib.Path(os.environ["SIGNOFF_HEADER"]))
 
     @staticmethod
@@ -257,7 +259,57 @@ def coils(folder, top_level):
     return figures
 
 
-BENCHES = {"sparam": sparam, "die": die, "noise": noise_figure, "power": power, "body": body}
+# DC CURRENTS OF THE CORE'S BRANCHES
+EM_TABLE = ROOT / "layout/rovfbb_core_em.toml"
+BRANCH_CURRENTS = {  # branch: expression in amperes
+    "D1": "(v(xdut.xl5.m) - v(xdut.d1)) / @r.xdut.xl5.r1[resistance]",
+    "S1": "v(xdut.xls.m) / @r.xdut.xls.r1[resistance]",
+    "D2": "(v(xdut.xlload.m) - v(xdut.d2)) / @r.xdut.xlload.r1[resistance]",
+    "S2": "v(xdut.xl4.m) / @r.xdut.xl4.r1[resistance]",
+    "IREF": "@bref[i]",
+    "VDD18": "-i(vdd18) - @bref[i]",
+    "VSS": "-i(vdd18)",
+}
+
+
+def design_currents(path=EM_TABLE):
+    """{branch: mA} that the core's cut arrays and straps are sized for."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    currents = {}
+    for branch in table.get("branch", []):
+        if not isinstance(branch.get("current_ma"), (int, float)) or branch["current_ma"] <= 0:
+            raise ValueError(f"{path}: branch {branch.get('name')} has no positive current_ma")
+        currents[branch["name"]] = float(branch["current_ma"])
+    if set(currents) != set(BRANCH_CURRENTS):
+        raise ValueError(f"{path}: branches {sorted(currents)} are not {sorted(BRANCH_CURRENTS)}")
+    return currents
+
+
+def currents(corner):
+    # Every code, because the die runs them all during trim.
+    control = ["set num_threads=1"]
+    for code in CODES:
+        control += [alter_code(code), "op"]
+        for branch, expression in BRANCH_CURRENTS.items():
+            control.append(f"let i_{branch.lower()}_{code} = 1000 * ({expression})")
+        control.append("print " + " ".join(f"i_{branch.lower()}_{code}" for branch in BRANCH_CURRENTS))
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck("rovfbb branch currents", corner.temp, corner.vdd, corner.vdd18, 0, body)
+    log = spice.run(deck, corner.folder, "currents")
+    design = design_currents()
+    figures = {}
+    for branch in BRANCH_CURRENTS:
+        values = [printed(log, f"i_{branch.lower()}_{code}") for code in CODES]
+        if min(values) < 0:
+            raise spice.SpiceError(f"branch {branch} carries {min(values):g} mA the wrong way")
+        figures[f"i_{branch.lower()}_ma"] = max(values)
+    figures["em_ratio_max"] = max(figures[f"i_{branch.lower()}_ma"] / design[branch] for branch in design)
+    return figures
+
+
+BENCHES = {"sparam": sparam, "die": die, "noise": noise_figure, "power": power, "body": body,
+           "currents": currents}
 
 
 def print_figures(figures):
@@ -277,7 +329,7 @@ def main(argv=None):
             figures = coils(pathlib.Path(folder), (ROOT / "lna/rovfbb_lna.sp").read_text())
         else:
             figures = BENCHES[args.bench](Corner())
-    except (spice.SpiceError, ValueError) as error:
+    except (spice.SpiceError, ValueError, OSError) as error:
         print(f"rovfbb.bench {args.bench}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

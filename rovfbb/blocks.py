@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from . import bench, noise, parasitics, spice
+from . import bench, noise, parasitics, resistance, spice
 
 ROOT = bench.ROOT
 CODES = list(bench.CODES)
@@ -66,7 +66,8 @@ def cout_size(text):
 def top_level():
     text = (ROOT / "lna/rovfbb_lna.sp").read_text()
     core = (ROOT / "lna/rovfbb_core.sp").read_text()
-    return {"coils": bench.coil_values(text), "wires": wire_caps(text), "cout": cout_size(core)}
+    return {"coils": bench.coil_values(text), "wires": wire_caps(text), "pins": resistance.pin_estimates(text),
+            "cout": cout_size(core)}
 
 
 # DECKS

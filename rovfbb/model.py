@@ -102,13 +102,13 @@ def cg_elements(y, w):
             "y_ds": y[:, d2, s2], "y_dd": y[:, d2, d2]}
 
 
-def with_core(wires, cout_y, c4, core, w):
-    """Wire capacitance, Cout's admittance and C4 with what the core's extraction adds.
+def with_core(cout_y, c4, core, w):
+    """Capacitance that the core's extraction adds on each RF net, Cout's admittance and C4.
 
     The leaves' extractions leave out the core's routes and Cout's plate edges.
     Capacitance between D2 and RFOUT joins Cout, between D1 and S2 joins C4, and
     between any other two RF nets is taken to ground at both ends."""
-    wire = {net: wires[net] + core["shunt"][net] for net in parasitics.RF_NETS}
+    shunt = {net: core["shunt"][net] for net in parasitics.RF_NETS}
     cout_y = cout_y.copy()
     for (a, b), value in core["series"].items():
         if (a, b) == ("D2", "RFOUT"):
@@ -116,9 +116,9 @@ def with_core(wires, cout_y, c4, core, w):
         elif (a, b) == ("D1", "S2"):
             c4 = c4 + value
         else:
-            wire[a] += value
-            wire[b] += value
-    return wire, cout_y, c4
+            shunt[a] += value
+            shunt[b] += value
+    return shunt, cout_y, c4
 
 
 class Parameters:
@@ -135,8 +135,10 @@ class Parameters:
         self.cg = cg_elements(cg["y"], w)
         self.coil = passives["coil_y"]
 
-        self.wire, self.cout, self.cg["c4"] = with_core(top["wires"], passives["cout_y"], self.cg["c4"],
-                                                         blocks_run["core"], w)
+        self.wire = top["wires"]
+        self.route = top["pins"]
+        self.core_shunt, self.cout, self.cg["c4"] = with_core(passives["cout_y"], self.cg["c4"],
+                                                              blocks_run["core"], w)
         self.choke = blocks_run["mirror"]["y"]
         self.choke_noise = blocks_run["mirror"]["noise"]
         self.m1_noise = cs["drain_noise"]
@@ -152,6 +154,20 @@ class Parameters:
 
 
 # SMALL-SIGNAL NETWORK
+def through_pin(p, net, y_outside, w):
+    """What hangs outside a pin of the core, seen at the pin through its route resistance.
+
+    Returns the admittance at the pin with the core's own capacitance on the net,
+    the share of a current injected outside that reaches the pin, and the noise
+    current density that the route resistor puts into the pin (4 k T0 r |y|^2,
+    scaled to the circuit's temperature by the caller)."""
+    r = p.route[net]
+    y_outside = y_outside + 1j * w * p.wire[net]
+    reach = 1 / (1 + r * y_outside)
+    y_series = y_outside * reach
+    return y_series + 1j * w * p.core_shunt[net], reach, r * abs(y_series) ** 2
+
+
 def network(p, frequency):
     """Node voltages and port figures per volt of source EMF, at one grid frequency."""
     k = grid_index(frequency)
@@ -161,20 +177,23 @@ def network(p, frequency):
     cout = p.cout[k]
     n = {"w": w, "k": k, "m1": {name: value[k] for name, value in p.m1.items()}}
 
-    # source, Cdc and the off-chip Lg of Q 30 at f0
+    # source, Cdc and the off-chip Lg of Q 30 at f0, the pad, then the route to the gate
     n["z_source"] = RS + 1 / (1j * w * p.cdc) + 1j * w * p.lg + 2 * math.pi * F0 * p.lg / p.q_lg
-    n["y_gate_node"] = 1 / n["z_source"] + 1j * w * (p.cpad_in + p.wire["RFIN"]) + p.choke[k]
+    y_rfin, n["reach_rfin"], n["route_rfin"] = through_pin(p, "RFIN", 1 / n["z_source"] + 1j * w * p.cpad_in, w)
+    n["y_gate_node"] = y_rfin + p.choke[k]
+    n["i_drive"] = n["reach_rfin"] / n["z_source"]
 
-    # coil nodes: Ls, L5 and L4 with the wires from the core to them
-    n["y_s1"] = coil["xls"] + 1j * w * p.wire["S1"]
-    n["y_d1"] = coil["xl5"] + 1j * w * p.wire["D1"]
-    n["y_s2"] = coil["xl4"] + 1j * w * p.wire["S2"]
+    # coil nodes: Ls, L5 and L4 through the routes from the core to them
+    n["y_s1"], n["reach_s1"], n["route_s1"] = through_pin(p, "S1", coil["xls"], w)
+    n["y_d1"], n["reach_d1"], n["route_d1"] = through_pin(p, "D1", coil["xl5"], w)
+    n["y_s2"], n["reach_s2"], n["route_s2"] = through_pin(p, "S2", coil["xl4"], w)
 
     # output L-match: Lload at D2, Cout in series, pad and 50 ohm at RFOUT
-    y_rfout = 1 / RS + 1j * w * (p.cpad_out + p.wire["RFOUT"])
+    y_rfout, reach_rfout, _ = through_pin(p, "RFOUT", 1 / RS + 1j * w * p.cpad_out, w)
     y_arm = cout[0, 0] - cout[0, 1] * cout[1, 0] / (cout[1, 1] + y_rfout)
-    n["out_per_d2"] = -cout[1, 0] / (cout[1, 1] + y_rfout)
-    n["y_d2"] = coil["xlload"] + 1j * w * p.wire["D2"] + y_arm + cg["y_dd"]
+    n["out_per_d2"] = -cout[1, 0] / (cout[1, 1] + y_rfout) * reach_rfout
+    y_lload, n["reach_d2"], n["route_d2"] = through_pin(p, "D2", coil["xlload"], w)
+    n["y_d2"] = y_lload + y_arm + cg["y_dd"]
 
     # common-gate input with its drain load: Y_in2 = y_ss - y_sd y_ds / (y_dd + Y_D2)
     n["y_in2"] = cg["y_ss"] - cg["y_sd"] * cg["y_ds"] / n["y_d2"]
@@ -191,9 +210,10 @@ def network(p, frequency):
     n["y_d1_outer"] = n["y_d1_load"] - 1 / n["z_branch"] + n["y_o1"]
 
     # input stage: the source's Norton current into the gate node
-    n["vg"], n["vs1"], n["vd1"] = input_stage(p, n, [1 / n["z_source"], 0, 0])
+    n["vg"], n["vs1"], n["vd1"] = input_stage(p, n, [n["i_drive"], 0, 0])
     n["vgs"] = n["vg"] - n["vs1"]
-    i_source = (1 - n["vg"]) / n["z_source"]
+    v_pad = n["reach_rfin"] * (p.route["RFIN"] / n["z_source"] + n["vg"])
+    i_source = (1 - v_pad) / n["z_source"]
     n["z_in"] = (1 - RS * i_source) / i_source
     n["s11"] = (n["z_in"] - RS) / (n["z_in"] + RS)
     n["i_d1"] = cell[1] @ np.array([n["vg"], n["vd1"], n["vs1"]])
@@ -268,12 +288,16 @@ def noise_shares(p, frequency, temp_c):
         "lg": kt4 * r_lg * abs(t["source_emf"]) ** 2,
         "choke": p.choke_noise * abs(t["gate"]) ** 2,
         "m1_gate": p.m1_gate_noise * abs(t["gate"]) ** 2,
-        "ls": kt4 * coil["xls"].real * abs(t["s1"]) ** 2,
+        "ls": kt4 * coil["xls"].real * abs(n["reach_s1"] * t["s1"]) ** 2,
         "m1": p.m1_noise * abs(t["m1_channel"]) ** 2,
-        "l5": kt4 * coil["xl5"].real * abs(t["d1"]) ** 2,
-        "l4": kt4 * coil["xl4"].real * abs(t["s2"]) ** 2,
+        "l5": kt4 * coil["xl5"].real * abs(n["reach_d1"] * t["d1"]) ** 2,
+        "l4": kt4 * coil["xl4"].real * abs(n["reach_s2"] * t["s2"]) ** 2,
         "m2": p.m2_noise * abs(t["m2_channel"]) ** 2,
-        "lload": kt4 * coil["xlload"].real * abs(t["d2"]) ** 2,
+        "lload": kt4 * coil["xlload"].real * abs(n["reach_d2"] * t["d2"]) ** 2,
+        # RFOUT's route is left out: a fraction of an ohm against 50 ohm, after the gain
+        "routes": kt4 * (n["route_rfin"] * abs(t["gate"]) ** 2 + n["route_s1"] * abs(t["s1"]) ** 2
+                         + n["route_d1"] * abs(t["d1"]) ** 2 + n["route_s2"] * abs(t["s2"]) ** 2
+                         + n["route_d2"] * abs(t["d2"]) ** 2),
     }
     source = 4 * K * T0 * RS * abs(t["source_emf"]) ** 2
     return {name: value / source for name, value in output.items()}
@@ -319,7 +343,7 @@ def channel_currents(currents):
 def source_nodes(p, n):
     """Node voltages per volt of source EMF."""
     drive = np.zeros(5, dtype=complex)
-    drive[G] = 1 / n["z_source"]
+    drive[G] = n["i_drive"]
     return np.linalg.solve(nodal_matrix(p, n), drive)
 
 
@@ -367,7 +391,8 @@ def figures(p, temp_c):
     n = network(p, F0)
     m1 = n["m1"]
     av = n["vd1"] / n["vg"]
-    c_in = m1["cgs"] + m1["cgb"] + m1["cgd"] * (1 + abs(av)) + p.cpad_in + p.wire["RFIN"]
+    c_in = (m1["cgs"] + m1["cgb"] + m1["cgd"] * (1 + abs(av)) + p.cpad_in + p.wire["RFIN"]
+            + p.core_shunt["RFIN"])
     w_t = m1["gm"] / c_in
     w0 = 2 * math.pi * F0
     shares = noise_shares(p, F0, temp_c)
@@ -407,7 +432,8 @@ PARAMETER_COLUMNS = ["code", "i_cs_ma", "i_cg_ma", "gm1_ms", "ft1_ghz", "av1", "
                      "q_in_first_cut", "gm_ms", "gm_first_cut_ms", "a_int_db", "m1_g1_over_g3_v2",
                      "m2_g1_over_g3_v2", "s21_db", "s11_db", "nf_db", "iip3_dbm", "iip3_m1_dbm",
                      "iip3_m2_dbm", "iip3_eq20_dbm", "noise_lg", "noise_choke", "noise_m1_gate",
-                     "noise_ls", "noise_m1", "noise_l5", "noise_l4", "noise_m2", "noise_lload"]
+                     "noise_ls", "noise_m1", "noise_l5", "noise_l4", "noise_m2", "noise_lload",
+                     "noise_routes"]
 
 
 def write_csv(path, columns, rows):

@@ -39,9 +39,11 @@ def test_leaf_holds_kit_devices_and_wire_estimates_only(cell):
 def test_upper_levels_have_no_ideal_sources_and_no_m_on_own_cells(level, wires):
     for card in cards(ROOT / "lna" / f"{level}.sp"):
         name = card[0].upper()
-        assert name[0] in ("XC" if wires else "X"), f"{level}: {card[0]} is not a cell or a kit device"
+        assert name[0] in ("XCR" if wires else "X"), f"{level}: {card[0]} is not a cell or a kit device"
         if name[0] == "C":
             assert name.startswith("CW")
+        if name[0] == "R":
+            assert card[2].upper() == card[1].upper() + "_CORE", f"{card[0]} is not a route estimate at a pin"
         if card[-1].startswith("rovfbb_") or any(w.startswith("rovfbb_") for w in card):
             assert not any(re.match(r"m=", w, re.I) for w in card), f"{card[0]} carries m="
 

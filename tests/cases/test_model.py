@@ -25,8 +25,11 @@ VGS = (1.0, -1.0, 0.0)             # M1's gate less its source, over G, S1 and D
 VS2, VD2 = (1.0, 0.0), (0.0, 1.0)  # M2's source and drain, over S2 and D2
 
 
+NETS = ("RFIN", "RFOUT", "S1", "D1", "S2", "D2")
+
+
 def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12,
-          m2_taylor=None):
+          m2_taylor=None, route=None):
     zeros = np.zeros_like(W, dtype=complex)
     cs_y = np.zeros((len(W), 3, 3), dtype=complex)
     g, d, s = 0, 1, 2
@@ -46,7 +49,8 @@ def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12
             "y_ss": zeros + g2, "y_sd": zeros, "y_ds": zeros - g2, "y_dd": zeros},
         coil={"xls": 1 / (1j * W * LS), "xl5": zeros + l5_conductance, "xl4": zeros + 1e-12,
               "xlload": zeros + 1e-12},
-        cout=cout, wire={"RFIN": 0.0, "RFOUT": 0.0, "S1": 0.0, "D1": 0.0, "S2": 0.0, "D2": 0.0},
+        cout=cout, wire=dict.fromkeys(NETS, 0.0), core_shunt=dict.fromkeys(NETS, 0.0),
+        route={**dict.fromkeys(NETS, 0.0), **(route or {})},
         choke=zeros, choke_noise=0.0, m1_noise=m1_noise, m1_gate_noise=0.0, m2_noise=0.0,
         m1_taylor=model.along(VGS, *m1_taylor),
         m2_taylor=model.along(VS2, -g2, 0.0, 0.0) if m2_taylor is None else m2_taylor,
@@ -74,6 +78,38 @@ def test_noise_of_series_loss():
     # Rlg in series with the source, at 290 K: F = 1 + Rlg / Rs
     nf = model.noise_figure_db(ideal(r_lg=5.0), model.F0, model.T0 - 273.15)
     assert nf == pytest.approx(10 * math.log10(1 + 5.0 / RS), abs=0.005)
+
+
+def test_noise_of_gate_route():
+    # a route resistor between the pad and M1's gate is in series with the source
+    nf = model.noise_figure_db(ideal(route={"RFIN": 5.0}), model.F0, model.T0 - 273.15)
+    assert nf == pytest.approx(10 * math.log10(1 + 5.0 / RS), abs=0.005)
+    assert model.noise_figure_db(ideal(route={"RFIN": 10.0}), model.F0, model.T0 - 273.15) > nf + 0.3
+
+
+def test_route_under_the_source_acts_as_one_at_the_gate():
+    # with M1 as gm and Cgs alone, a noise voltage in its source loop drives it as one at its gate
+    gate = model.noise_figure_db(ideal(route={"RFIN": 5.0}), model.F0, model.T0 - 273.15)
+    source = model.noise_figure_db(ideal(route={"S1": 5.0}), model.F0, model.T0 - 273.15)
+    drain = model.noise_figure_db(ideal(route={"D1": 5.0}), model.F0, model.T0 - 273.15)
+    assert source == pytest.approx(gate, abs=1e-6)
+    assert drain < gate - 0.3
+
+
+def test_route_through_a_pin():
+    p = ideal(route={"RFOUT": 50.0})
+    y_pin, reach, noise = model.through_pin(p, "RFOUT", 1 / RS, W0)
+    assert y_pin == pytest.approx(1 / 100)
+    assert reach == pytest.approx(0.5)
+    assert noise == pytest.approx(50.0 / 100 ** 2)
+    assert model.through_pin(p, "D2", 1 / RS, W0) == pytest.approx((1 / RS, 1.0, 0.0))
+
+
+def test_route_at_the_output_leaves_a_current_output_alone():
+    # M2 is a current source here, so all of its current still reaches the 50 ohm load
+    plain = abs(model.network(ideal(), model.F0)["s21"])
+    routed = abs(model.network(ideal(route={"RFOUT": 50.0}), model.F0)["s21"])
+    assert routed == pytest.approx(plain, rel=1e-6)
 
 
 def test_noise_of_degenerated_channel():
@@ -277,15 +313,14 @@ def test_gate_coil_loss_matches_the_testbench():
 
 # CORE PARASITICS
 def test_core_extraction_joins_its_elements():
-    wires = {"RFIN": 20e-15, "RFOUT": 20e-15, "S1": 15e-15, "D1": 15e-15, "S2": 15e-15, "D2": 15e-15}
     shunt = {"RFIN": 6e-15, "RFOUT": 7e-15, "S1": 1e-15, "D1": 11e-15, "S2": 0.0, "D2": 10e-15}
     series = {("D2", "RFOUT"): 20e-15, ("D1", "S2"): 0.1e-12, ("RFIN", "S1"): 0.5e-15}
     cout = np.zeros((len(W), 2, 2), dtype=complex)
-    wire, cout_y, c4 = model.with_core(wires, cout, np.full(len(W), 2e-12),
-                                       {"shunt": shunt, "series": series}, W)
-    assert wire["D1"] == pytest.approx(26e-15)
-    assert wire["RFIN"] == pytest.approx(26.5e-15) and wire["S1"] == pytest.approx(16.5e-15)
-    assert wire["D2"] == pytest.approx(25e-15)
+    core_shunt, cout_y, c4 = model.with_core(cout, np.full(len(W), 2e-12),
+                                             {"shunt": shunt, "series": series}, W)
+    assert core_shunt["D1"] == pytest.approx(11e-15)
+    assert core_shunt["RFIN"] == pytest.approx(6.5e-15) and core_shunt["S1"] == pytest.approx(1.5e-15)
+    assert core_shunt["D2"] == pytest.approx(10e-15)
     assert cout_y[:, 0, 0] == pytest.approx(1j * W * 20e-15)
     assert cout_y[:, 0, 1] == pytest.approx(-1j * W * 20e-15)
     assert c4 == pytest.approx(np.full(len(W), 2.1e-12))
@@ -293,7 +328,6 @@ def test_core_extraction_joins_its_elements():
 
 
 def test_core_extraction_needs_every_wire():
-    shunt = dict.fromkeys(["RFIN", "RFOUT", "S1", "D1", "S2", "D2"], 0.0)
     with pytest.raises(KeyError):
-        model.with_core({"RFIN": 0.0}, np.zeros((len(W), 2, 2)), np.zeros(len(W)),
-                        {"shunt": shunt, "series": {}}, W)
+        model.with_core(np.zeros((len(W), 2, 2)), np.zeros(len(W)),
+                        {"shunt": {"RFIN": 0.0}, "series": {}}, W)
