@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout antenna pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna cuts pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,12 @@ build/layout/rovfbb_core.mag: $(DRAWN:%=build/layout/%.mag)
 # signoff leaves antennas out, so Magic's own check runs on the core.
 antenna: layout
 	python3 tools/antenna_check.py rovfbb_core
+
+# signoff has no current density check, so the core's DC paths are checked against
+# the kit's limits at ff_cold.
+cuts: layout
+	$(PYTHON_EXE) tools/cut_check.py build/layout/rovfbb_core.gds layout/rovfbb_core_em.toml \
+		--table doc/generated/current_density.rst
 
 # The datasheet's pin table is generated from the core's LEF.
 pins: layout
