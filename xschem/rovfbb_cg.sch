@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M2: 12 fingers of 5 um, at the density of M1 and 0.68 of its current, so gm2 dominates the interstage losses} -300 -220 0 0 0.2 0.2 {}
+T {M2: 24 fingers of 2.5 um, at the density of M1 and 0.68 of its current, so gm2 dominates the interstage losses. Short fingers keep the gate resistance low} -300 -220 0 0 0.2 0.2 {}
 T {C4a, C4b: two 22.3 um units, 2.02 pF in all, in the flat region of the interstage at 2.44 GHz with L4 of 7 nH, bottom plate on S2} -300 -200 0 0 0.2 0.2 {}
 T {Cg2a to Cg2c: three 28.8 um units, 5.03 pF in all, put 13 ohm on the common gate at 2.44 GHz. MIM units stay under the 30 um that Magic draws} -300 -180 0 0 0.2 0.2 {}
 T {NW ties the deep n-well and VSS the substrate. Their diode is left out, since Magic extracts it only under the photo layer. The wiring capacitance comes from the extracted layout} -300 -160 0 0 0.2 0.2 {}
@@ -15,7 +15,7 @@ C {iopin.sym} 20 -30 0 0 {name=p4 lab=D}
 C {iopin.sym} 20 0 0 0 {name=p5 lab=B}
 C {iopin.sym} 300 -30 0 0 {name=p6 lab=NW}
 C {iopin.sym} 300 30 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.15 W=60 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 160 0 0 {name=C4a W=22.3 L=22.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -260 130 0 0 {name=l2 lab=D1}
