@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/rovfbb.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout antenna cuts pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna cuts cut-table pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -43,8 +43,11 @@ antenna: layout
 	python3 tools/antenna_check.py rovfbb_core
 
 # signoff has no current density check, so the core's DC paths are checked against
-# the kit's limits at ff_cold.
+# the kit's limits. The datasheet's table is written by cut-table.
 cuts: layout
+	$(PYTHON_EXE) tools/cut_check.py build/layout/rovfbb_core.gds layout/rovfbb_core_em.toml
+
+cut-table: layout
 	$(PYTHON_EXE) tools/cut_check.py build/layout/rovfbb_core.gds layout/rovfbb_core_em.toml \
 		--table doc/generated/current_density.rst
 

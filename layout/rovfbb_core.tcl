@@ -51,6 +51,21 @@ proc stack {x y from to} {
     }
 }
 
+# Cut arrays from one metal up to another over a box, with every metal of the
+# stack painted over the whole box. Magic fills each contact area with as many
+# cuts as its rules allow.
+set metals {m1 m2 m3 m4 m5}
+proc via_array {x1 y1 x2 y2 from to} {
+    set first [lsearch $::metals $from]
+    set last [lsearch $::metals $to]
+    foreach metal [lrange $::metals $first $last] { rect $metal $x1 $y1 $x2 $y2 }
+    for {set level [expr {$first + 1}]} {$level <= $last} {incr level} {
+        set inset [expr {$level == 4 ? 0.2 : 0.1}]
+        box [expr {$x1 + $inset}]um [expr {$y1 + $inset}]um [expr {$x2 - $inset}]um [expr {$y2 - $inset}]um
+        sky130::via${level}_draw
+    }
+}
+
 # A drawn leaf with its own origin at (x, y), mirrored left to right if asked.
 proc leaf {cell x y {orientation 0}} {
     box 0 0 0 0
@@ -75,13 +90,13 @@ set cg_x 74.4
 set cg_y 57.2
 set ladder_x 101.265
 set ladder_y 20.0
-set top 116.51        ;# top edge of the common-gate cell
+set top 117.41        ;# top edge of the common-gate cell
 set bottom -2.5
 set vss_y -1.5
 set vb_y 18.6
 set vdd_y 20.4
-set cout_x 113.0
-set cout_y 9.0
+set cout_x 90.5       ;# under M2's drain port
+set cout_y 35.0
 
 proc cs {x y} { return [list [expr {$::cs_x + $x}] [expr {$::cs_y + $y}]] }
 proc cg {x y} { return [list [expr {$::cg_x + $x}] [expr {$::cg_y + $y}]] }
@@ -106,95 +121,96 @@ move n [expr {$cout_y - ($y1 + $y2) / 2.0 * $unit}]um
 lassign [box values] x1 y1 x2 y2
 set cout_right [expr {$x2 * $unit}]
 set cout_bottom [expr {$y1 * $unit}]
-set cout_strip [expr {$cout_x - 0.73}]   ;# top plate strip, left of the MIM's centre
+set cout_top [expr {$y2 * $unit}]
 select clear
 
 # RFIN
-# VG1 drops on metal 4 in the gap beside the mirror and reaches M1's gate
-# strap from above, off the MIM of Cex.
+# The pin stands under M1's gate port, so the RF route is 10 um of 2.2 um
+# metal 4. VG1 comes down on metal 4 in the gap beside the mirror and joins it
+# above the common-source cell.
 lassign [mirror 0.79 64.0] x_vg y_vg1
 lassign [mirror 0.79 65.2] x_vg y_vg2
-set x_rfin 35.5
-hwire m3 $y_vg1 [expr {$x_vg - 0.5}] [expr {$x_rfin + 0.3}] 0.6
-stack $x_rfin $y_vg1 m3 m4
-lassign [cs -2.45 5.88] x_g y_g
-set y_rfin [expr {$y_g + 2.3}]
-vwire m4 $x_rfin $bottom $y_vg1
-hwire m4 $y_rfin $x_rfin [expr {$x_g + 0.25}]
-vwire m4 $x_g $y_g $y_rfin
+lassign [cs -1.55 2.89] x_rfin y_g
+set x_vg1 35.5
+set y_join 16.0
+hwire m3 $y_vg1 [expr {$x_vg - 0.5}] [expr {$x_vg1 + 0.3}] 0.6
+stack $x_vg1 $y_vg1 m3 m4
+vwire m4 $x_vg1 $y_join $y_vg1 0.6
+hwire m4 $y_join $x_vg1 $x_rfin 0.6
+vwire m4 $x_rfin $y_g $y_join 0.6
+vwire m4 $x_rfin $bottom [expr {$y_g + 1.2}] 2.2
 
 # G2
-# VG2 crosses Cg2 on metal 5 and drops onto the gate strap of M2, beside
-# the MIM, because a cut over the MIM's own contacts is refused.
+# VG2 crosses Cg2 on metal 5 and drops onto M2's gate port, beside the MIM,
+# because a cut over the MIM's own contacts is refused.
 set x_g2 36.9
 hwire m3 $y_vg2 [expr {$x_vg - 0.5}] [expr {$x_g2 + 0.3}] 0.6
 stack $x_g2 $y_vg2 m3 m5
-lassign [cg -3.0 5.88] x_cgg y_cgg
+lassign [cg -2.5 1.25] x_cgg y_cgg
 path m5 1.6 [list $x_g2 $y_vg2 $x_cgg $y_vg2 $x_cgg $y_cgg]
 stack $x_cgg $y_cgg m4 m5
 
+# S1
+# M1's source port hangs under Cex on metal 3 and drops to the bottom edge.
+lassign [cs -9.81 -3.4] x_s1 y_s1
+vwire m3 $x_s1 $bottom $y_s1 2.5
+
 # D1
-# M1's drain leaves on metal 2 and climbs to metal 5 beside its cell. C4's
-# top plates are joined by a metal 4 strip that stands out below and above
-# the column, so D1 meets it there on metal 4, off the MIM, and carries on
-# from the top end to the edge for L5.
-lassign [cs 11.2 3.9] x_d y_d
-set x_d1 70.6
-set y_d1 55.0
-hwire m2 $y_d $x_d [expr {$x_d1 + 0.3}] 0.6
-stack $x_d1 $y_d m2 m5
-lassign [cg 9.35 9.8] x_c4 y_c4
-path m5 1.6 [list $x_d1 $y_d $x_d1 $y_d1 $x_c4 $y_d1]
-stack $x_c4 $y_d1 m4 m5
-vwire m4 $x_c4 $y_d1 [expr {$y_c4 + 0.3}] 0.5
-lassign [cg 9.35 57.6] x_c4 y_c4_top
-vwire m4 $x_c4 [expr {$y_c4_top - 0.3}] $top 0.5
+# The pin stands under M1's drain port, so the DC path to L5 is 9 um of
+# 2.4 um metal 4 with no cut. C4 is reached by a branch that carries no DC, on
+# metal 5 up beside M2 onto a metal 4 pad that runs onto the top plate of the
+# lowest C4 unit.
+lassign [cs 18.8 2.4] x_d1 y_d
+vwire m4 $x_d1 $bottom [expr {$y_d - 1.3}] 2.4
+set x_c4 80.8
+set w_c4 4.4
+lassign [cg 9.35 9.8] x_tab y_tab
+set y_c4 [expr {$y_tab - 1.7}]
+rect m4 [expr {$x_d1 - 1.2}] [expr {$y_d - 1.7}] [expr {$x_c4 + $w_c4 / 2}] [expr {$y_d + 1.7}]
+via_array [expr {$x_c4 - $w_c4 / 2}] [expr {$y_d - 1.7}] [expr {$x_c4 + $w_c4 / 2}] [expr {$y_d + 1.7}] m4 m5
+vwire m5 $x_c4 $y_d $y_c4 $w_c4
+rect m4 [expr {$x_c4 - $w_c4 / 2}] [expr {$y_c4 - 1.7}] [expr {$x_tab + 2.0}] [expr {$y_tab + 1.4}]
+via_array [expr {$x_c4 - $w_c4 / 2}] [expr {$y_c4 - 1.7}] [expr {$x_c4 + $w_c4 / 2}] $y_tab m4 m5
 
 # S2
-# The bottom plate column of C4 is on metal 4 at its right side.
-lassign [cg 21.9 57.6] x_s2 y_s2
-vwire m4 $x_s2 [expr {$y_s2 - 1.0}] $top 0.5
+# M2's source riser is the S2 port. It climbs to metal 5 there and runs to
+# the top edge over C4.
+lassign [cg 13.6 6.0] x_s2 y_s2
+via_array [expr {$x_s2 - 1.7}] [expr {$y_s2 - 1.7}] [expr {$x_s2 + 1.7}] [expr {$y_s2 + 1.7}] m3 m5
+vwire m5 $x_s2 [expr {$y_s2 - 1.7}] $top 4.4
 
 # D2
-# M2's drain strap runs on to the right inside the common-gate cell. Metal 5
-# then goes down to the bottom edge for Lload, and a branch meets Cout's top
-# plate strip from below on metal 4.
-lassign [cg 10.2 1.7] x_m2d y_m2d
-set x_d2 92.0
-set y_d2 -0.3
-hwire m2 $y_m2d $x_m2d [expr {$x_d2 + 0.3}] 1.4
-stack $x_d2 $y_m2d m2 m5
-vwire m5 $x_d2 $bottom $y_m2d 1.6
-path m5 1.6 [list $x_d2 $y_d2 $cout_strip $y_d2]
-stack $cout_strip $y_d2 m4 m5
-vwire m4 $cout_strip $y_d2 [expr {$cout_bottom + 0.5}] 0.5
+# M2's drain port is on metal 5. It runs straight down to the bottom edge for
+# Lload, over Cout, and lands on Cout's top plate where it passes.
+lassign [cg 13.6 -0.35] x_d2 y_d2
+vwire m5 $x_d2 $bottom [expr {$y_d2 + 1.52}] 4.4
+set y_land [expr {$cout_top + 1.3}]       ;# via4 pad over the top plate's upper edge
+rect m4 [expr {$x_d2 - 1.7}] [expr {$cout_top - 1.0}] [expr {$x_d2 + 1.7}] [expr {$y_land + 1.7}]
+via_array [expr {$x_d2 - 1.7}] [expr {$y_land - 1.7}] [expr {$x_d2 + 1.7}] [expr {$y_land + 1.7}] m4 m5
 
 # RFOUT
-# Cout's bottom plate column leaves on metal 4 to the bottom edge.
-vwire m4 [expr {$cout_right - 0.26}] $bottom [expr {$cout_bottom + 2.0}] 0.5
-
-# S1
-# The source strap of M1 is on metal 3. It drops to the bottom edge for Ls.
-lassign [cs 7.6 1.7] x_s1 y_s1
-vwire m3 $x_s1 $bottom $y_s1 0.6
+# Cout's bottom plate is met from below by a wide metal 3 strap, which runs to
+# the bottom edge under the VB and VDD runs on metal 4.
+set x_rfout $cout_x
+vwire m3 $x_rfout $bottom [expr {$cout_bottom + 0.3}] 6.0
 
 # VB AND VDD
 # Each RF cell's p-well ring (B) and n-well ring (NW) are reached at their
 # metal 1 ports and joined in the corridor, VB on metal 4 towards the
 # ladder and VDD on metal 4 towards its pin.
-lassign [cs 4.6 -1.1] x y
+lassign [cs 4.6 -1.3] x y
 stack $x $y m1 m4
 vwire m4 $x $y $vb_y
 set vb_x1 $x
-lassign [cs 3.4 -2.83] x y
+lassign [cs 3.4 -3.03] x y
 stack $x $y m1 m4
 vwire m4 $x $y $vdd_y
 set vdd_x1 $x
-lassign [cg 3.6 -1.1] x y
+lassign [cg 3.6 -2.1] x y
 stack $x $y m1 m3
 vwire m3 $x $vb_y $y 0.4
 stack $x $vb_y m3 m4
-lassign [cg 2.4 -2.83] x y
+lassign [cg 2.4 -3.83] x y
 stack $x $y m1 m3
 vwire m3 $x $vdd_y $y 0.4
 stack $x $vdd_y m3 m4
@@ -237,12 +253,12 @@ set index 1
 lassign [mirror 5.6 116.0] x_iref y
 rect m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $top
 foreach {name layer x1 y1 x2 y2} [list \
-    RFIN  m4 [expr {$x_rfin - 0.25}] $bottom [expr {$x_rfin + 0.25}] [expr {$bottom + 1.0}] \
-    S1    m3 [expr {$x_s1 - 0.3}] $bottom [expr {$x_s1 + 0.3}] [expr {$bottom + 1.0}] \
-    D1    m4 [expr {$x_c4 - 0.25}] [expr {$top - 1.0}] [expr {$x_c4 + 0.25}] $top \
-    S2    m4 [expr {$x_s2 - 0.25}] [expr {$top - 1.0}] [expr {$x_s2 + 0.25}] $top \
-    D2    m5 [expr {$x_d2 - 0.8}] $bottom [expr {$x_d2 + 0.8}] [expr {$bottom + 1.0}] \
-    RFOUT m4 [expr {$cout_right - 0.51}] $bottom [expr {$cout_right - 0.01}] [expr {$bottom + 1.0}] \
+    RFIN  m4 [expr {$x_rfin - 1.1}] $bottom [expr {$x_rfin + 1.1}] [expr {$bottom + 1.0}] \
+    S1    m3 [expr {$x_s1 - 1.25}] $bottom [expr {$x_s1 + 1.25}] [expr {$bottom + 1.0}] \
+    D1    m4 [expr {$x_d1 - 1.2}] $bottom [expr {$x_d1 + 1.2}] [expr {$bottom + 1.0}] \
+    S2    m5 [expr {$x_s2 - 2.2}] [expr {$top - 1.0}] [expr {$x_s2 + 2.2}] $top \
+    D2    m5 [expr {$x_d2 - 2.2}] $bottom [expr {$x_d2 + 2.2}] [expr {$bottom + 1.0}] \
+    RFOUT m3 [expr {$x_rfout - 3.0}] $bottom [expr {$x_rfout + 3.0}] [expr {$bottom + 1.0}] \
     VDD   m3 [expr {$x_gap - 0.3}] $bottom [expr {$x_gap + 0.3}] [expr {$bottom + 1.0}] \
     VDD18 m3 {*}[ladder 93.665 88.4] {*}[ladder 94.065 89.0] \
     VSS   m2 0.0 [expr {$vss_y - 0.8}] 2.0 [expr {$vss_y + 0.8}] \

@@ -67,7 +67,7 @@ def top_level():
     text = (ROOT / "lna/rovfbb_lna.sp").read_text()
     core = (ROOT / "lna/rovfbb_core.sp").read_text()
     return {"coils": bench.coil_values(text), "wires": wire_caps(text), "pins": resistance.pin_estimates(text),
-            "cout": cout_size(core)}
+            "devices": resistance.device_estimates(text), "cout": cout_size(core)}
 
 
 # DECKS
@@ -147,7 +147,9 @@ def passives(corner, top):
     width, length = top["cout"]
     circuit = [f"x{name} p{name} 0 rovfbb_coil l={value:g}" for name, value in coils.items()]
     circuit += [f"Vp{name}ac p{name} 0 dc 0 ac 0" for name in coils]
-    circuit += [f"xcout pcouta pcoutb sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g}",
+    # The top plate is on D2, through the route from M2's drain
+    circuit += [f"Rtopcout pcouta pcouttop {top['devices']['rtop_cout']:g}",
+                f"xcout pcouttop pcoutb sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g}",
                 "Vpcoutaac pcouta 0 dc 0 ac 0", "Vpcoutbac pcoutb 0 dc 0 ac 0"]
     ports = [f"p{name}" for name in coils]
     control = "\n".join([admittance_runs(ports, "model_coils"),
@@ -250,9 +252,11 @@ def stack_sweeps(parts):
 
 
 # COMMON-GATE STAGE
-def cg_stage(corner, vg, vb, vd1, r_l4, r_lload):
+def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
+    # D1 reaches C4's top plate through the core's route from M1's drain
     circuit = "\n".join([
-        "xcg d1 s2 g d2 b vdd 0 rovfbb_cg", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
+        "xcg d1top s2 g d2 b vdd 0 rovfbb_cg", f"Rtopc4 d1 d1top {r_top_c4:g}",
+        "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
         f"Vgdc gdc 0 dc {vg:.6g}", f"Lgfeed gdc g {FEED}",
         "Vd1ac d1 0 dc 0 ac 0",
         f"Rsfeed sfeed 0 {r_l4:.6g}", f"Lsfeed s2 sfeed {FEED}",
@@ -305,6 +309,6 @@ def simulate(corner):
     r_dc = parts["coil_r_dc"]
     cs = cs_stage(corner, bias["vg"], vb, r_dc["xls"], r_dc["xl5"])
     vd1 = {code: cs[code]["vd"] for code in CODES}
-    cg = cg_stage(corner, bias["vg"], vb, vd1, r_dc["xl4"], r_dc["xlload"])
+    cg = cg_stage(corner, bias["vg"], vb, vd1, r_dc["xl4"], r_dc["xlload"], top["devices"]["rtop_c4"])
     core = parasitics.core_extra(corner.netlist.read_text(), (ROOT / "lna/rovfbb_core.sp").read_text())
     return {"top": top, "vb": vb, "mirror": bias, "passives": parts, "cs": cs, "cg": cg, "core": core}

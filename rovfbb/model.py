@@ -94,16 +94,18 @@ def m1_elements(y, w):
 
 
 # CG CELL: C4 AND M2 AS A TWO-PORT FROM S2 TO D2
+# C4 is kept as the branch admittance between D1 and S2, so that the route
+# resistance in series with its top plate stays in it.
 def cg_elements(y, w):
     d1, s2, d2 = 0, 1, 2
-    c4 = -y[:, d1, s2].imag / w
-    return {"c4": c4, "c4_plate": y[:, d1, d1].imag / w - c4,
-            "y_ss": y[:, s2, s2] - 1j * w * c4, "y_sd": y[:, s2, d2],
+    y_c4 = -y[:, d1, s2]
+    return {"y_c4": y_c4, "y_plate": y[:, d1, d1] - y_c4,
+            "y_ss": y[:, s2, s2] - y_c4, "y_sd": y[:, s2, d2],
             "y_ds": y[:, d2, s2], "y_dd": y[:, d2, d2]}
 
 
-def with_core(cout_y, c4, core, w):
-    """Capacitance that the core's extraction adds on each RF net, Cout's admittance and C4.
+def with_core(cout_y, y_c4, core, w):
+    """Capacitance that the core's extraction adds on each RF net, Cout's admittance and C4's.
 
     The leaves' extractions leave out the core's routes and Cout's plate edges.
     Capacitance between D2 and RFOUT joins Cout, between D1 and S2 joins C4, and
@@ -114,11 +116,11 @@ def with_core(cout_y, c4, core, w):
         if (a, b) == ("D2", "RFOUT"):
             cout_y = cout_y + 1j * w[:, None, None] * value * np.array([[1, -1], [-1, 1]])
         elif (a, b) == ("D1", "S2"):
-            c4 = c4 + value
+            y_c4 = y_c4 + 1j * w * value
         else:
             shunt[a] += value
             shunt[b] += value
-    return shunt, cout_y, c4
+    return shunt, cout_y, y_c4
 
 
 class Parameters:
@@ -137,7 +139,7 @@ class Parameters:
 
         self.wire = top["wires"]
         self.route = top["pins"]
-        self.core_shunt, self.cout, self.cg["c4"] = with_core(passives["cout_y"], self.cg["c4"],
+        self.core_shunt, self.cout, self.cg["y_c4"] = with_core(passives["cout_y"], self.cg["y_c4"],
                                                               blocks_run["core"], w)
         self.choke = blocks_run["mirror"]["y"]
         self.choke_noise = blocks_run["mirror"]["noise"]
@@ -200,8 +202,8 @@ def network(p, frequency):
     n["y_s2_outer"] = n["y_s2"] + n["y_in2"]
 
     # interstage: C4 in series into S2 against L5 at D1
-    n["z_branch"] = 1 / (1j * w * cg["c4"]) + 1 / n["y_s2_outer"]
-    n["y_d1_load"] = n["y_d1"] + 1j * w * cg["c4_plate"] + 1 / n["z_branch"]
+    n["z_branch"] = 1 / cg["y_c4"] + 1 / n["y_s2_outer"]
+    n["y_d1_load"] = n["y_d1"] + cg["y_plate"] + 1 / n["z_branch"]
 
     # M1's output with Ls under it and the source at its gate
     cell = p.cs_y[k]
@@ -245,7 +247,7 @@ def output_stage(p, n, current_s2, current_d2):
     """vs2, vd2 for currents injected into S2 and D2."""
     k = n["k"]
     cg = {name: value[k] for name, value in p.cg.items()}
-    y_s2 = n["y_s2"] + 1 / (1 / (1j * n["w"] * cg["c4"]) + 1 / n["y_d1_outer"])
+    y_s2 = n["y_s2"] + 1 / (1 / cg["y_c4"] + 1 / n["y_d1_outer"])
     y_d2 = n["y_d2"] - cg["y_dd"]
     determinant = (cg["y_ss"] + y_s2) * (cg["y_dd"] + y_d2) - cg["y_sd"] * cg["y_ds"]
     vs2 = ((cg["y_dd"] + y_d2) * current_s2 - cg["y_sd"] * current_d2) / determinant
@@ -319,11 +321,11 @@ def nodal_matrix(p, n):
     """Admittance of G, S1, D1, S2 and D2, from the same elements as network()."""
     k, w = n["k"], n["w"]
     cg = {name: value[k] for name, value in p.cg.items()}
-    c4 = 1j * w * cg["c4"]
+    c4 = cg["y_c4"]
     matrix = np.zeros((5, 5), dtype=complex)
     matrix[np.ix_([G, D1, S1], [G, D1, S1])] += p.cs_y[k]
     matrix[np.ix_([D1, S2, D2], [D1, S2, D2])] += np.array([
-        [c4 + 1j * w * cg["c4_plate"], -c4, 0],
+        [c4 + cg["y_plate"], -c4, 0],
         [-c4, cg["y_ss"] + c4, cg["y_sd"]],
         [0, cg["y_ds"], cg["y_dd"]]])
     matrix += np.diag([n["y_gate_node"], n["y_s1"], n["y_d1"], n["y_s2"], n["y_d2"] - cg["y_dd"]])

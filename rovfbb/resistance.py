@@ -3,14 +3,23 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "lna/rovfbb_lna.sp"
-RF_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "mim": "sky130_fd_pr__cap_mim_m3_1"}
 PIN_NETS = ("RFIN", "S1", "D1", "S2", "D2", "RFOUT")
 
-# Each gate estimate goes on the fingers that touch a given drain net, in
-# whichever of these cells the netlist holds.
-GATES = {
-    "rgate_m1": (("rovfbb_core", "D1"), ("rovfbb_cs", "D")),
-    "rgate_m2": (("rovfbb_core", "D2"), ("rovfbb_cg", "D")),
+# Each estimate sits in series with one terminal of an RF device, in whichever
+# of the listed cells the netlist holds. A transistor is found by its fingers
+# on the marking drain net, a MIM by its top plate.
+M1 = (("rovfbb_core", "D1"), ("rovfbb_cs", "D"))
+M2 = (("rovfbb_core", "D2"), ("rovfbb_cg", "D"))
+ESTIMATES = {
+    "rgate_m1": ("nfet", "gate", M1),
+    "rdrain_m1": ("nfet", "drain", M1),
+    "rsource_m1": ("nfet", "source", M1),
+    "rgate_m2": ("nfet", "gate", M2),
+    "rdrain_m2": ("nfet", "drain", M2),
+    "rsource_m2": ("nfet", "source", M2),
+    "rtop_c4": ("mim", "top", (("rovfbb_core", "D1"),)),
+    "rtop_cout": ("mim", "top", (("rovfbb_core", "D2"),)),
 }
 
 NUMBER = re.compile(r"^((?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e[-+]?[0-9]+)?)(m|k)?$", re.I)
@@ -29,14 +38,16 @@ def ohms(text):
     return float(found.group(1)) * SCALE[suffix]
 
 
-def gate_estimates(text):
-    """{parameter: ohm} of the gate resistance estimates in the top level."""
+def device_estimates(text):
+    """{parameter: ohm} of the estimates at the RF devices' terminals in the top level."""
     values = {}
-    for name, value in re.findall(r"^\.param\s+(rgate_\w+)\s*=\s*(\S+)", text, re.I | re.M):
+    for name, value in re.findall(r"^\.param\s+(r\w+)\s*=\s*(\S+)", text, re.I | re.M):
+        if name.lower() not in ESTIMATES:
+            raise EstimateError(f"{name} is no estimate that the testbenches know")
         if name.lower() in values:
             raise EstimateError(f"{name} is given twice")
         values[name.lower()] = ohms(value)
-    missing = sorted(set(GATES) - set(values))
+    missing = sorted(set(ESTIMATES) - set(values))
     if missing:
         raise EstimateError(f"no estimate for {', '.join(missing)} in the top level")
     return values
@@ -69,43 +80,78 @@ def _subcircuit_spans(lines):
     return spans
 
 
-def with_gate_resistance(text, values):
-    """The netlist with each gate estimate in series with the gates of its fingers."""
+def _devices(lines, span, device, marker):
+    """Line numbers of the device's instances in a subcircuit."""
+    found = []
+    for index in range(span[0] + 1, span[1]):
+        words = lines[index].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        if device == "nfet" and len(words) >= 6 and words[5] == MODELS["nfet"]:
+            if marker in (words[1].upper(), words[3].upper()):
+                found.append(index)
+        elif device == "mim" and len(words) >= 4 and words[3] == MODELS["mim"]:
+            if words[1].upper() == marker:
+                found.append(index)
+    return found
+
+
+def _terminal(words, device, terminal, marker):
+    """Position in the instance line of the terminal that the estimate splits."""
+    if device == "mim":
+        return 1
+    if terminal == "gate":
+        return 2
+    drain = 1 if words[1].upper() == marker else 3
+    return drain if terminal == "drain" else 4 - drain
+
+
+def with_series_resistance(text, values):
+    """The netlist with each estimate in series with its terminal of every finger or plate."""
     if "\n+" in text:
         raise EstimateError("continuation lines are not read; join them first")
     lines = text.splitlines()
     spans = _subcircuit_spans(lines)
-    inserts = {}
-    for parameter, places in GATES.items():
+
+    # Every device is found before any net is renamed.
+    plan = []
+    for parameter, (device, terminal, places) in ESTIMATES.items():
         placed = False
-        for cell, drain in places:
+        for cell, marker in places:
             if cell not in spans:
                 continue
-            start, end = spans[cell]
-            gates = set()
-            for index in range(start + 1, end):
-                words = lines[index].split()
-                if (len(words) >= 6 and words[0][0] in "xX" and words[5] == RF_DEVICE
-                        and drain in (words[1].upper(), words[3].upper())):
-                    gates.add(words[2])
-                    inner = f"{parameter}_fingers"
-                    lines[index] = " ".join([words[0], words[1], inner, *words[3:]])
-            if len(gates) != 1:
-                raise EstimateError(f"{cell}: the fingers on {drain} have {len(gates)} gate nets, not one")
-            inserts.setdefault(end, []).append(
-                f"R{parameter} {gates.pop()} {parameter}_fingers {values[parameter]:g}")
+            indices = _devices(lines, spans[cell], device, marker)
+            if not indices:
+                raise EstimateError(f"{cell}: no {device} on {marker} for {parameter}")
+            plan.append((parameter, device, terminal, marker, cell, indices))
             placed = True
         if not placed:
             raise EstimateError(f"the netlist holds none of the cells that carry {parameter}")
+
+    inserts = {}
+    words_of = {index: lines[index].split() for *_, indices in plan for index in indices}
+    for parameter, device, terminal, marker, cell, indices in plan:
+        outer = set()
+        for index in indices:
+            words = words_of[index]
+            position = _terminal(lines[index].split(), device, terminal, marker)
+            outer.add(words[position])
+            words[position] = f"{parameter}_inner"
+        if len(outer) != 1:
+            raise EstimateError(f"{cell}: the {terminal} of the device on {marker} spans {len(outer)} nets")
+        inserts.setdefault(spans[cell][1], []).append(
+            f"R{parameter} {outer.pop()} {parameter}_inner {values[parameter]:g}")
+    for index, words in words_of.items():
+        lines[index] = " ".join(words)
     for end in sorted(inserts, reverse=True):
         lines[end:end] = inserts[end]
     return "\n".join(lines) + "\n"
 
 
 def write_netlist(netlist, folder, top_level=TOP_LEVEL):
-    """Write the netlist with the gate estimates into folder; return its path."""
+    """Write the netlist with the device estimates into folder; return its path."""
     text = pathlib.Path(netlist).read_text()
     path = pathlib.Path(folder) / "cells_estimates.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(with_gate_resistance(text, gate_estimates(pathlib.Path(top_level).read_text())))
+    path.write_text(with_series_resistance(text, device_estimates(pathlib.Path(top_level).read_text())))
     return path

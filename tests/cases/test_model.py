@@ -45,7 +45,7 @@ def ideal(r_lg=0.0, m1_noise=0.0, m1_taylor=(GM, 0.0, 0.0), l5_conductance=1e-12
     cout[:, 0, 0], cout[:, 0, 1], cout[:, 1, 0], cout[:, 1, 1] = short, -short, -short, short
     return types.SimpleNamespace(
         w=W, cs_y=cs_y, m1=model.m1_elements(cs_y, W),
-        cg={"c4": np.full(len(W), 1e-6), "c4_plate": np.zeros(len(W)),
+        cg={"y_c4": 1j * W * 1e-6, "y_plate": np.zeros(len(W)),
             "y_ss": zeros + g2, "y_sd": zeros, "y_ds": zeros - g2, "y_dd": zeros},
         coil={"xls": 1 / (1j * W * LS), "xl5": zeros + l5_conductance, "xl4": zeros + 1e-12,
               "xlload": zeros + 1e-12},
@@ -316,14 +316,14 @@ def test_core_extraction_joins_its_elements():
     shunt = {"RFIN": 6e-15, "RFOUT": 7e-15, "S1": 1e-15, "D1": 11e-15, "S2": 0.0, "D2": 10e-15}
     series = {("D2", "RFOUT"): 20e-15, ("D1", "S2"): 0.1e-12, ("RFIN", "S1"): 0.5e-15}
     cout = np.zeros((len(W), 2, 2), dtype=complex)
-    core_shunt, cout_y, c4 = model.with_core(cout, np.full(len(W), 2e-12),
+    core_shunt, cout_y, y_c4 = model.with_core(cout, 1j * W * 2e-12,
                                              {"shunt": shunt, "series": series}, W)
     assert core_shunt["D1"] == pytest.approx(11e-15)
     assert core_shunt["RFIN"] == pytest.approx(6.5e-15) and core_shunt["S1"] == pytest.approx(1.5e-15)
     assert core_shunt["D2"] == pytest.approx(10e-15)
     assert cout_y[:, 0, 0] == pytest.approx(1j * W * 20e-15)
     assert cout_y[:, 0, 1] == pytest.approx(-1j * W * 20e-15)
-    assert c4 == pytest.approx(np.full(len(W), 2.1e-12))
+    assert y_c4 == pytest.approx(1j * W * 2.1e-12)
     assert not cout.any()
 
 
