@@ -162,7 +162,7 @@ vwire m3 $x_s1 $bottom $y_s1 2.5
 # lowest C4 unit.
 lassign [cs 18.8 2.4] x_d1 y_d
 vwire m4 $x_d1 $bottom [expr {$y_d - 1.3}] 2.4
-set x_c4 80.8
+set x_c4 76.7            ;# clear of D2 and Cout, which would couple D2 back to D1
 set w_c4 4.4
 lassign [cg 9.35 9.8] x_tab y_tab
 set y_c4 [expr {$y_tab - 1.7}]
