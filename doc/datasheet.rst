@@ -20,7 +20,8 @@ Typical performance
 -------------------
 
 At tt, 27 C, VDD 0.60 V, VDD18 1.80 V, typical code 2, on the extracted core
-(``signoff run signoff/rovfbb.toml``):
+with the resistance estimates of the drawing (``signoff run
+signoff/rovfbb.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -30,35 +31,35 @@ At tt, 27 C, VDD 0.60 V, VDD18 1.80 V, typical code 2, on the extracted core
      - over the corners
      - specification
    * - S21 at 2.44 GHz
-     - 13.02 dB
-     - 12.70 to 13.39 dB
+     - 12.63 dB
+     - 12.14 to 13.08 dB
      - 8 dB or more
    * - S21 less typical, after trim
      - 0.00 dB
-     - -0.32 to +0.36 dB
+     - -0.48 to +0.45 dB
      - within 1 dB
    * - NF at 2.44 GHz
-     - 2.13 dB
-     - 1.60 to 2.75 dB
+     - 2.35 dB
+     - 1.73 to 3.02 dB
      - 4.5 dB or less
    * - S11, 2.40 to 2.48 GHz
-     - -16.3 dB
-     - -13.1 dB at worst
+     - -14.5 dB
+     - -11.5 dB at worst
      - -7 dB or less
    * - IIP3, least over the codes (model)
-     - -9.2 dBm
-     - -9.7 dBm at worst
+     - -8.6 dBm
+     - -9.5 dBm at worst
      - -13 dBm or more
    * - Rollett K, 0.1 to 10 GHz, every code
-     - 3.03
-     - 2.70 at least
+     - 2.66
+     - 2.23 at least
      - above 1
    * - S12, 0.1 to 10 GHz, every code
-     - -41.1 dB
-     - -39.2 dB at worst
+     - -39.5 dB
+     - -35.2 dB at worst
      - -20 dB or less
    * - total power, code picked at tt
-     - 2.01 mW
+     - 2.07 mW
      -
      - 5 mW or less
 
@@ -152,12 +153,13 @@ Trim
 ----
 
 The die is trimmed once at 27 C, 0.60 V and 1.80 V to the code whose S21 is
-nearest 13.02 dB. Codes 0 to 6 form the trim range, with steps of 0.32 dB at
-most. Code 7 lies above the trim range, 0.76 to 0.98 dB over code 6, and no
-corner picks it. Every corner picks a code from 2 to 5, so one code or more
-is left at each end of the range. ``doc/trim.rst`` gives the procedure, the code table per
-corner and the codes left at each end of the range, and
-``doc/error_budget.rst`` splits what is left after trim.
+nearest 12.63 dB. Codes 0 to 6 form the trim range, with steps of 0.29 dB at
+most. Code 7 lies above the trim range, 0.41 to 0.87 dB over code 6, and no
+corner picks it. The corners pick codes 2 to 6. The ff dies pick code 6, the
+top of the range, and land 0.12 dB below the target at 27 C, so a die faster
+than the ff corners has no code in hand above. ``doc/trim.rst`` gives the
+procedure, the code table per corner and the codes left at each end of the
+range, and ``doc/error_budget.rst`` splits what is left after trim.
 
 The kit documents the nfet_01v8 and nfet_01v8_lvt models as valid for VBS
 from +0.3 V to -1.95 V (SkyWater PDK documentation, "Device details"). Codes
@@ -184,24 +186,26 @@ Power
 -----
 
 All figures here are from ``signoff run signoff/rovfbb.toml`` on the
-extracted core. At tt with code 2, the core rail carries 1.72 mA in M1 and
-1.17 mA in M2 (1.73 mW, block runs of the bench ``model``, in its
+extracted core. At tt with code 2, the core rail carries 1.79 mA in M1 and
+1.23 mA in M2 (1.81 mW, block runs of the bench ``model``, in its
 ``model_params.csv``), and the 1.8 V rail carries the 0.10 mA reference and
-the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.01 mW in all. The
+the ladder's 50 uA (0.27 mW). The bench ``power`` reads 2.07 mW in all. The
 reference current is counted, although on a chip it comes from a shared PTAT
 generator. Body current at the picked code is below 1 nA at 70 C (bench
-``body``). With code 7 held, the highest forward bias, it is 0.046 uA at
-ss_hot and 0.117 uA at ff_hot (row ``body_current_code7``), which is
+``body``). With code 7 held, the highest forward bias, it is 0.043 uA at
+ss_hot and 0.107 uA at ff_hot (row ``body_current_code7``), which is
 negligible against the supply currents.
 
 Layout
 ------
 
-The IP is one drawn macro, ``rovfbb_core``, of 195.3 by 119.0 um (23,246 um2
+The IP is one drawn macro, ``rovfbb_core``, of 195.3 by 119.9 um (23,422 um2
 from LVS, against a budget of 30,000 um2). ``layout/rovfbb_core.tcl`` places
-the four drawn leaves and Cout and joins them with straight routes on metal 3
-and 4, and on metal 5 over the MIMs. The coils, the off-chip gate coil, the
-DC block and the pads are outside it.
+the four drawn leaves and Cout and joins them with straight routes. The RFIN,
+S1 and D1 pins stand under the ports of M1, D2 and RFOUT under M2's drain and
+Cout, and S2 above M2's source, so every RF route is 2.2 to 6 um wide and
+every DC path in the core is one wire with at most one cut array. The coils,
+the off-chip gate coil, the DC block and the pads are outside it.
 
 .. list-table::
    :header-rows: 1
@@ -210,14 +214,15 @@ DC block and the pads are outside it.
      - contents
      - area
    * - ``rovfbb_cs``
-     - M1 (80 um, 16 fingers, L 0.15) and Cex, in deep n-well
-     - 424 um2
+     - M1 (80 um, 32 fingers of 2.5 um, L 0.15) and Cex, in deep n-well
+     - 497 um2
    * - ``rovfbb_cg``
-     - M2 (60 um, 12 fingers) in deep n-well, C4 (2 x 22.3 um) and Cg2
-       (3 x 28.8 um)
-     - 5,707 um2
+     - M2 (60 um, 24 fingers of 2.5 um) in deep n-well, C4 (2 x 22.3 um) and
+       Cg2 (3 x 28.8 um)
+     - 5,762 um2
    * - ``rovfbb_mirror``
-     - Mr1 to Mr3 (3 x 20 um, L 0.15), the chokes (2 x 57 kOhm) and Cfil
+     - Mr1 to Mr3 (3 x 20 um, 8 fingers of 2.5 um, L 0.15), the chokes
+       (2 x 57 kOhm) and Cfil
        (4 x 25 um)
      - 4,047 um2
    * - ``rovfbb_ladder``
@@ -227,7 +232,7 @@ DC block and the pads are outside it.
      - 9,123 um2
    * - ``rovfbb_core``
      - the four cells above and Cout (13.75 um)
-     - 23,246 um2
+     - 23,422 um2
 
 ``make layout`` writes ``build/layout/rovfbb_core.gds`` and
 ``build/layout/rovfbb_core.lef`` from the scripts. Neither is committed. The
@@ -245,6 +250,59 @@ VDD. The table is written by ``make pins`` (``tools/pin_table.py``) from the
 LEF.
 
 .. image:: rovfbb_core.png
+
+Resistance and current density
+------------------------------
+
+The extraction gives capacitance only, and the kit's nfet models carry no
+gate resistance, so every testbench and the model add the resistance of the
+drawing as lumped estimates. Each is counted from the drawn fingers, cuts and
+wires with the kit's sheet and cut resistances, and its arithmetic stands
+beside it in ``lna/rovfbb_lna.sp``. The device estimates sit in series with
+their terminal of every finger or plate in the extracted netlist
+(``rovfbb/resistance.py``), the route estimates between each RF pin of the
+core and the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - estimate
+     - path
+     - ohm
+   * - M1 gate
+     - gate port (where Cex joins) to the channel
+     - 4.5
+   * - M1 drain, source
+     - columns and straps to the drain port, and to Cex's bottom plate
+     - 0.6, 0.7
+   * - M2 gate
+     - Cg2's top plate to the channel
+     - 5.3
+   * - M2 drain, source
+     - columns and straps to the drain port, and to the source riser
+     - 1.0, 0.5
+   * - C4, Cout
+     - drain port of M1 to C4's top plate, of M2 to Cout's top plate
+     - 0.85, 0.3
+   * - pins
+     - RFIN, S1, D1, S2, D2, RFOUT, from each port to its pin
+     - 0.2, 0.1, 0.2, 0.5, 0.3, 0.3
+
+Every DC path of the core is sized for the largest current of its branch over
+the eight codes at any corner: 3.0 mA for M1's drain and source (2.95 mA at
+ff_cold, code 7) and 2.0 mA for M2's (1.97 mA at ff_hot). The row
+``dc_current`` of ``signoff run signoff/rovfbb.toml`` holds every branch at or
+below that current at every corner, 0.986 of it at worst. ``make cuts``
+(``tools/cut_check.py``) counts each cut group and measures each strap
+section of those paths in the core's GDS against the Tj 90 C limits of the
+kit's technology LEF (``sky130_fd_sc_hd__max.tlef``), fails on any cut group
+of a branch that the table does not list, and runs in CI. IREF, VDD18 and VSS
+carry 0.174 mA or less, below one via cut (0.29 mA) and a minimum metal 1
+wire. The LEF gives no limit for li and licon, so the diffusion and poly
+contacts are not checked. The table below is written by ``make cut-table``
+from ``layout/rovfbb_core_em.toml``.
+
+.. include:: generated/current_density.rst
 
 Input DC block
 --------------
@@ -264,10 +322,10 @@ and ``gate_settle_bound``).
      - slowest corner
    * - 10 pF (the application circuit)
      - 3.82 us
-     - 4.44 us (ff_rc_high)
+     - 4.39 us (ff_rc_high)
    * - 11 pF
-     - 4.18 us
-     - 4.86 us (ff_rc_high)
+     - 4.19 us
+     - 4.81 us (ff_rc_high)
 
 The DC block must be 11 pF or less for the bias to settle within 5 us at
 every corner. The slowest corners are those with high resistors, where the
@@ -291,7 +349,7 @@ Open items
 
 One review target is not met. The design review asks that untrimmed S21 at
 the typical code move 0.2 dB or less between the passive corners. It moves
--0.32 dB at tt_rc_high and -0.24 dB at tt_rc_low, and the trim absorbs it
-(+0.07 and -0.06 dB trimmed). Three recorded attempts in
+-0.32 dB at tt_rc_high and -0.19 dB at tt_rc_low, and the trim absorbs it
+(-0.02 and -0.05 dB trimmed). Three recorded attempts in
 ``doc/failures.rst`` show it out of reach with this interstage, and it stays
 in ``signoff/pending``.

@@ -8,8 +8,10 @@ case. Figures are from ``signoff run signoff/rovfbb.toml`` unless another
 run is named, on the flat extraction of the drawn core ``rovfbb_core`` under
 the hand-written top level. R1 to R11 are from the first review, C1 and C2
 from a second review of the plan, R12 to R20 from the review of the first
-cut, and R21 to R25 and R31 from the review of the drawn leaves and the
-model.
+cut, R21 to R25 and R31 from the review of the drawn leaves and the
+model, and R32 and R33 from the review of the drawn macro. R26 to R30 and R34
+to R37 concern the standby and closed-loop modes and the differential
+variant, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -27,24 +29,24 @@ model.
      - serious
      - Typical code at 37 mV, inner taps 18.6 mV apart, coarse outer codes,
        L4 of 7 nH with C4 of 2 pF, M2 at 0.68 of M1's current
-     - Row ``s21_spread`` at every corner: -0.32 to +0.36 dB. Held code at tt
+     - Row ``s21_spread`` at every corner: -0.48 to +0.45 dB. Held code at tt
        (``signoff sim signoff/rovfbb.toml sparam --corner tt --at temp=0,70``):
-       +0.09 dB at 0 C, -0.17 dB at 70 C. Largest inner step (row
-       ``trim_step``): 0.32 dB at ss_cold
+       +0.17 dB at 0 C, -0.28 dB at 70 C. Largest inner step (row
+       ``trim_step``): 0.29 dB at ss_cold
    * - R2
      - M1 at IC 0.8 to 0.9 at code 0 with Q_in of 1.5 to 2 gives IIP3 of -12
        to -18 dBm, and equation (20) of the paper reads several dB high
      - serious
      - M1 at IC 2 or more at code 0, Q_in of 1.5, a model fit of both stages
        with Q_in squared
-     - Row ``ic_code0``: IC 2.58 at ss_rc_low, 2.88 at most, 2.65 at tt, from
+     - Row ``ic_code0``: IC 2.63 at ss_rc_low, 3.63 at most, 2.76 at tt, from
        the terminal gm over ID (doc/failures.rst). Row ``iip3`` (bench
-       ``model``): -9.71 dBm at worst (ss_cold, code 0), -9.20 dBm at tt.
+       ``model``): -9.52 dBm at worst (ss_cold, code 0), -8.55 dBm at tt.
        ``make two-tone`` at tt, ss_hot and ff_cold (R31). Q_in as VGS over
-       the source EMF (bench ``model``) is 1.29 to 1.51 at the picked codes,
-       so ss_rc_low (1.51, code 4) is just above the 1.5 asked, with its IIP3
-       at -9.33 dBm. The bias bench divides by twice the port voltage and
-       reads 1.32 at tt, where the model reads 1.42
+       the source EMF (bench ``model``) is 1.24 to 1.50 at the picked codes,
+       so ss_rc_low (1.495, code 4) sits at the 1.5 asked, with its IIP3
+       at -9.12 dBm. The bias bench divides by twice the port voltage and
+       reads 1.28 at tt, where the model reads 1.39
    * - R3
      - A resistor given ``temp=16.85`` is noisy at 317 K in this ngspice, and a
        noisy port-2 load is counted, so a 6 dB pad reads 9.03 dB
@@ -57,29 +59,29 @@ model.
      - A stale trim target lets a die pass while it is 1.05 dB from typical
      - serious
      - ``make trim-target`` writes S21_TYP from the tt run
-     - Row ``s21_typ_check`` at tt: -0.00005 dB
+     - Row ``s21_typ_check`` at tt: -0.000001 dB
    * - R5
      - A probe or an ammeter for the body current does not survive extraction
        and would void the power figure
      - serious
      - Body bench of its own, i_body = (V_open - V_B) / R_th, power from the
        supply currents alone
-     - Bench ``body`` at ff_hot on the extracted core: the die picks code 5
-       and the body current reads 0.08 nA through a 2.1 kOhm tap. Before the
+     - Bench ``body`` at ff_hot on the extracted core: the die picks code 6
+       and the body current reads 0.40 nA through a 3.0 kOhm tap. Before the
        core was drawn, the same run read -0.02 nA on the extracted leaves
        (code 0) and 0.25 pA with ``--schematic`` (code 2). All of these are
        far under the 1 uA of the plan, so the 10 % comparison has no
-       meaning here. VB at code 7 droops 0.66 mV at ff_hot. Row
-       ``body_current`` at ss_hot: 0.06 nA, and R22 for code 7
+       meaning here. VB at code 7 droops 0.59 mV at ff_hot. Row
+       ``body_current`` at ss_hot: 0.04 nA, and R22 for code 7
    * - R6
      - Sizing without Cgd's Miller term and the pad gives Re(Zin) of 11 to
        26 ohm and S11 of -4 to -7 dB
      - serious
      - Input capacitance with Cgd (1 + Av) and Cpad, Ls from gm1 Ls / C_in,
        and Cex across M1 (see doc/failures.rst)
-     - Row ``s11`` at tt: -16.3 dB, ``s21_tt`` 13.02 dB. Bias bench at tt:
-       gm1 19.7 mS at the terminals. Row ``ft_cs`` of ``signoff/rovfbb_cs.toml``
-       on the extracted cell: 14.1 GHz at tt, with Cex and the wiring
+     - Row ``s11`` at tt: -14.5 dB, ``s21_tt`` 12.63 dB. Bias bench at tt:
+       gm1 20.4 mS at the terminals. Row ``ft_cs`` of ``signoff/rovfbb_cs.toml``
+       on the extracted cell: 14.2 GHz at tt, with Cex and the wiring
        included. The first cut's schematic read Cgs 43 fF,
        Cgd 1.7 fF and Cgg 55 fF from device probes, which extraction
        does not keep
@@ -88,7 +90,7 @@ model.
        a quarter of ff dies over 0.4 V
      - minor
      - Code 7 at 0.371 V (20 of 97 equal units), wide 5.73 um units
-     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3902 V at
+     - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3904 V at
        most over 30 samples each at ff_cold and ff_hot. Row ``vb7_alone`` of
        ``signoff/rovfbb_ladder.toml`` on the extracted ladder: 0.3897 V at
        ff_cold
@@ -97,7 +99,7 @@ model.
      - minor
      - Mr of 7.5 um2 with M1's finger width, now 9 um2 in three segments
        (R16)
-     - Rows ``ratio_cs`` 2.0 % and ``ratio_cg`` 3.3 % at tt
+     - Rows ``ratio_cs`` 2.6 % and ``ratio_cg`` 2.9 % at tt
    * - R9
      - L4 of 2 nH with C4 of 1 pF moves A_int by -0.78 dB at the high
        capacitor corner
@@ -105,11 +107,12 @@ model.
      - L4 of 7 nH with C4 of 2 pF, L5 of 7 nH
      - The interstage alone holds: on the extracted core at tt, C4 raised by
        the 11.5 % of the high MIM corner moves S21 by -0.08 dB (an
-       exploration sweep, not kept). The whole amplifier does not, as
-       written. Untrimmed S21 at the typical code moves by -0.32 dB at
-       ``tt_rc_high`` and -0.24 dB at ``tt_rc_low`` on the drawn core. The
-       input match carries most of it (Cex alone -0.28 dB, Cout -0.13 dB on
-       the schematic). Trimmed, the same dies read +0.07 and -0.06 dB. Out of reach after
+       exploration sweep on the core before its resistance was counted, not
+       kept). The whole amplifier does not, as written. Untrimmed S21 at the
+       typical code moves by -0.32 dB at ``tt_rc_high`` and -0.19 dB at
+       ``tt_rc_low`` on the drawn core. The input match carries most of it
+       (Cex alone -0.28 dB, Cout -0.13 dB on the schematic). Trimmed, the
+       same dies read -0.02 and -0.05 dB. Out of reach after
        the three attempts recorded in doc/failures.rst, and listed in
        signoff/pending
    * - R10
@@ -122,40 +125,40 @@ model.
      - 0.8 uA of body current through a 15 kOhm tap droops VB by 12 mV
      - minor
      - Ladder at 50 uA, tap source resistance of 8 kOhm or less
-     - Body bench at ff_hot on the extracted core: 0.66 mV of droop at code
-       7, and 0.34 mV at ss_hot
+     - Body bench at ff_hot on the extracted core: 0.59 mV of droop at code
+       7, and 0.32 mV at ss_hot
    * - C1
      - Coarse outer steps near the ss pick leave dies between the tested
        corners up to 0.5 dB off target
      - serious
      - Steps of 0.5 dB or less over every code a corner picks (codes 0 to 6)
-     - Row ``trim_step`` at every corner: 0.32 dB at most. The corners pick
-       codes 2 to 5
+     - Row ``trim_step`` at every corner: 0.29 dB at most. The corners pick
+       codes 2 to 6
    * - C2
      - The table never runs a slow die at high rails and low temperature, so
        a die can leave the window unseen
      - serious
      - Rail and temperature crossings for each process, and four corners with
        passives opposed to the transistors
-     - Row ``s21_spread_crossings``: -0.34 dB at worst (ff, 70 C, 0.57 V,
-       1.71 V). Row ``nf_crossings``: 2.75 dB at worst (ss, 70 C, 0.57 V).
-       Row ``s21_spread`` at the four crossing corners: -0.31 to +0.36 dB.
+     - Row ``s21_spread_crossings``: -0.65 dB at worst (ff, 70 C, 0.57 V,
+       1.71 V). Row ``nf_crossings``: 3.02 dB at worst (ss, 70 C, 0.57 V).
+       Row ``s21_spread`` at the four crossing corners: -0.33 to +0.45 dB.
        On the extracted core, the ladder, mirror, bias, body, power and
        sparam benches were run once outside CI at ss_cold and ff_hot at the
        same crossings (``signoff sim ... --at vdd=0.57,0.63 --at
-       vdd18=1.71,1.89 --at temp=0,70``). Every block worked, the ladder
-       stayed monotonic, VB at code 7 reached 0.3902 V at most over the
-       mismatch samples, IC at code 0 stayed at 2.52 or more, S11 at -13.1 dB
-       or less, K at 2.70 or more, and power reached 2.64 mW at ff, 70 C
-       with both rails high
+       vdd18=1.71,1.89 --at temp=0,70``, again on the core with its
+       resistance counted). Every block worked, the ladder stayed monotonic,
+       VB at code 7 reached 0.3904 V at most over the mismatch samples, IC at
+       code 0 stayed at 2.63 or more, S11 at -11.5 dB or less, K at 2.23 or
+       more, and power reached 3.00 mW at ff, 70 C with both rails high
    * - R12
      - IREF of 1.15 mA costs 2.07 mW of the 3.81 mW at tt, more than the
        amplifier and more than an on-chip PTAT generator delivers
      - serious
      - Replica of three series segments at 0.10 mA, gate area kept
-     - Row ``power_budget``: 2.01 mW at tt against 2.5 mW. Mirror bench at
-       tt: ``iref_ua`` 100. Rows ``ratio_cs`` 2.0 %, ``ratio_cg`` 3.3 % and
-       ``ic_code0`` 2.58 or more still met
+     - Row ``power_budget``: 2.07 mW at tt against 2.5 mW. Mirror bench at
+       tt: ``iref_ua`` 100. Rows ``ratio_cs`` 2.6 %, ``ratio_cg`` 2.9 % and
+       ``ic_code0`` 2.63 or more still met
    * - R13
      - A 16.3 nH load coil with no winding capacitance cannot be built, since
        the kit's 9.9 nH spiral already resonates near 3.5 GHz
@@ -165,14 +168,14 @@ model.
        now 0.41 pF on the drawn core (doc/failures.rst)
      - Bench ``coils`` prints each self-resonance: Ls 16.7 GHz, L5, L4 and
        Lload 5.09 GHz (row ``coil_srf``: 2.08 f0). Every row at every corner
-       is met with the new model, S21 12.70 dB at worst (ss_hot)
+       is met with the new model, S21 12.14 dB at worst (ss_hot)
    * - R14
      - The mismatch and bias decks held the typical code as a literal, so a
        new trim target would judge the wrong die
      - minor
      - ``make trim-target`` writes ``rovfbb/trim_code.sp`` beside
        ``rovfbb/trim.py``, and every deck includes it
-     - After ``make trim-target``: row ``s21_typ_check`` -0.00005 dB, rows
+     - After ``make trim-target``: row ``s21_typ_check`` -0.000001 dB, rows
        ``ratio_cs`` and ``ratio_cg`` at code 2
    * - R15
      - Code 7 sits about 1 dB above code 6 and no corner picks it, while the
@@ -182,27 +185,27 @@ model.
        range
      - ``doc/trim.rst`` and ``doc/datasheet.rst`` state it, with the code
        table per corner from ``signoff run signoff/rovfbb.toml``: code 7 sits
-       0.76 to 0.98 dB above code 6 at the trim conditions (0.88 dB at tt),
-       and the corners pick codes 2 to 5
+       0.41 to 0.87 dB above code 6 at the trim conditions (0.67 dB at tt),
+       and the corners pick codes 2 to 6
    * - R16
      - A replica with one longer channel leaves about 60 mV of M1's process
        shift uncancelled, so an ff die at code 0 sits 2.5 dB above S21_TYP
      - serious
-     - Three segments of L 0.15 with 4 fingers of 5 um each, IREF of 0.10 mA
-       set by simulation
+     - Three segments of L 0.15 with M1's finger (now 8 fingers of 2.5 um
+       each), IREF of 0.10 mA set by simulation
      - Bias bench on the extracted core at 27 C (``signoff sim
        signoff/rovfbb.toml bias --corner tt,ss_hot,ff_cold --at temp=27``):
-       M1 at 17.2 times IREF at tt (code 2), 16.3 at ss and 18.4 at ff (code
-       5 both), IC at code 0 of 2.65, 2.61 and 2.75. At 27 C the ff die
-       reads 12.58 to 13.27 dB over codes 0 to 6 against S21_TYP of
-       13.02 dB, and the ss die 12.41 to 13.36 dB (``doc/trim.rst``). Held
-       code from 27 C to 0 and 70 C at tt: +0.09 and -0.17 dB, and row
-       ``s21_spread_crossings`` at ss and ff: -0.34 to +0.29 dB
+       M1 at 18.1 times IREF at tt (code 2), 16.5 at ss (code 5) and 21.9 at
+       ff (code 6), IC at code 0 of 2.76, 2.61 and 3.46. At 27 C the ff die
+       reads 12.12 to 12.51 dB over codes 0 to 6 against S21_TYP of
+       12.63 dB, and the ss die 11.98 to 12.83 dB (``doc/trim.rst``). Held
+       code from 27 C to 0 and 70 C at tt: +0.17 and -0.28 dB, and row
+       ``s21_spread_crossings`` at ss and ff: -0.65 to +0.25 dB
    * - R17
      - The budget's currents made 2.64 mW, over the 2.5 mW budget
      - minor
-     - RF currents of 1.74 and 1.19 mA, IREF of 0.10 mA
-     - Row ``power_budget``: 2.01 mW at tt
+     - RF currents of 1.79 and 1.23 mA, IREF of 0.10 mA
+     - Row ``power_budget``: 2.07 mW at tt
    * - R18
      - At 20 fF per nH a 10 nH coil resonates at 3.56 GHz and breaks the
        2 f0 rule
@@ -259,9 +262,9 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
        extraction
      - ``signoff run signoff/rovfbb_mirror.toml`` and ``signoff run
        signoff/rovfbb_core.toml`` end SIGNOFF PASS: zero DRC errors in both
-       decks, LVS match, the LEF check, and rows ``vg1_alone`` (0.690 to
-       0.774 V), ``s21_core`` (12.36 dB at worst, ss_hot) and ``core_area``
-       (23,246 um2 against 30,000). ``signoff sim signoff/rovfbb.toml sparam
+       decks, LVS match, the LEF check, and rows ``vg1_alone`` (0.701 to
+       0.790 V), ``s21_core`` (12.06 dB at worst, ss_hot) and ``core_area``
+       (23,422 um2 against 30,000). ``signoff sim signoff/rovfbb.toml sparam
        --corner tt`` ends "Configured netlists" with no "Schematic of" line,
        and ``signoff run signoff/rovfbb.toml`` meets every row on the
        extraction. ``make antenna`` finds no violation on the core. The
@@ -273,7 +276,7 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
        the highest forward bias
      - minor
      - The body bench also prints the current at code 7
-     - Row ``body_current_code7`` (printed): 0.046 uA at ss_hot and 0.119 uA
+     - Row ``body_current_code7`` (printed): 0.043 uA at ss_hot and 0.107 uA
        at ff_hot
    * - R23
      - The trim range was used to both ends: ff dies picked code 0 and ss dies
@@ -281,8 +284,11 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
      - minor
      - The trim document prints the codes left at each end for every corner
      - ``doc/trim.rst`` (table written by ``make doc-tables``). With Cout at
-       13.75 um every corner picks code 2 to 5 and keeps one or two codes
-       above (+0.22 to +0.47 dB) and four or five below (-0.36 to -0.65 dB)
+       13.75 um every corner picked code 2 to 5 and kept one or two codes
+       above. With the resistance of the drawing counted, the corners pick
+       codes 2 to 6, and the three ff corners pick code 6 and keep no code
+       above it, with six codes below (-0.38 to -0.43 dB to code 0). The
+       ff corners no longer meet this target, and the datasheet says so
    * - R24
      - The kit documents the nfet models as valid for VBS up to +0.3 V, and
        code 7 sits at 0.35 to 0.39 V
@@ -314,3 +320,55 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
        and 2 (-9.07, -8.47 and -9.14 dBm at code 0 against the model's
        -9.20, -8.59 and -9.24 dBm), with IM3 slopes of 3.005 to 3.007 and
        fundamental slopes of 0.997 to 0.998 (``doc/model.rst``)
+
+Review of the drawn macro
+-------------------------
+
+The assembled core was read as layout and as its extracted netlist, and its
+figures were run again with the missing resistance added by hand at the
+core's pins. R32 and R33 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R32
+     - M1's gate path was about 28 ohm (16 fingers of 5 um, one licon a
+       finger end, single cuts up to metal 4) and M2's about 18 ohm, and no
+       simulation saw them, because the extraction is capacitance only and
+       the kit's nfet cards set rgatemod 0. With 28 ohm at RFIN the review
+       read NF at tt of 2.91 dB and the tt die at code 6
+     - serious
+     - M1 as 32 and M2 as 24 fingers of 2.5 um with two licon rows on each
+       gate bar, the mirror's segments at the same finger, RF routes of 2.2
+       to 6 um with cut arrays, and lumped estimates of every gate, cut and
+       route resistance in every testbench and in the model, their
+       arithmetic in ``lna/rovfbb_lna.sp``. M1's gate path is 4.5 ohm
+     - ``signoff run signoff/rovfbb.toml`` with the estimates: NF at tt
+       2.35 dB (2.5 dB asked), every binding row met at every corner, and
+       the corners pick codes 2 to 6, none code 7. Put at M1's fingers,
+       behind Cex, the old drawing's 28 ohm read 2.36 dB at tt, not 2.91 dB,
+       because Cex joins the gate at its metal 4 and carries most of the
+       input current past the fingers (``signoff sim ... noise --corner
+       tt`` on the old cells, not kept)
+   * - R33
+     - D1 and D2 climbed to the coils through single via2 and via3 cuts
+       (0.48 mA a cut) with 2.95 and 1.97 mA at most, and M1's drain route
+       on metal 2 was 0.6 um wide
+     - serious
+     - DC paths sized for 3.0 and 2.0 mA with the kit's limits, a table of
+       branch currents and cut groups (``layout/rovfbb_core_em.toml``), and
+       a check of the GDS against it (``tools/cut_check.py``, ``make
+       cuts``)
+     - ``make cuts`` in CI: 41 items pass, among them 25 via3 cuts in M1's
+       drain port where 7 are needed. Row ``dc_current``: every branch at
+       0.986 of its design current or less at every corner. The planted
+       patch ``tests/faults/d1_single_cut.patch`` leaves one via3 cut in that
+       port. DRC and LVS of ``rovfbb_cs`` pass with it, and the check fails on
+       exactly that group (``tests/cases/test_layout_faults.py``)
+

@@ -21,21 +21,23 @@ core.
 Findings
 --------
 
-- The model's split follows the transistors' within 0.06 dB in every part of
-  S21 (the trim step at ss_rc_low), and within 0.02 dB for NF.
-- Process: held at the typical code, S21 moves -0.22 dB (ss_rc_low) to
-  -0.39 dB (ss) at the trim conditions on transistors, and every corner reads
-  below the typical die. The trim takes this out to a trim step of 0.08 dB or
-  less.
+- The model's split follows the transistors' within 0.01 dB in the supply
+  and temperature parts of S21. Its trim step reads 0.07 to 0.09 dB high at
+  every corner, which is the model's own S21 error at the picked code, and
+  its NF is within 0.02 dB.
+- Process: held at the typical code, S21 moves -0.16 dB (ss_rc_low) to
+  -0.45 dB (ss) at the trim conditions on transistors, and every corner reads
+  below the typical die. The trim takes this out to a trim step of 0.12 dB or
+  less (ff, which has no code left above).
 - Supply: the low rails of the ss corners cost 0.10 to 0.12 dB, and the high
   rails of the ff corners add 0.12 to 0.13 dB. At the tt crossings of
   passives the rails do not move.
-- Temperature: the held code loses 0.19 to 0.24 dB at 70 C and gains 0.13 to
-  0.15 dB at 0 C. Heat and the low rails add up at ss_hot, which sets the
-  lowest trimmed figure, -0.32 dB, and cold, the high rails and the trim step
-  add up at ff_rc_high, +0.36 dB.
-- NF rises with temperature (+0.28 to +0.37 dB at 70 C) and with the slow
-  process (+0.21 dB), and the worst corner, ss_hot, reads 2.75 dB against the
+- Temperature: the held code loses 0.24 to 0.41 dB at 70 C and gains 0.18 to
+  0.29 dB at 0 C. Heat and the low rails add up at ss_hot, which sets the
+  lowest trimmed figure, -0.48 dB, and cold and the high rails add up at
+  ff_rc_high, +0.45 dB.
+- NF rises with temperature (+0.34 to +0.41 dB at 70 C) and with the slow
+  process (+0.23 dB), and the worst corner, ss_hot, reads 3.02 dB against the
   4.5 dB limit.
 
 .. include:: generated/error_budget.rst

@@ -128,9 +128,11 @@ Layout of the RF cells
   that their top plates face the transistor.
 - At L 0.15 the kit's MOS procedure contacts each finger at one end only,
   alternating, and neighbouring contacts then broke poly, li and metal 1
-  spacing when both ends were asked for. M1 and M2 are placed with
+  spacing when both ends were asked for. M1 and M2 were placed with
   ``min_allc 0`` and their contact rows merged into bars, which contacts every
-  finger at both ends.
+  finger at both ends. Since the cells were drawn again with short fingers
+  (see "Gate resistance of the RF cells"), the procedure's own gate contacts
+  are left out and the bars carry denser rows of their own.
 - ``writeall force`` stopped at Magic's unnamed start-up cell. The scripts
   delete it before saving, and delete the last run's cell before loading, so
   a rebuild never keeps old drawing.
@@ -239,13 +241,72 @@ Layout of the core
   VSS. The mirror is now placed mirrored by ``getcell``'s own orientation
   argument.
 - A via4 onto the top plate of C4, Cg2 or Cout is refused, because it
-  overlaps the MIM cell's own contacts. D1 and D2 meet the top plates through
-  the metal 4 strip that stands out of each MIM column, and G2 lands on M2's
-  gate stack beside Cg2.
+  overlaps the MIM cell's own contacts. D1 and D2 met the top plates through
+  the metal 4 strip that stands out of each MIM column. They now land beside
+  the MIM on metal 4 pads that run onto the plate (see "Routes of the core"),
+  and G2 lands on M2's gate port beside Cg2.
 - The ladder's VSS strap runs on metal 3 along its left edge, and the first
   VSS drop ran 0.1 um beside it (met3.2). The drop now runs inside the strap.
   Cout then stood 1.3 um from that drop, under the 1.34 um of capm.11, and
   moved 1 um to the right.
+
+Gate resistance of the RF cells
+-------------------------------
+
+The extraction is capacitance only and the kit's nfet cards set rgatemod 0,
+so no simulation saw the resistance of the drawn gates. M1 was 16 fingers of
+5 um with one licon a finger end and one cut at each level of its gate stack,
+and M2 12 fingers of 5 um, about 28 and 18 ohm. Put at the devices' gates
+behind Cex (24.6 ohm on M1's fingers and 3.4 ohm of route), they raised NF at
+tt from 2.13 to 2.36 dB (``signoff sim signoff/rovfbb.toml noise --corner
+tt`` with the old cells, not kept).
+
+The fix draws M1 as 32 fingers and M2 as 24 fingers of 2.5 um with two rows
+of licon on each gate bar at the minimum pitch, and gives the mirror's stack
+the same finger. The drawn paths are now 4.5 ohm for M1 and 5.3 ohm for M2
+(``lna/rovfbb_lna.sp``). Four steps failed on the way:
+
+- At the mirror's old gate bias the 2.5 um fingers, which fall into another
+  of the kit's model bins, drew 1.70 instead of 1.98 mA at ss_hot, and
+  ``ft_cs`` read 10.89 GHz against 11.5 (``signoff run
+  signoff/rovfbb_cs.toml``). The replica's segments take the same finger, so
+  the mirror now sets the gate 14 to 16 mV higher, and the cell
+  configurations take its new bias (0.746, 0.790 and 0.701 V). The row then
+  reads 11.84 GHz at ss_hot.
+- Metal 1 to 4 along both gate bars of M1 put 33.8 fF of wiring on G, and
+  ``ft_cs`` read 10.65 GHz at ss_hot. M1's gate stays on metal 1 up to one
+  via stack (27.8 fF). M2's gate is grounded at RF by Cg2, so its bars carry
+  metal 1 to 4 along their length.
+- One licon row a bar at the minimum pitch (88 cuts) left 1.73 ohm in the
+  contacts alone. Each bar now holds two rows, 176 cuts on M1 and 132 on M2.
+- In ``rovfbb_cg`` the generated finger ends overlapped the new bars, and
+  Magic generated a second, offset set of cuts in the overlap (licon.2,
+  ct.1_b, ct.2 and npc.2 in the kit's KLayout deck). M2 is placed without its
+  gate contacts (``topc 0 botc 0``) and flattened into the cell.
+
+Routes of the core
+------------------
+
+The core's routes between leaves were 0.5 to 1.6 um wide, and D1 and D2
+climbed to metal 5 through single via2, via3 and via4 cuts. D1's current at
+ff_cold reached its pin along the 0.5 um metal 4 strip over C4's top plates.
+``tools/cut_check.py`` reported eight failures on that core, among them one
+cut where seven are needed on D1's via2 and via3 and 0.6 um of metal 2 where
+1.07 um are needed.
+
+The redrawn core puts the D1, S1 and RFIN pins under their ports, so each DC
+path in the core is one wide wire with no cut. C4 is reached from D1 by a
+4.4 um metal 5 branch that carries no DC, and Cout stands under M2's drain
+port. Two steps failed on the way:
+
+- The first pad onto Cout's top plate stopped 0.3 um short of the plate's
+  metal 4 (met4.2, met4.5b), and LVS found Cout off D2. The pad now runs onto
+  the plate. The pad under Cout for RFOUT overlapped the top plate's metal 4
+  instead of the bottom plate column, and LVS found RFOUT without its
+  bottom plate. RFOUT now leaves the bottom plate on a 6 um metal 3 strap.
+- The pad under C4 met the top plate through the 0.52 um strip that stands
+  out of the column, and the strip sat within 0.4 um of the large plate
+  (met4.5a). The pad now runs onto the plate.
 
 Antenna check output
 --------------------

@@ -50,12 +50,22 @@ the 10 MHz tone spacing exactly.
 The leaves' extractions leave out what the assembly adds: the routes between
 leaves and Cout's plate edges as drawn. ``rovfbb/parasitics.py`` reads the
 core's flat extraction from the same netlist and subtracts its leaves'
-extractions, net by net. At tt this adds 6.2 fF at RFIN, 1.4 fF at S1,
-11.5 fF at D1, 10.7 fF at D2 and 6.2 fF at RFOUT, all to ground, and 17.6 fF
-from D2 to RFOUT, which joins Cout. Capacitance between D1 and S2 joins C4,
-and between any other two RF nets (under 0.5 fF here) it goes to ground at
-both ends. Before this was added, the model read up to 0.29 dB from the
-transistors (ff_cold, with Cout at 15 um).
+extractions, net by net. At tt this adds 6.4 fF at RFIN, 1.6 fF at S1,
+13.1 fF at D1, 6.2 fF at D2 and 14.0 fF at RFOUT, all to ground, and 20.9 fF
+from D2 to RFOUT, which joins Cout. Capacitance between D1 and S2 (22.2 fF)
+joins C4, and between any other two RF nets (1.3 fF from D1 to D2, under
+0.5 fF for the rest) it goes to ground at both ends. Before this was added,
+the model read up to 0.29 dB from the transistors (ff_cold, with Cout at
+15 um).
+
+The extraction has no resistance, so the model takes the estimates of
+``lna/rovfbb_lna.sp`` as the whole amplifier does. The leaves' netlists carry
+the estimates at the terminals of M1 and M2 (``rovfbb/resistance.py``). The
+route from M1's drain to C4's top plate stands in series with D1 in the
+``rovfbb_cg`` deck, and the route from M2's drain to Cout's top plate in
+series with Cout in the passives deck, so C4 and Cout enter the equations as
+branch admittances with their resistance. The route of each RF pin of the
+core stands between the core's node and what hangs outside the pin.
 
 The RF terminals are driven through 1 F and fed through 1 H, so each block
 sits at its own DC point while its admittances are read at RF. The body is
@@ -67,10 +77,10 @@ Equations
 ---------
 
 The source, Cdc and the off-chip Lg of Q 30 form z_source = Rs + 1/(jwCdc) +
-jwLg + w0 Lg / Q. The gate node carries 1/z_source, the pad and wire
-capacitance and the choke. The output arm is Cout's two-port into the output
-pad and 50 ohm, and D2 carries Lload, the wire estimate, the arm and M2's
-y_dd.
+jwLg + w0 Lg / Q. The gate node carries the choke and, through RFIN's route,
+1/z_source with the pad and wire capacitance. The output arm is Cout's
+two-port into the output pad and 50 ohm through RFOUT's route, and D2 carries
+Lload and the wire estimate through D2's route, the arm and M2's y_dd.
 
 Each stage is solved from its node equations, the cell's own Y matrix plus
 what hangs on each node:
@@ -89,8 +99,8 @@ is M2's drain current over M1's. The first-cut figures of the design are
 printed beside them in the bench's ``model_params.csv``: C_in = Cgs1 + Cgb1 + Cgd1 (1 +
 Av) + Cpad, Q_in = 1 / (2 w0 Rs C_in) and Gm = wT / (2 w0 Rs) with wT = gm1 /
 C_in. In ``signoff run signoff/rovfbb.toml`` at tt, code 2, they read C_in
-383 fF, Q_in 1.70 and Gm 34.4 mS, where the node equations give Q_in 1.42 and
-Gm 27.8 mS, because the match is not lossless and Av is 0.82.
+395 fF, Q_in 1.65 and Gm 34.0 mS, where the node equations give Q_in 1.39 and
+Gm 27.4 mS, because the match is not lossless and Av is 0.83.
 
 Noise
 -----
@@ -98,19 +108,23 @@ Noise
 Each source is a current at its node, with its transfer to the output from
 the same node equations: M1's channel (D1 to S1) and M2's channel (D2 to S2)
 from the block noise runs, the gate short-circuit noise of M1, the choke at the
-gate, Lg's series loss, and the thermal noise 4kT Re(Y) of Ls, L5, L4 and
-Lload at the corner temperature. The noise factor is the sum of their output
+gate, Lg's series loss, the thermal noise 4kT Re(Y) of Ls, L5, L4 and
+Lload at the corner temperature, and that of the pin routes (RFOUT's route,
+a fraction of an ohm against the 50 ohm load after the gain, is left out).
+The device estimates are inside the block noise runs. The noise factor is the sum of their output
 powers over that of the 50 ohm source at 290 K. The port-2 load is noiseless,
 as in the ``noise`` bench. Gate noise of the kit's nfet_01v8_lvt is about
 4e-27 A2/Hz at tt, so its correlation with the drain noise is left out, and
 so is the choke of M2, whose noise reaches the output through Cg2's 13 ohm.
 The bench writes each source's share of the source's noise into
 ``model_params.csv``. In ``signoff run signoff/rovfbb.toml`` at tt, code 2,
-they are 0.21 for M1 and 0.18 for M2, 0.14
-for Lg, 0.017 to 0.033 for the coils and 0.014 for the choke.
-A hand deck of ``.noise`` on the whole amplifier at the same point, on the
-extracted leaves before the core was assembled, with ngspice's summary per
-device (not kept as a bench), gave 0.18, 0.14, 0.016 to 0.032 and 0.014.
+they are 0.27 for M1 and 0.20 for M2, 0.14
+for Lg, 0.016 to 0.033 for the coils, 0.014 for the choke and 0.003 for the
+routes. On the extracted leaves, before the core was assembled, a hand deck
+of ``.noise`` on the whole amplifier at the same point with ngspice's summary
+per device (not kept as a bench) gave 0.18 for M1 and 0.14 for M2 where the
+model then read 0.21 and 0.18, and the same figures as the model for Lg, the
+coils and the choke.
 
 IIP3
 ----
@@ -137,14 +151,14 @@ large as the fundamental A vout. IIP3 is the available power A^2 / (8 Rs).
 
 This holds each stage's own second-order feedback, the mixing of one stage's
 second-order voltage with the other's fundamental, and the drain-voltage
-terms of both devices. The drain terms matter for M2, whose drain swings 3.6
-(ss_hot) to 4.8 (ff_cold) times its source at f0, so they move the model
-most at ff. ``model_params.csv`` also gives each stage alone, with the
-other device linear. In ``signoff run signoff/rovfbb.toml`` at tt, code 0,
-M1 alone would give -4.1 dBm and M2 alone -7.3 dBm, and both together read
--9.2 dBm.
+terms of both devices. The drain terms matter for M2, whose drain swung 3.6
+(ss_hot) to 4.8 (ff_cold) times its source at f0 in the core before its
+resistance was counted, so they move the model most at ff.
+``model_params.csv`` also gives each stage alone, with the other device
+linear. In ``signoff run signoff/rovfbb.toml`` at tt, code 2, M1 alone would
+give -3.7 dBm and M2 alone -6.4 dBm, and both together read -8.4 dBm.
 The reference paper's equation (20), (2/3) (g1/g3) / Re(Zin) for M1 alone,
-reads +5.0 dBm, 14 dB high, because it leaves out Q_in squared (1.44 here)
+reads +4.1 dBm, 12 dB high, because it leaves out Q_in squared (1.39 here)
 and the second stage.
 
 Agreement with the transistors
@@ -153,14 +167,14 @@ Agreement with the transistors
 From ``signoff run signoff/rovfbb.toml``, on the extracted core:
 
 - Row ``model_s21``: the largest difference between model and transistor S21
-  at 2.44 GHz over the eight codes is 0.061 dB (ss_rc_low), 0.050 dB at tt,
-  against 0.75 dB.
-- Row ``iip3``: the least model IIP3 over the eight codes is -9.71 dBm
-  (ss_cold, code 0), -9.20 dBm at tt, against -13 dBm. Code 0 is the lowest at
+  at 2.44 GHz over the eight codes is 0.110 dB (ss_rc_low), 0.085 dB at tt,
+  against 0.75 dB. The model reads high by about that much at every code.
+- Row ``iip3``: the least model IIP3 over the eight codes is -9.52 dBm
+  (ss_cold, code 0), -8.55 dBm at tt, against -13 dBm. Code 0 is the lowest at
   every corner.
-- At the picked code, the model's NF is within 0.01 dB of ``.noise`` on the
-  whole amplifier, and its S11 at 2.44 GHz within 0.27 dB of the transistors'
-  (ss_rc_low).
+- At the picked code, the model's NF is within 0.02 dB of ``.noise`` on the
+  whole amplifier, and its S11 at 2.44 GHz within 0.18 dB of the transistors'
+  (ff_cold).
 
 The per-corner table is in ``doc/datasheet.rst``, and ``make plots`` draws
 IIP3 against code (``doc/iip3_code.png``).
@@ -198,11 +212,11 @@ Planted fault
 ``tests/faults/iref_decade_low.patch`` enters the reference as 0.01 mA where
 0.10 mA is meant. Its ``[[fault]]`` reruns row ``iip3``, which must fail. In
 the fault run of ``signoff run signoff/rovfbb.toml`` on the extracted core,
-M1 runs at 0.20 mA at tt, code 0, and the row fails at one corner of the
-nine, at -13.78 dBm (ff_cold, code 6), and the other eight read -12.90 to
--11.60 dBm. At tt it reads -12.26 dBm (code 7). There M1 alone would give
--17.0 dBm at code 0, and M2's IM3 partly cancels it, so the fault fails by a
-smaller margin than M1 alone suggests. On the extracted leaves, before the
+M1 runs at 0.22 mA at tt, code 0, and the row fails at two corners of the
+nine, at -13.05 dBm (ff_cold, code 3) and -13.02 dBm (ss_rc_low, code 0),
+and the other seven read -12.64 to -10.30 dBm. At tt it reads -11.23 dBm
+(code 7). There M1 alone would give -15.9 dBm at code 0, and M2's IM3 partly
+cancels it, so the fault fails by a smaller margin than M1 alone suggests. On the extracted leaves, before the
 core was assembled, it failed at five corners, down to -14.96 dBm. The
 margin is thin, but the run is deterministic, and
 ``tests/faults/cout_dropped_digit.patch`` moves the model's S21 as well,

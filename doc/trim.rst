@@ -17,7 +17,7 @@ and IREF at 0.10 mA. The input is matched with the application circuit
 
 1. Apply code 0 and measure S21 at 2.44 GHz.
 2. Repeat for codes 1 to 7.
-3. Keep the code whose S21 is nearest S21_TYP = 13.02 dB. When two codes are
+3. Keep the code whose S21 is nearest S21_TYP = 12.63 dB. When two codes are
    equally near, keep the lower one.
 4. Program that code and hold it over supply and temperature.
 
@@ -55,34 +55,43 @@ doc-tables``.
 
 .. include:: generated/trim_ends.rst
 
-Every corner picks a code from 2 to 5. The slowest dies pick code 5 and
-keep code 6 (+0.22 to +0.30 dB), and the dies that pick code 4 keep two codes
-above (+0.43 to +0.47 dB). Every corner keeps four or five codes below. The
-typical die sits at code 2, with 0.19 dB below its pick and 0.63 dB above it,
-so it is not centred in the range, and the corners, whose untrimmed S21 all
-lies at or below S21_TYP, use the upper codes. Before Cout was drawn again at
-13.75 um on the assembled core, eight corners picked code 0 or code 6 and
-kept no code at one end (``doc/failures.rst``).
+The corners pick codes 2 to 6. The slow dies and tt_rc_high pick code 5 and
+keep code 6 (+0.21 to +0.27 dB), and the dies that pick code 4 keep two codes
+above (+0.33 and +0.42 dB). The three ff corners pick code 6, the top of the
+range, and keep no code above it. At 27 C the ff dies read 12.12 to 12.51 dB
+over codes 0 to 6, all below S21_TYP, and land 0.12 dB under it at code 6.
+The typical die sits at code 2, with 0.15 dB below its pick and 0.49 dB above
+it, so it is not centred in the range, and the corners, whose untrimmed S21
+lies below S21_TYP at the trim conditions, use the upper codes. Before the
+cells were drawn again with short fingers and the resistance of the drawing
+was counted, every corner picked a code from 2 to 5 and kept one code or more
+at each end. The change took 0.39 dB from the typical die at code 2 (13.02 to
+12.63 dB) and 0.53 dB from the ff die (12.74 to 12.21 dB), and it halved the
+ff die's steps (0.04 to 0.13 dB, against 0.08 to 0.23 dB), so the ff dies now
+run out of codes. Before Cout was
+drawn again at 13.75 um on the assembled core, eight corners picked code 0 or
+code 6 (``doc/failures.rst``).
 
 Untrimmed and trimmed spread
 ----------------------------
 
-Held at the typical code, S21 spreads from -0.67 dB (ss_hot) to -0.02 dB
+Held at the typical code, S21 spreads from -0.78 dB (ss_hot) to +0.07 dB
 (ff_rc_high) about S21_TYP over the nine corners. After trim it spreads from
--0.32 dB (ss_hot) to +0.36 dB (ff_rc_high), inside the 1 dB window of the
-specification. The largest step between adjacent codes 0 to 6 is 0.32 dB
-(ss_cold), so a die between the tested corners trims to within 0.16 dB of
-S21_TYP at 27 C. What is left after trim is the drift of the held code with
-supply and temperature, which ``doc/error_budget.rst`` splits by cause.
+-0.48 dB (ss_hot) to +0.45 dB (ff_rc_high), inside the 1 dB window of the
+specification. The largest step between adjacent codes 0 to 6 is 0.29 dB
+(ss_cold), so a die between the tested corners trims to within 0.15 dB of
+S21_TYP at 27 C, unless it is faster than the ff corners. What is left after
+trim is the drift of the held code with supply and temperature, which
+``doc/error_budget.rst`` splits by cause.
 
 Code 7
 ------
 
 Code 7 lies above the trim range. Its tap is the top of the ladder (0.371 V at
-tt, 0.390 V at ff_cold with VDD18 at 1.89 V), and its S21 sits 0.76 to 0.98 dB
-above code 6 at the trim conditions (0.88 dB at tt), while the inner steps at
-the corners are 0.19 to 0.32 dB. A die would pick code 7 only if code 6 left
-it more than half that step (0.38 to 0.49 dB) below S21_TYP, and no corner
-does. Codes 0 to 6 are the trim range. Code 7 stays usable, and every row that
+tt, 0.390 V at ff_cold with VDD18 at 1.89 V), and its S21 sits 0.41 to 0.87 dB
+above code 6 at the trim conditions (0.67 dB at tt), while the inner steps at
+the corners are 0.12 to 0.27 dB at most. A die would pick code 7 only if code 6
+left it more than half that step (0.21 to 0.43 dB) below S21_TYP. The ff dies
+come nearest, 0.12 dB below, and no corner picks it. Codes 0 to 6 are the trim range. Code 7 stays usable, and every row that
 covers all codes (K, S12, the VB bound ``vbs_max`` and the model's IIP3)
 includes it.

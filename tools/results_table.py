@@ -32,6 +32,7 @@ ROWS = {  # row: label, limit, format
     "gate_settle_bound": ("gate bias settling, 11 pF DC block (us)", "<= 5", ".2f"),
     "iip3": ("IIP3, least over the codes, model (dBm)", ">= -13", ".1f"),
     "model_s21": ("model S21 error, largest over the codes (dB)", "<= 0.75", ".3f"),
+    "dc_current": ("largest branch current over its design current", "<= 1", ".3f"),
 }
 SUMMARY = ["ratio_cs", "ratio_cg", "vb7_mismatch", "trim_mismatch", "s21_mismatch_corners",
            "s21_spread_crossings", "nf_crossings", "coil_srf"]

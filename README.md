@@ -8,7 +8,7 @@ p-wells sit in deep n-well, lifted above their sources by a 3-bit res_high_po
 ladder on the chip's 1.8 V rail. The ladder code trims the gain once per die at
 27 C, 0.60 V and 1.80 V and is then held over supply and temperature.
 
-The IP is one drawn macro, `rovfbb_core` (195 x 119 um, 23,246 um2), which
+The IP is one drawn macro, `rovfbb_core` (195 x 120 um, 23,422 um2), which
 holds both RF devices, C4, Cex, Cg2, the gate-bias mirror with its chokes, the
 ladder and Cout. The four coils, the off-chip gate coil and the pads stay
 outside it.
@@ -39,8 +39,9 @@ The figures below come from one `signoff run signoff/rovfbb.toml` of this
 revision, and `make results` rewrites the tables from that run's
 `build/signoff/rovfbb/spec/`. Every whole-circuit bench simulates the flat
 extraction of `rovfbb_core` (capacitance only) that signoff makes from the
-layout, with the hand-written `lna/rovfbb_lna.sp` around it (the coils and
-the estimated wires from the core's pins to the coils and pads). The
+layout, with the hand-written `lna/rovfbb_lna.sp` around it (the coils, the
+estimated wires from the core's pins to the coils and pads, and the estimated
+resistance of the drawing, which the extraction leaves out). The
 application circuit is `benches/rovfbb_tb.sp`. signoff ends each bench run
 with "Configured netlists" and no "Schematic of" line, so every figure here is
 from an extracted layout. The verdict of that run is SIGNOFF PASS, and so is
@@ -62,40 +63,41 @@ the ladder's 50 uA and the body current.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim (dB) | >= 8 | 13.02 | 13.07 | 12.70 | 12.93 | 13.30 | 13.09 | 12.96 | 12.71 | 13.39 |
-| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | +0.05 | -0.32 | -0.09 | +0.28 | +0.07 | -0.06 | -0.31 | +0.36 |
-| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.42 | -0.67 | -0.36 | -0.07 | -0.32 | -0.24 | -0.48 | -0.02 |
-| NF at 2.44 GHz (dB) | <= 4.5 | 2.13 | 2.15 | 2.75 | 2.07 | 1.60 | 2.25 | 1.93 | 2.36 | 1.89 |
-| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -16.3 | -13.5 | -13.1 | -17.6 | -16.4 | -13.4 | -18.1 | -19.6 | -13.7 |
-| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 3.03 | 3.14 | 3.45 | 2.89 | 2.70 | 3.11 | 2.94 | 3.23 | 2.83 |
-| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -41.1 | -43.2 | -43.0 | -39.2 | -39.2 | -42.0 | -40.4 | -41.3 | -40.7 |
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 12.63 | 12.62 | 12.14 | 12.21 | 12.88 | 12.61 | 12.57 | 12.30 | 13.08 |
+| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.01 | -0.48 | -0.41 | +0.25 | -0.02 | -0.05 | -0.33 | +0.45 |
+| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.43 | -0.78 | -0.65 | -0.08 | -0.32 | -0.19 | -0.47 | +0.07 |
+| NF at 2.44 GHz (dB) | <= 4.5 | 2.35 | 2.34 | 3.02 | 2.31 | 1.73 | 2.49 | 2.12 | 2.56 | 2.05 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -7 | -14.5 | -12.0 | -11.5 | -19.8 | -17.7 | -12.1 | -18.6 | -17.8 | -13.3 |
+| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.66 | 2.58 | 2.91 | 2.44 | 2.23 | 2.72 | 2.60 | 2.76 | 2.29 |
+| S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -39.5 | -42.5 | -42.5 | -35.7 | -35.2 | -40.3 | -38.9 | -40.8 | -36.3 |
 | VB at code 7 (V) | <= 0.4 | 0.371 | 0.353 | 0.352 | 0.389 | 0.390 | 0.371 | 0.371 | 0.352 | 0.390 |
-| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.26 | 0.32 | 0.25 | 0.19 | 0.25 | 0.28 | 0.25 | 0.23 | 0.28 |
-| power at tt (mW) | <= 5 | 2.01 |  |  |  |  |  |  |  |  |
-| power at tt against the budget (mW) | <= 2.5 | 2.01 |  |  |  |  |  |  |  |  |
-| NF at tt, stretch (dB) | <= 3.5 | 2.13 |  |  |  |  |  |  |  |  |
-| S21 at 0.50 V, stretch (dB) | >= 8 | 12.65 |  |  |  |  |  |  |  |  |
+| largest step, codes 0 to 6 (dB) | <= 0.5 | 0.20 | 0.29 | 0.21 | 0.10 | 0.14 | 0.21 | 0.20 | 0.20 | 0.16 |
+| power at tt (mW) | <= 5 | 2.07 |  |  |  |  |  |  |  |  |
+| power at tt against the budget (mW) | <= 2.5 | 2.07 |  |  |  |  |  |  |  |  |
+| NF at tt, stretch (dB) | <= 3.5 | 2.35 |  |  |  |  |  |  |  |  |
+| S21 at 0.50 V, stretch (dB) | >= 8 | 12.24 |  |  |  |  |  |  |  |  |
 | S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.000 |  |  |  |  |  |  |  |  |
-| M1 inversion coefficient, code 0 | >= 2 | 2.65 | 2.66 | 2.59 | 2.63 | 2.87 | 2.65 | 2.64 | 2.58 | 2.88 |
+| M1 inversion coefficient, code 0 | >= 2 | 2.76 | 2.63 | 2.63 | 3.33 | 3.62 | 2.76 | 2.75 | 2.63 | 3.63 |
 | VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | ladder current (uA) | printed | 50.0 | 42.3 | 41.0 | 60.0 | 61.9 | 44.0 | 58.4 | 54.5 | 46.6 |
-| body current at 70 C, picked code (uA) | printed |  |  | 5.9e-05 | 8.3e-05 |  |  |  |  |  |
-| body current at 70 C, code 7 (uA) | printed |  |  | 0.046 | 0.119 |  |  |  |  |  |
-| RF gate bias (V) | printed | 0.732 | 0.778 | 0.774 | 0.686 | 0.690 | 0.732 | 0.732 | 0.774 | 0.690 |
-| gate bias settling, 10 pF DC block (us) | <= 5 | 3.82 | 4.27 | 4.27 | 3.33 | 3.32 | 4.35 | 3.26 | 3.19 | 4.44 |
-| gate bias settling, 11 pF DC block (us) | <= 5 | 4.18 | 4.68 | 4.67 | 3.65 | 3.64 | 4.77 | 3.56 | 3.49 | 4.86 |
-| IIP3, least over the codes, model (dBm) | >= -13 | -9.2 | -9.7 | -8.6 | -8.4 | -9.2 | -8.9 | -9.4 | -9.3 | -8.8 |
-| model S21 error, largest over the codes (dB) | <= 0.75 | 0.050 | 0.059 | 0.054 | 0.045 | 0.048 | 0.047 | 0.056 | 0.061 | 0.041 |
+| body current at 70 C, picked code (uA) | printed |  |  | 4.3e-05 | 4.0e-04 |  |  |  |  |  |
+| body current at 70 C, code 7 (uA) | printed |  |  | 0.043 | 0.107 |  |  |  |  |  |
+| RF gate bias (V) | printed | 0.746 | 0.798 | 0.790 | 0.685 | 0.701 | 0.746 | 0.746 | 0.790 | 0.701 |
+| gate bias settling, 10 pF DC block (us) | <= 5 | 3.82 | 4.29 | 4.29 | 3.29 | 3.29 | 4.36 | 3.25 | 3.20 | 4.39 |
+| gate bias settling, 11 pF DC block (us) | <= 5 | 4.19 | 4.71 | 4.68 | 3.59 | 3.60 | 4.77 | 3.57 | 3.52 | 4.81 |
+| IIP3, least over the codes, model (dBm) | >= -13 | -8.6 | -9.5 | -8.3 | -6.7 | -7.3 | -8.2 | -8.7 | -9.1 | -7.0 |
+| model S21 error, largest over the codes (dB) | <= 0.75 | 0.085 | 0.086 | 0.083 | 0.079 | 0.079 | 0.076 | 0.094 | 0.110 | 0.068 |
+| largest branch current over its design current | <= 1 | 0.883 | 0.824 | 0.953 | 0.986 | 0.983 | 0.883 | 0.883 | 0.953 | 0.983 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ratio_cs | at most 0.05 | 0.020487  | tt, sigma/mean of 30 samples | met |
-| ratio_cg | at most 0.05 | 0.03321  | tt, sigma/mean of 30 samples | met |
-| vb7_mismatch | at most 0.4 | 0.39018 V | ff_cold sample 23 | met |
-| trim_mismatch | at least -1, at most 1 | -0.045764 dB | tt sample 14 | met (stretch) |
-| s21_mismatch_corners | at least -1, at most 1 | -0.42565 dB | ss_hot sample 3 | met |
-| s21_spread_crossings | at least -1, at most 1 | -0.34216 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met |
-| nf_crossings | at most 4.5 | 2.7517 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
+| ratio_cs | at most 0.05 | 0.026345  | tt, sigma/mean of 30 samples | met |
+| ratio_cg | at most 0.05 | 0.029341  | tt, sigma/mean of 30 samples | met |
+| vb7_mismatch | at most 0.4 | 0.39037 V | ff_cold sample 25 | met |
+| trim_mismatch | at least -1, at most 1 | 0.036424 dB | tt sample 17 | met (stretch) |
+| s21_mismatch_corners | at least -1, at most 1 | 0.65517 dB | ff_cold sample 1 | met |
+| s21_spread_crossings | at least -1, at most 1 | -0.65233 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met |
+| nf_crossings | at most 4.5 | 3.0178 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met |
 | coil_srf | at least 2 | 2.0842  | tt | met |
 
 <!-- end of results -->
@@ -126,15 +128,16 @@ LVS figure `CELL.area_um2`.
 
 | cell | configuration | row on the cell alone | tt | ss_hot | ff_cold | area |
 |---|---|---|---|---|---|---|
-| `rovfbb_cs` | `signoff/rovfbb_cs.toml` | fT of M1 with Cex, 11.5 to 20 GHz | 14.1 GHz | 12.2 GHz | 16.3 GHz | 424 um2 |
-| `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.37 dB | +0.67 dB | -0.14 dB | 5,707 um2 |
-| `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.733 V | 0.774 V | 0.690 V | 4,047 um2 |
+| `rovfbb_cs` | `signoff/rovfbb_cs.toml` | fT of M1 with Cex, 11.5 to 20 GHz | 14.2 GHz | 11.8 GHz | 17.8 GHz | 497 um2 |
+| `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.19 dB | +0.66 dB | -0.91 dB | 5,762 um2 |
+| `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.746 V | 0.790 V | 0.701 V | 4,047 um2 |
 | `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.353 V | 0.390 V | 9,123 um2 |
-| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 13.02 dB | 12.36 dB | 12.95 dB | 23,246 um2 |
+| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 12.84 dB | 12.06 dB | 12.75 dB | 23,422 um2 |
 
-`rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). Its
-routes run on metal 3 and 4, and on metal 5 over the MIMs, with one metal 2
-VSS bar along the bottom edge that joins every leaf's substrate ring. The
+`rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). The
+RF pins stand under or over their ports, so the RF routes are 2.2 to 6 um
+wide and short, and one metal 2 VSS bar along the bottom edge joins every
+leaf's substrate ring. The
 script also writes the GDS and a LEF (`build/layout/rovfbb_core.gds` and
 `.lef`, not committed), and signoff's LEF check reads the LEF. The core's
 configuration adds the project row `core_area` (30,000 um2 or less). signoff
@@ -142,13 +145,15 @@ does not check antennas, so `make antenna` runs Magic's antenna check on the
 core in CI (`tools/antenna_check.py`), and it reports no violation.
 
 signoff does not check current density either. `make cuts` checks every cut
-group and strap on the core's DC paths against the DC limits of the kit's
-technology LEF at ff_cold (`tools/cut_check.py` with the hand-written
-`layout/rovfbb_core_em.toml`) and writes `doc/generated/current_density.rst`.
-It is not run in CI yet, because the core still fails it. D1 and D2 climb
-through single via2 and via3 cuts, D1 passes a single via4 cut at each end of
-its metal 5 run, and D1's metal 2 route is 0.6 um wide. VSS, which has no
-rows, carries more than the 0.29 mA of one via cut.
+group and strap section on the core's DC paths against the DC limits of the
+kit's technology LEF (`tools/cut_check.py` with the hand-written
+`layout/rovfbb_core_em.toml`), and it passes in CI. Each path is sized for
+the largest current of its branch over the eight codes at any corner (3.0 mA
+for M1, 2.0 mA for M2), and the project row `dc_current` holds the simulated
+currents to those figures. The extraction has no resistance and the kit's
+nfet models no gate resistance, so every testbench and the model take lumped
+estimates of the drawn gate, cut and route resistance from
+`lna/rovfbb_lna.sp` (`doc/datasheet.rst`, "Resistance and current density").
 
 ![rovfbb_core](doc/rovfbb_core.png)
 
@@ -157,7 +162,9 @@ draws Cout at 3.75 x 3.75 um in both the core's netlist and its script, so LVS
 still matches and `s21_tt` fails. `tests/faults/iref_decade_low.patch` enters
 the reference a decade low, which fails the model's `iip3` row. The layout
 fault `tests/faults/cg2_not_mirrored.patch` draws Cg2 unmirrored, which shorts
-G to VSS, and LVS of `rovfbb_cg` catches it. The pictures in `doc/` of each
+G to VSS, and LVS of `rovfbb_cg` catches it. `tests/faults/d1_single_cut.patch`
+leaves one via3 cut in M1's drain port, which DRC and LVS pass, and
+`tests/cases/test_layout_faults.py` shows that the cut check catches it. The pictures in `doc/` of each
 cell are generated by `make layout-png` (`tools/layout_png.py`) from the GDS
 that the scripts write.
 
@@ -202,8 +209,8 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds the netlists and layouts from
-source, runs Magic's antenna check on the core (`make antenna`), runs `make
-test`, runs `signoff run` on every configuration in `signoff/`, and prints
+source, runs Magic's antenna check and the cut check on the core (`make
+antenna`, `make cuts`), runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
 Runs that CI leaves out are make targets, and their results are recorded in
@@ -216,7 +223,7 @@ the documents:
 | `make trim-target` | the tt trim sweep, which writes `rovfbb/trim.py` and `rovfbb/trim_code.sp` | under 1 min |
 | `make results`, `make doc-tables`, `make plots`, `make touchstone` | tables, plots and Touchstone files from the last full `signoff run` | seconds |
 | `make pins`, `make layout-png` | the core's pin table from its LEF, and the layout pictures | seconds |
-| `make cuts` | the cut and strap check of the core's DC paths | seconds |
+| `make cut-table` | the datasheet's current density table from the cut check | seconds |
 
 ## Files
 
@@ -226,7 +233,7 @@ the documents:
 | `layout/` | Magic Tcl scripts of the four drawn leaves and of the core |
 | `lna/` | hand-written `rovfbb_core.sp` (the core's level above its leaves), the top level `rovfbb_lna.sp` and the coil model `rovfbb_coil.sp` |
 | `benches/` | application circuit `rovfbb_tb.sp`, the plain decks and the decks of the drawn cells alone |
-| `rovfbb/` | command benches, S-parameter and noise reductions, trim pick, trim target (`trim.py` and `trim_code.sp` are generated by `make trim-target`), the model (`model.py` with its block simulations in `blocks.py` and the core's extracted capacitance in `parasitics.py`) and the two-tone bench (`two_tone.py`) |
+| `rovfbb/` | command benches, S-parameter and noise reductions, trim pick, trim target (`trim.py` and `trim_code.sp` are generated by `make trim-target`), the resistance estimates put into the extracted netlist (`resistance.py`), the model (`model.py` with its block simulations in `blocks.py` and the core's extracted capacitance in `parasitics.py`) and the two-tone bench (`two_tone.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases and planted faults |
 | `tools/` | results table, layout pictures, pin table, antenna check, cut check, plots, Touchstone files, document tables and the error budget |
