@@ -17,7 +17,7 @@ xlload VDD D2 rovfbb_coil l=7n          $ with Cout, an L-match that lifts 50 oh
 Rrfin RFIN RFIN_CORE 0.2      $ metal 4, 9.9 um at 2.2 um
 Rs1 S1 S1_CORE 0.1            $ metal 3, 5.8 um at 2.5 um
 Rd1 D1 D1_CORE 0.2            $ metal 4, 9.3 um at 2.4 um
-Rs2 S2 S2_CORE 0.5            $ via3 3.41/64 + via4 0.38/4, metal 5 54.2 um at 4.4 um
+Rs2 S2 S2_CORE 0.5            $ via3 3.41/64 + via4 0.38/4, metal 5 55.9 um at 4.4 um
 Rd2 D2 D2_CORE 0.3            $ metal 5, 45.8 um at 4.4 um below the branch to Cout
 Rrfout RFOUT RFOUT_CORE 0.3   $ metal 3, 30.4 um at 6 um, and Cout's bottom plate
 
@@ -44,5 +44,5 @@ Cwd2 D2 VSS 15f
 .param rgate_m2=5.3     $ 24 fingers 66.9/24 = 2.79, licon 152/132 = 1.15, poly between cuts and channel 1.07, metal and cuts to Cg2 0.30
 .param rdrain_m2=1.0    $ 12 columns 0.24, metal 2 strap 11.8 um at 1.02 um fed along it 0.48, via2 3.41/49, via3 3.41/36, via4 0.38/4
 .param rsource_m2=0.5   $ 12 columns 0.24, metal 2 and 3 strap 0.14, via2 3.41/58, metal 3 riser 0.05
-.param rtop_c4=0.85     $ metal 4 pad 0.11, via4 0.38/4 twice, metal 5 57.2 um at 4.4 um = 0.38, pad and top plates 0.15
+.param rtop_c4=0.85     $ metal 4 pad 3.7 um at 3.4 um = 0.05, via4 0.38/4 twice, metal 5 57.2 um at 4.4 um = 0.38, pad, strip and top plates 0.2
 .param rtop_cout=0.3    $ metal 5 12.2 um at 4.4 um = 0.08, via4 0.38/4, pad and top plate 0.1
