@@ -17,17 +17,7 @@ AC_LINE = f"ac lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}"
 FEED = "1"
 COUPLE = "1"
 
-SPICE_VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$", re.I)
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-          "g": 1e9, "t": 1e12, None: 1.0}
-
-
-def spice_number(text):
-    match = SPICE_VALUE.match(text.strip())
-    if not match:
-        raise ValueError(f"'{text}' is not a SPICE number")
-    suffix = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * SUFFIX[suffix]
+spice_number = spice.spice_number
 
 
 # APPLICATION CIRCUIT AND TOP LEVEL

@@ -1,6 +1,8 @@
 import pathlib
 import re
 
+from . import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "lna/rovfbb_lna.sp"
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "mim": "sky130_fd_pr__cap_mim_m3_1"}
@@ -22,20 +24,15 @@ ESTIMATES = {
     "rtop_cout": ("mim", "top", (("rovfbb_core", "D2"),)),
 }
 
-NUMBER = re.compile(r"^((?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e[-+]?[0-9]+)?)(m|k)?$", re.I)
-SCALE = {None: 1.0, "m": 1e-3, "k": 1e3}
-
-
 class EstimateError(ValueError):
     pass
 
 
 def ohms(text):
-    found = NUMBER.match(text.strip())
-    if not found:
-        raise EstimateError(f"{text!r} is not a resistance")
-    suffix = found.group(2).lower() if found.group(2) else None
-    return float(found.group(1)) * SCALE[suffix]
+    try:
+        return spice.spice_number(text)
+    except ValueError:
+        raise EstimateError(f"{text!r} is not a resistance") from None
 
 
 def device_estimates(text):

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-__all__ = ["SpiceError", "run", "read_wrdata", "wrdata_lines"]
+__all__ = ["SpiceError", "run", "read_wrdata", "wrdata_lines", "spice_number"]
 
 LOG_TAIL_LINES = 25
 
@@ -28,6 +28,20 @@ _FATAL_PATTERNS = [
     (re.compile(r"simulation interrupted due to error", re.I),
      "simulation interrupted"),
 ]
+
+_VALUE_RE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$", re.I)
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+           "g": 1e9, "t": 1e12, None: 1.0}
+
+
+def spice_number(text: str) -> float:
+    """A netlist value with its SPICE scale suffix."""
+    match = _VALUE_RE.match(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * _SUFFIX[suffix]
+
 
 _NAME_RE = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.+-]*$")
 
