@@ -1,7 +1,12 @@
 * rovfbb_lna: DC-split cascode LNA with forward body bias
 
-.subckt rovfbb_lna RFIN RFOUT VDD VDD18 VSS IREF B2 B1 B0
-xcore RFIN_CORE S1_CORE D1_CORE S2_CORE D2_CORE RFOUT_CORE VDD VDD18 VSS IREF B2 B1 B0 rovfbb_core
+.subckt rovfbb_lna RFIN RFOUT VDD VDD18 VSS IREF B2 B1 B0 LOOP PD ISENSE
+xcore RFIN_CORE S1_CORE D1_CORE S2_CORE D2_CORE RFOUT_CORE VDD VDD18 VSS IREF B2 B1 B0 LOOP PD VB rovfbb_core
+
+* BODY-BIAS LOOP
+* The replica takes its gate from the mirror's filtered node (IREF) and its
+* reference from D1 at L5, and drives VB only while LOOP is high.
+xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE rovfbb_sense
 
 * SPLIT NETWORK AND MATCH
 * Values chosen on the extracted core. 7 nH keeps every coil's self-resonance above 2 f0.

@@ -50,16 +50,28 @@ class Corner:
             kept.append(line)
         return "\n".join(kept)
 
-    def deck(self, title, temp, vdd, vdd18, code, body):
+    def deck(self, title, temp, vdd, vdd18, code, body, mode="code", design=None, waking=False):
         lines = [f"* {title}", self.models, f".include {self.netlist}"]
-        lines += [f".include {ROOT / path}" for path in DESIGN]
-        lines += [f".temp {temp:g}", f".param vdd={vdd:g} vdd18={vdd18:g}", code_params(code)]
+        lines += [f".include {ROOT / path}" for path in DESIGN] if design is None else design
+        lines += [f".temp {temp:g}", f".param vdd={vdd:g} vdd18={vdd18:g}", code_params(code),
+                  mode_params(mode, waking)]
         lines += [body, ".end"]
         return "\n".join(lines)
 
 
 def code_params(code):
     return (f".param code2={(code >> 2) & 1} code1={(code >> 1) & 1} code0={code & 1}")
+
+
+MODES = {"code": (0, 0), "loop": (1, 0), "standby": (0, 1)}
+
+
+def mode_params(mode, waking=False):
+    """Mode pins; a waking die is in standby at the operating point and PD falls at 0.1 us."""
+    if mode not in MODES or (waking and mode == "standby"):
+        raise ValueError(f"unknown mode {mode!r}")
+    loop, pd = MODES[mode]
+    return f".param loop={loop} pd=1 pd_after=0" if waking else f".param loop={loop} pd={pd}"
 
 
 def alter_code(code):
@@ -76,7 +88,7 @@ def band_lines(outfile):
     return "sp lin 17 2.40g 2.48g\n" + spice.wrdata_lines(outfile, rf.SP_NAMES)
 
 
-def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES, plot_code=None):
+def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES, plot_code=None, mode="code"):
     control = ["set num_threads=1"]
     for code in codes:
         control.append(alter_code(code))
@@ -87,7 +99,7 @@ def sweep_codes(corner, name, temp, vdd, vdd18, wide, codes=CODES, plot_code=Non
         control.append(alter_code(plot_code))
         control.append("sp lin 61 1g 4g\n" + spice.wrdata_lines(f"{name}_plot.txt", rf.SP_NAMES))
     body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
-    spice.run(corner.deck(f"rovfbb {name}", temp, vdd, vdd18, 0, body), corner.folder, name)
+    spice.run(corner.deck(f"rovfbb {name}", temp, vdd, vdd18, 0, body, mode), corner.folder, name)
     band = {code: rf.read_network(corner.folder / f"{name}_band_{code}.txt") for code in codes}
     wide_nets = ({code: rf.read_network(corner.folder / f"{name}_wide_{code}.txt") for code in codes}
                  if wide else None)
@@ -131,11 +143,11 @@ NOISE_PORTS = ("vsrc source 0 dc 0 ac 1\nrsrc source port1 50\n"
                "rload port2 0 50 noisy=0")
 
 
-def nf_at(corner, code, name="noise"):
+def nf_at(corner, code, name="noise", mode="code"):
     control = (noise.noise_control(f"{name}.txt", "port2", "vsrc", 2.40e9, 2.48e9, 200)
                + noise.noise_control(f"{name}_plot.txt", "port2", "vsrc", 1.5e9, 3.5e9, 100))
     body = NOISE_PORTS + "\n.control\nset num_threads=1\n" + control + ".endc"
-    deck = corner.deck(f"rovfbb {name}", corner.temp, corner.vdd, corner.vdd18, code, body)
+    deck = corner.deck(f"rovfbb {name}", corner.temp, corner.vdd, corner.vdd18, code, body, mode)
     spice.run(deck, corner.folder, name)
     return noise.nf_db(noise.read_noise(corner.folder / f"{name}.txt"), F0, corner.temp)
 
@@ -267,7 +279,7 @@ BRANCH_CURRENTS = {  # branch: expression in amperes
     "D2": "(v(xdut.xlload.m) - v(xdut.d2)) / @r.xdut.xlload.r1[resistance]",
     "S2": "v(xdut.xl4.m) / @r.xdut.xl4.r1[resistance]",
     "IREF": "@bref[i]",
-    "VDD18": "-i(vdd18) - @bref[i]",
+    "VDD18": "-i(vdd18) - @bref[i] - @bsense[i]",
     "VSS": "-i(vdd18)",
 }
 
@@ -308,8 +320,210 @@ def currents(corner):
     return figures
 
 
+# LOOP MODE
+# The sensor's inner nodes, as its schematic names them.
+LOOP_NODES = {"vb": "xdut.vb", "x": "xdut.x", "ref": "xdut.xsense.ref", "out": "xdut.xsense.out"}
+TOP_SCALE, BOTTOM_SCALE = 3.0, 0.1    # ISENSE that rails the amplifier high and low
+ISENSE_CORNERS = {"low": 0.88, "high": 1.17}   # ISENSE made as a voltage over res_high_po
+
+
+def loop_point_lines(tag):
+    lines = ["op"]
+    for name, node in LOOP_NODES.items():
+        lines.append(f"let {name}_{tag} = v({node})")
+    lines.append(f"let p_{tag} = 1000 * (-i(vdd) * v(vdd) - i(vdd18) * v(vdd18))")
+    lines.append("print " + " ".join(f"{name}_{tag}" for name in [*LOOP_NODES, "p"]))
+    return lines
+
+
+def loop_points(corner):
+    """The settled loop, and the loop railed high and low by ISENSE."""
+    control = ["set num_threads=1"]
+    for tag, scale in (("settled", 1.0), ("top", TOP_SCALE), ("bottom", BOTTOM_SCALE)):
+        control += [f"alterparam isense_scale={scale:g}", "reset", *loop_point_lines(tag)]
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck("rovfbb loop points", corner.temp, corner.vdd, corner.vdd18, 0, body, "loop")
+    log = spice.run(deck, corner.folder, "loop_points")
+    return {tag: {name: printed(log, f"{name}_{tag}") for name in [*LOOP_NODES, "p"]}
+            for tag in ("settled", "top", "bottom")}
+
+
+def loop_margins(points):
+    settled, top, bottom = points["settled"], points["top"], points["bottom"]
+    if not bottom["vb"] < settled["vb"] < top["vb"]:
+        raise ValueError(f"VB {settled['vb']:.4g} V is not between its stops "
+                         f"{bottom['vb']:.4g} and {top['vb']:.4g} V")
+    return 1e3 * (top["vb"] - settled["vb"]), 1e3 * (settled["vb"] - bottom["vb"])
+
+
+def loop_sweeps(corner):
+    control = ["set num_threads=1", band_lines("loop_band.txt"),
+               rf.sparam_control("loop_wide.txt", *WIDE, 50)]
+    for tag, scale in ISENSE_CORNERS.items():
+        control += [f"alterparam isense_scale={scale:g}", "reset", band_lines(f"loop_band_{tag}.txt")]
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck("rovfbb loop sweeps", corner.temp, corner.vdd, corner.vdd18, 0, body, "loop")
+    spice.run(deck, corner.folder, "loop_sweeps")
+    band = rf.read_network(corner.folder / "loop_band.txt")
+    wide = rf.read_network(corner.folder / "loop_wide.txt")
+    moved = {tag: rf.read_network(corner.folder / f"loop_band_{tag}.txt") for tag in ISENSE_CORNERS}
+    return band, wide, moved
+
+
+def loop(corner):
+    points = loop_points(corner)
+    margin_top, margin_bottom = loop_margins(points)
+    band, wide, moved = loop_sweeps(corner)
+    s21 = rf.s21_db(band, F0)
+    settled = points["settled"]
+    return {
+        "s21_db": s21,
+        "s21_dev_db": s21 - trim.S21_TYP,
+        **{f"s21_dev_isense_{tag}_db": rf.s21_db(net, F0) - trim.S21_TYP for tag, net in moved.items()},
+        "s11_max_db": rf.s11_max_db(band, *BAND),
+        "k_min": rf.k_min(wide, *WIDE),
+        "mu_min": rf.mu_min(wide, *WIDE),
+        "s12_max_db": rf.s12_max_db(wide, *WIDE),
+        "nf_db": nf_at(corner, 0, "loop_noise", "loop"),
+        "p_mw": settled["p"],
+        "vb_v": settled["vb"],
+        "amp_out_v": settled["out"],
+        "x_err_mv": 1e3 * (settled["x"] - settled["ref"]),
+        "vb_top_v": points["top"]["vb"],
+        "vb_bottom_v": points["bottom"]["vb"],
+        "amp_out_top_v": points["top"]["out"],
+        "amp_out_bottom_v": points["bottom"]["out"],
+        "vb_margin_top_mv": margin_top,
+        "vb_margin_bottom_mv": margin_bottom,
+        "vb_margin_mv": min(margin_top, margin_bottom),
+    }
+
+
+# START-UP OF THE LOOP
+# Both rails rise in 0.1 us, one 1 us after the other, with every capacitor
+# empty but VB's. The references follow the 1.8 V rail through their compliance.
+RAIL_LINES = {"vdd": "Vdd vdd 0 {vdd}", "vdd18": "Vdd18 vdd18 0 {vdd18}"}
+RAIL_ORDERS = {"vdd18_first": ("vdd18", "vdd"), "vdd_first": ("vdd", "vdd18")}
+RAIL_GAP, RAIL_RISE = 1e-6, 0.1e-6
+T_CHECK, T_STOP = 5e-6, 6e-6
+
+
+def ramped_testbench(text, order):
+    if order not in RAIL_ORDERS:
+        raise ValueError(f"unknown rail order {order!r}")
+    for index, rail in enumerate(RAIL_ORDERS[order]):
+        line = RAIL_LINES[rail]
+        if text.count(line) != 1:
+            raise ValueError(f"the testbench has no single line '{line}'")
+        start = index * RAIL_GAP
+        name = line.split()[0]
+        text = text.replace(line, f"{name} {rail} 0 pwl(0 0 {start:g} 0 {start + RAIL_RISE:g} {{{rail}}})")
+    return text
+
+
+def startup_run(corner, order, vb_start, name):
+    testbench = corner.folder / f"{name}_tb.sp"
+    testbench.write_text(ramped_testbench((ROOT / "benches/rovfbb_tb.sp").read_text(), order))
+    design = [f".include {ROOT / path}" for path in DESIGN if path != "benches/rovfbb_tb.sp"]
+    design.append(f".include {testbench}")
+    vb, x, ref = (LOOP_NODES[key] for key in ("vb", "x", "ref"))
+    control = ["set num_threads=1", f"tran 10n {T_STOP:g} uic",
+               f"let vb_peak = vecmax(v({vb}))",
+               f"meas tran vb_end find v({vb}) at={T_CHECK:g}",
+               f"meas tran x_end find v({x}) at={T_CHECK:g}",
+               f"meas tran ref_end find v({ref}) at={T_CHECK:g}",
+               "print vb_peak vb_end x_end ref_end"]
+    body = (PORTS + f"\n.ic v({vb})={vb_start:g}\n.control\n" + "\n".join(control) + "\n.endc")
+    deck = corner.deck(f"rovfbb start-up {name}", corner.temp, corner.vdd, corner.vdd18, 0, body,
+                       "loop", design)
+    log = spice.run(deck, corner.folder, name)
+    return {key: printed(log, key) for key in ("vb_peak", "vb_end", "x_end", "ref_end")}
+
+
+def startup_figures(runs, vb_settled):
+    if not runs:
+        raise ValueError("no start-up run")
+    if not vb_settled > 0:
+        raise ValueError(f"settled VB {vb_settled} V is not positive")
+    return {
+        "vb_peak_v": max(run["vb_peak"] for run in runs.values()),
+        "x_err_mv": max(1e3 * abs(run["x_end"] - run["ref_end"]) for run in runs.values()),
+        "vb_err_pct": max(100 * abs(run["vb_end"] / vb_settled - 1) for run in runs.values()),
+    }
+
+
+def startup(corner):
+    points = loop_points(corner)
+    runs = {}
+    for order in RAIL_ORDERS:
+        for start, vb_start in (("zero", 0.0), ("top", points["top"]["vb"])):
+            runs[(order, start)] = startup_run(corner, order, vb_start, f"startup_{order}_{start}")
+    figures = startup_figures(runs, points["settled"]["vb"])
+    for (order, start), run in runs.items():
+        figures[f"vb_end_{order}_{start}_v"] = run["vb_end"]
+    figures["vb_settled_v"] = points["settled"]["vb"]
+    return figures
+
+
+# STANDBY AND WAKE-UP
+STANDBY_CURRENT = ("1e6 * (-i(vdd) - i(vdd18) - i(vpd) - i(vloop) - i(vbit2) - i(vbit1) - i(vbit0))")
+
+
+def standby(corner):
+    control = ["set num_threads=1"]
+    for code in (0, 7):
+        control += [alter_code(code), "op", f"let i_standby_{code} = {STANDBY_CURRENT}",
+                    f"print i_standby_{code}"]
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck("rovfbb standby", corner.temp, corner.vdd, corner.vdd18, 0, body, "standby")
+    log = spice.run(deck, corner.folder, "standby")
+    values = {code: printed(log, f"i_standby_{code}") for code in (0, 7)}
+    return {"i_standby_ua": max(values.values()), **{f"i_standby_code{code}_ua": value
+                                                     for code, value in values.items()}}
+
+
+T_WAKE_STOP = 10e-6
+PD_FALL = 0.1e-6
+
+
+def wake_time_us(time, current, t_start=PD_FALL, tolerance=0.02):
+    """Time after PD falls until the current stays within the tolerance of its last value."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or time.shape != current.shape:
+        raise ValueError("no wake-up waveform")
+    final = current[-1]
+    if not final > 0:
+        raise ValueError(f"final current {final} A is not positive")
+    outside = np.abs(current / final - 1) > tolerance
+    if outside[-2:].any():
+        raise ValueError("the current has not settled by the end of the run")
+    last = time[outside].max() if outside.any() else t_start
+    return 1e6 * (max(last, t_start) - t_start)
+
+
+def wake_run(corner, mode, name):
+    code = trim.TYPICAL_CODE
+    control = ["set num_threads=1", f"tran 10n {T_WAKE_STOP:g}",
+               f"let i_m1 = {BRANCH_CURRENTS['D1']}",
+               spice.wrdata_lines(f"{name}.txt", ["i_m1"]).rstrip()]
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck(f"rovfbb wake-up {mode}", corner.temp, corner.vdd, corner.vdd18, code, body,
+                       mode, waking=True)
+    spice.run(deck, corner.folder, name)
+    data = spice.read_wrdata(corner.folder / f"{name}.txt", ["i_m1"])
+    return wake_time_us(data["scale"], data["i_m1"])
+
+
+def wakeup(corner):
+    code_mode = wake_run(corner, "code", "wake_code")
+    loop_mode = wake_run(corner, "loop", "wake_loop")
+    return {"t_wake_us": max(code_mode, loop_mode), "t_wake_code_us": code_mode,
+            "t_wake_loop_us": loop_mode}
+
+
 BENCHES = {"sparam": sparam, "die": die, "noise": noise_figure, "power": power, "body": body,
-           "currents": currents}
+           "currents": currents, "loop": loop, "startup": startup, "standby": standby,
+           "wakeup": wakeup}
 
 
 def print_figures(figures):
