@@ -46,7 +46,8 @@ proc pin {name index layer x1 y1 x2 y2} {
 # IREF bus on metal 4 runs up their left side, the two chokes stand left of
 # it, and the stack lies in a row along the bottom, under the lowest unit.
 # The column keeps the cell narrow, so that the picture in doc/ shows the
-# fingers.
+# fingers. The loop-mode stack continues the row beyond the VSS column, and
+# the two switches stand above the chokes, under the LOOP and PD ports.
 set x_l 0.0
 set x_bus 5.6          ;# centre of the IREF bus and of the IREF column
 set x_c 19.9           ;# centre of the Cfil column
@@ -136,6 +137,65 @@ rect m2 [expr {$x2 - $s_end}] [expr {$y_lo - 0.35}] [expr {$x3 + $d_end}] [expr 
 strap [cols $x3 $source] $y_up                               ;# VSS
 rect m2 [expr {$x3 - $s_end}] [expr {$y_up - 0.35}] [expr {$x_vss + 0.3}] [expr {$y_up + 0.35}]
 
+# LOOP STACK
+# Mr4, Mr5 and Mr6 repeat the stack with loop_fingers fingers a segment, in
+# the same orientation and segment order, right of the VSS column. The gate
+# bars of the row run on to them in metal 1. Mr4's drain (nl) leaves on the
+# lower band to the switch, and Mr6's source rises from the upper band into
+# the VSS band on metal 3 overhead.
+set loop_fingers 3      ;# Mr4 to Mr6 in the schematic carry W = 2.5 um times this
+set loop_half [expr {$loop_fingers * 0.24}]
+set loop_pitch [expr {2 * $loop_half + 0.96}]
+set x4 [expr {$x_vss + 0.81 + $loop_half}]
+set x5 [expr {$x4 + $loop_pitch}]
+set x6 [expr {$x5 + $loop_pitch}]
+foreach name {Mr4 Mr5 Mr6} x [list $x4 $x5 $x6] {
+    place sky130_fd_pr__nfet_01v8_lvt $name $x $y_t 0 w $finger l 0.15 nf $loop_fingers \
+        topc 1 botc 1 min_allc 0 guard 0
+}
+
+# gate bars
+set lx1 [expr {$x4 - $loop_half + 0.075}]
+set lx2 [expr {$x6 + $loop_half - 0.075}]
+foreach s {-1 1} {
+    set yo [expr {$y_t + $s * ($edge + 0.11)}]
+    set yi [expr {$y_t + $s * ($edge + 0.44)}]
+    rect poly $lx1 [expr {min($yo, $yi)}] $lx2 [expr {max($yo, $yi)}]
+    rect li $lx1 [expr {$y_t + $s * ($edge + 0.19)}] $lx2 [expr {$y_t + $s * ($edge + 0.36)}]
+    rect m1 [expr {$gx2 - 0.1}] [expr {$y_t + $s * ($edge + 0.16)}] [expr {$lx2 - 0.02}] [expr {$y_t + $s * ($edge + 0.69)}]
+}
+
+# dummy poly, the left one under nl's jog
+set x_jog [expr {$x4 - $loop_half - 0.33}]
+foreach x [list $x_jog [expr {$x6 + $loop_half + 0.33}]] {
+    rect poly [expr {$x - 0.075}] [expr {$y_t - 3.72}] [expr {$x + 0.075}] [expr {$y_t + $edge + 0.44}]
+    rect poly [expr {$x - 0.135}] [expr {$y_t - 3.72}] [expr {$x + 0.135}] [expr {$y_t - 3.39}]
+    rect pc [expr {$x - 0.085}] [expr {$y_t - 3.64}] [expr {$x + 0.085}] [expr {$y_t - 3.47}]
+    rect li [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] [expr {$y_t - 3.39}]
+}
+
+# straps
+proc columns {fingers} {
+    set half [expr {$fingers * 0.24}]
+    set source {}
+    set drain {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2} { lappend drain [expr {-$half + 0.48 * $k}] } else { lappend source [expr {-$half + 0.48 * $k}] }
+    }
+    return [list $source $drain]
+}
+proc band {xs y {from {}}} {
+    strap $xs $y
+    set xs [lsort -real [concat $xs $from]]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.35}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.35}]
+}
+lassign [columns $loop_fingers] loop_source loop_drain
+band [cols $x4 $loop_drain] $y_lo $x_jog                                ;# nl
+band [concat [cols $x4 $loop_source] [cols $x5 $loop_drain]] $y_up      ;# n4
+band [concat [cols $x5 $loop_source] [cols $x6 $loop_drain]] $y_lo      ;# n5
+band [cols $x6 $loop_source] $y_up $x6                                  ;# VSS
+via via2 m2 m3 $x6 $y_up
+
 # CHOKES
 # Rchk1 (VG1) and Rchk2 (VG2), each one straight 60 um res_high_po segment
 # standing left of the bus, 2 um apart. Their lower ends join the IREF column
@@ -158,6 +218,86 @@ foreach x [list $x_res1 $x_res2] y [list $y_vg1 $y_vg2] {
     via via1 m1 m2 $x $y 0.26 0.06
     via via2 m2 m3 $x $y
     rect m3 [expr {$x_l - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# SWITCHES
+# Mloop and Mpd stand above the chokes, with their gates on metal 3 straight
+# up to the ports at the top edge. Each drain band reaches the IREF bus.
+# Mloop's source band (nl) drops to the loop stack on metal 2, between Rchk1
+# and the bus and then along the bottom edge, and Mpd's source band reaches
+# the ring on the left. No path here carries more than IREF's 0.12 mA at
+# ff_cold, within one via's 0.29 mA, so single cuts serve.
+set switch_finger 5.0
+set switch_fingers 8
+set x_sw 2.75
+set y_loop 72.0
+set y_pd 80.0
+set x_pd 3.25
+set x_nl 4.6
+set y_nl 1.0
+set x_gate_loop 1.3
+place sky130_fd_pr__nfet_01v8 Mloop $x_sw $y_loop 0 w $switch_finger l 0.15 nf $switch_fingers \
+    topc 1 botc 1 min_allc 0 guard 0
+place sky130_fd_pr__nfet_01v8 Mpd $x_pd $y_pd 0 w 4 l 0.15 nf 2 topc 1 botc 1 min_allc 0 guard 0
+
+proc gate_bars {x y fingers finger} {
+    set half [expr {$fingers * 0.24}]
+    set edge [expr {$finger / 2.0}]
+    set gx1 [expr {$x - $half + 0.075}]
+    set gx2 [expr {$x + $half - 0.075}]
+    foreach s {-1 1} {
+        set yo [expr {$y + $s * ($edge + 0.11)}]
+        set yi [expr {$y + $s * ($edge + 0.44)}]
+        rect poly $gx1 [expr {min($yo, $yi)}] $gx2 [expr {max($yo, $yi)}]
+        rect li $gx1 [expr {$y + $s * ($edge + 0.19)}] $gx2 [expr {$y + $s * ($edge + 0.36)}]
+        rect m1 [expr {$gx1 + 0.02}] [expr {$y + $s * ($edge + 0.16)}] [expr {$gx2 - 0.02}] [expr {$y + $s * ($edge + 0.69)}]
+    }
+    return [expr {$y + $edge + 0.425}]
+}
+# Each drain climbs to metal 4 at x_tap and joins the bus on a tab. Metal 3
+# on the bus itself would come within 1.2 um of a Cfil bottom plate (capm.2b)
+# and 1.34 um of its MIM layer (capm.11).
+set x_tap [expr {$x_bus - 1.3}]
+proc to_bus {y} {
+    via via2 m2 m3 $::x_tap $y
+    via via3 m3 m4 $::x_tap $y
+    rect m4 [expr {$::x_tap - 0.3}] [expr {$y - 0.3}] $::x_bus [expr {$y + 0.3}]
+}
+
+set y_gate_loop [gate_bars $x_sw $y_loop $switch_fingers $switch_finger]
+lassign [columns $switch_fingers] sw_source sw_drain
+set y_sw_nl [expr {$y_loop - 1.0}]
+set y_sw_iref [expr {$y_loop + 1.0}]
+band [cols $x_sw $sw_source] $y_sw_nl $x_nl
+band [cols $x_sw $sw_drain] $y_sw_iref $x_tap
+to_bus $y_sw_iref
+
+set y_gate_pd [gate_bars $x_pd $y_pd 2 4]
+lassign [columns 2] pd_source pd_drain
+set y_pd_vss [expr {$y_pd - 1.0}]
+set y_pd_iref [expr {$y_pd + 1.0}]
+band [cols $x_pd $pd_source] $y_pd_vss 0.3
+via via1 m1 m2 0.3 $y_pd_vss 0.26 0.06
+box -0.085um [expr {$y_pd_vss - 0.5}]um 0.085um [expr {$y_pd_vss + 0.5}]um
+sky130::mcon_draw vert
+rect m1 -0.115 [expr {$y_pd_vss - 0.19}] 0.49 [expr {$y_pd_vss + 0.19}]
+band [cols $x_pd $pd_drain] $y_pd_iref $x_tap
+to_bus $y_pd_iref
+
+# NL ROUTE
+# The label keeps the net's name in the extraction, where the bench reads
+# the switch's drop.
+rect m2 [expr {$x_nl - 0.2}] [expr {$y_nl - 0.3}] [expr {$x_nl + 0.2}] [expr {$y_sw_nl + 0.35}]
+rect m2 [expr {$x_nl - 0.2}] [expr {$y_nl - 0.3}] [expr {$x_jog + 0.2}] [expr {$y_nl + 0.3}]
+rect m2 [expr {$x_jog - 0.2}] [expr {$y_nl - 0.3}] [expr {$x_jog + 0.2}] [expr {$y_lo + 0.35}]
+box [expr {$x_nl - 0.2}]um 20um [expr {$x_nl + 0.2}]um 20.4um
+label nl c m2
+
+# gates up to the top edge
+foreach x [list $x_gate_loop $x_pd] y [list $y_gate_loop $y_gate_pd] {
+    via via1 m1 m2 $x $y 0.26 0.06
+    via via2 m2 m3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y_top + 0.21}]
 }
 
 # CFIL
@@ -207,12 +347,14 @@ sky130::subconn_guard_draw
 
 # PORTS
 # In the subcircuit's order, on metal 3 and 4 at the cell's edges for
-# straight routes above the leaves: IREF at the top, VG1 and VG2 at the left,
-# VSS at the right.
+# straight routes above the leaves: IREF, LOOP and PD at the top, VG1 and VG2
+# at the left, VSS at the right.
 pin IREF 1 m4 [expr {$x_bus - 0.5}] [expr {$e_t - 1.0}] [expr {$x_bus + 0.5}] $e_t
 pin VG1 2 m3 $e_l [expr {$y_vg1 - 0.3}] [expr {$e_l + 1.0}] [expr {$y_vg1 + 0.3}]
 pin VG2 3 m3 $e_l [expr {$y_vg2 - 0.3}] [expr {$e_l + 1.0}] [expr {$y_vg2 + 0.3}]
 pin VSS 4 m3 [expr {$e_r - 1.0}] [expr {$y_up - 0.7}] $e_r [expr {$y_up + 0.7}]
+pin LOOP 5 m3 [expr {$x_gate_loop - 0.3}] [expr {$e_t - 1.0}] [expr {$x_gate_loop + 0.3}] $e_t
+pin PD 6 m3 [expr {$x_pd - 0.3}] [expr {$e_t - 1.0}] [expr {$x_pd + 0.3}] $e_t
 
 # SAVE
 # Magic's empty start-up cell is dropped, or writeall stops to ask for its name.

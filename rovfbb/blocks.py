@@ -117,9 +117,10 @@ def ladder(corner):
 # MIRROR
 def mirror(corner):
     # The reference follows the testbench's PTAT source, scaled from its 27 C value.
+    # LOOP and PD sit on VSS, which is code mode.
     iref27 = bench_param("iref27")
     circuit = "\n".join([
-        "xmirror iref vg1 vg2 0 rovfbb_mirror", "Vdd18 vdd18 0 {vdd18}",
+        "xmirror iref vg1 vg2 0 0 0 rovfbb_mirror", "Vdd18 vdd18 0 {vdd18}",
         f"Bref vdd18 iref I={{{iref27:g}*(temper+273.15)/300.15}}",
         f"Cvg1ac vg1 vg1drive {COUPLE}", "Vvg1ac vg1drive 0 dc 0 ac 0", "Hsense nvg1 0 vvg1ac 1"])
     control = "\n".join([
