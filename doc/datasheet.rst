@@ -227,8 +227,9 @@ the off-chip gate coil, the DC block and the pads are outside it.
      - 4,047 um2
    * - ``rovfbb_ladder``
      - 97 res_high_po units and 23 dummies in 8 rows, a tree of 14 nfet
-       switches, three inverters and the VB capacitor (4 x 25 um) over the
-       rows
+       switches and its output switch, four inverters, the two pfet string
+       switches (143 um each), the VB pull-down and the VB capacitor
+       (4 x 25 um) over the rows
      - 9,123 um2
    * - ``rovfbb_core``
      - the four cells above and Cout (13.75 um)

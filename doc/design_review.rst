@@ -92,7 +92,7 @@ variant, which are not built yet.
      - Code 7 at 0.371 V (20 of 97 equal units), wide 5.73 um units
      - Row ``vbs_max``: 0.390 V at ff_cold. Row ``vb7_mismatch``: 0.3904 V at
        most over 30 samples each at ff_cold and ff_hot. Row ``vb7_alone`` of
-       ``signoff/rovfbb_ladder.toml`` on the extracted ladder: 0.3897 V at
+       ``signoff/rovfbb_ladder.toml`` on the extracted ladder: 0.3891 V at
        ff_cold
    * - R8
      - Mr of 3 um2 gives a ratio sigma of 4.5 to 4.8 %

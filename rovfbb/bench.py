@@ -166,7 +166,8 @@ def printed(log, name):
 
 
 # BODY CURRENT
-LADDER_ALONE = ("xladder vdd18 0 b2 b1 b0 vb rovfbb_ladder\n"
+# LOOP and PD on VSS hold the ladder in code mode.
+LADDER_ALONE = ("xladder vdd18 0 b2 b1 b0 vb 0 0 rovfbb_ladder\n"
                 "Vdd18 vdd18 0 {vdd18}\n"
                 f".include {ROOT / 'benches/rovfbb_code.sp'}\n"
                 "Itest vb 0 0")

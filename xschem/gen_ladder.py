@@ -4,7 +4,7 @@ from pathlib import Path
 
 # Tap position of each code (B2 B1 B0 = 0 .. 7), in unit resistors above VSS.
 TAP_UNITS = [0, 1, 2, 3, 4, 6, 9, 20]
-N_UNITS = 97            # unit resistors from VDD18 to VSS
+N_UNITS = 97            # unit resistors from the string switches to VSS
 
 # Unit resistor: every unit is the same res_high_po, so head and body ratio
 # is the same in every unit and the tap ratios do not move with the res corner.
@@ -16,6 +16,8 @@ UNIT_OHM_TT = 371.0     # ohm at tt, 27 C, head included
 # Pass devices (nfet_01v8, body at VSS), inverters, VB decoupling.
 PASS_W, PASS_L, PASS_NF = 8.0, 0.15, 2
 INV_NW, INV_PW, INV_L = 0.42, 0.84, 0.15
+TOP_W, TOP_L, TOP_NF = 143.0, 0.18, 26   # string switches (pfet_01v8, body at VDD18)
+DOWN_W, DOWN_L = 0.42, 0.15              # standby pull-down on VB
 MIM_W, MIM_L, MIM_N = 25.0, 25.0, 4      # cap_mim_m3_1 units from VB to VSS
 
 PDK = "sky130_fd_pr"
@@ -92,7 +94,7 @@ def node(k):
     if k == 0:
         return "VSS"
     if k == N_UNITS:
-        return "VDD18"
+        return "top"
     return f"s{k}"
 
 
@@ -108,7 +110,10 @@ IX, IY = 3800, -1200            # inverters
 CX, CY = 4300, -1200            # VB capacitors
 
 r_pos = [(( (i - 1) // ROWS) * RX, -((i - 1) % ROWS) * RY) for i in range(1, N_UNITS + 1)]
-inv_pos = {b: (IX, IY + 260 * k) for k, b in enumerate(["B2", "B1", "B0"])}
+inv_pos = {b: (IX, IY + 260 * k) for k, b in enumerate(["B2", "B1", "B0", "LOOP"])}
+top_pos = {"LOOP": (1700, -1200), "PD": (1700, -1080)}
+out_pos = (3450, -1100)
+down_pos = (3450, -900)
 cap_pos = [(CX + 120 * k, CY) for k in range(MIM_N)]
 
 lines.append("v {xschem version=3.4.5 file_version=1.2}")
@@ -119,15 +124,16 @@ lines.append("S {}")
 lines.append("E {}")
 
 # Ports first, in subcircuit order, each on a device pin.
-top = r_pos[N_UNITS - 1]
 bot = r_pos[0]
 ports = [
-    ("VDD18", top[0], top[1] - 30),                       # P of the top unit
+    ("VDD18", top_pos["LOOP"][0] + 20, top_pos["LOOP"][1] - 30),  # source of the top switch
     ("VSS", bot[0], bot[1] + 30),                         # M of the bottom unit
     ("B2", inv_pos["B2"][0] - 20, inv_pos["B2"][1] + 60),  # inverter nfet gate
     ("B1", inv_pos["B1"][0] - 20, inv_pos["B1"][1] + 60),
     ("B0", inv_pos["B0"][0] - 20, inv_pos["B0"][1] + 60),
     ("VB", cap_pos[0][0], cap_pos[0][1] - 30),            # c0 of the first MIM
+    ("LOOP", inv_pos["LOOP"][0] - 20, inv_pos["LOOP"][1] + 60),
+    ("PD", down_pos[0] - 20, down_pos[1]),                # pull-down gate
 ]
 for k, (net, x, y) in enumerate(ports):
     inst("iopin.sym", x, y, {"name": f"p{k + 1}", "lab": net})
@@ -172,7 +178,7 @@ text(f"Pass devices W {fmt(PASS_W)} um (nf {PASS_NF}), L {fmt(PASS_L)} um: "
 pass_why = (f"pass device W {fmt(PASS_W)} L {fmt(PASS_L)}: on-resistance 0.11 to 0.15 kOhm, "
             "small against the 5.9 kOhm string resistance at the top tap; minimum L for low "
             "resistance, its off leakage is far below the 1 uA body load")
-comp = {"B0": "B0N", "B1": "B1N", "B2": "B2N"}
+comp = {"B0": "B0N", "B1": "B1N", "B2": "B2N", "LOOP": "LOOPN"}
 for c in range(8):  # level 0: 8 devices, B0
     x, y = TX, TY + 130 * c
     mos("nfet_01v8", f"MT0_{c}", x, y, node(TAP_UNITS[c]),
@@ -186,18 +192,51 @@ for j in range(4):  # level 1: 4 devices, B1
 for k in range(2):  # level 2: 2 devices, B2
     x, y = TX + 700, TY + 195 + 520 * k
     mos("nfet_01v8", f"MT2_{k}", x, y, f"m1_{k}",
-        "B2" if k % 2 else "B2N", "VB", "VSS",
+        "B2" if k % 2 else "B2N", "tree", "VSS",
         PASS_W, PASS_L, PASS_NF, pass_why)
 
 # INVERTERS FOR THE COMPLEMENTS
 text(f"Inverters on VDD18: pfet {fmt(INV_PW)}/{fmt(INV_L)}, nfet {fmt(INV_NW)}/{fmt(INV_L)} um. "
-     "The code is static, so small devices are enough.", IX - 100, IY - 150)
+     "The code and LOOP are static, so small devices are enough.", IX - 100, IY - 150)
 for b, (x, y) in inv_pos.items():
     mos("pfet_01v8", f"MIP_{b}", x, y, comp[b], b, "VDD18", "VDD18",
         INV_PW, INV_L, 1, f"{b} inverter pull-up, small: drives only static pass gates; "
             "twice the nfet width for a mid-rail threshold")
     mos("nfet_01v8", f"MIN_{b}", x, y + 60, comp[b], b, "VSS", "VSS",
         INV_NW, INV_L, 1, f"{b} inverter pull-down, minimum width: drives only static pass gates")
+
+# STRING SWITCHES
+text(f"String switches: two pfet_01v8 in series from VDD18 to the string top, each W {fmt(TOP_W)} um "
+     f"(nf {TOP_NF}), L {fmt(TOP_L)} um. LOOP or PD high opens the string and every tap falls to VSS. "
+     "They sit at the top so that no tap can rise towards VDD18. Code 7 moves 0.62 mV on the "
+     "schematic and 0.56 mV on the extracted layout (ladder_alone at tt), a drop of about 3 mV "
+     "across the pair at 50 uA. "
+     "L is 0.18 um because an 80 um switch at L 0.15 let 1.1 uA through in standby at ff and 70 C "
+     "(ladder_alone at ff_cold with --at temp=70, schematic).",
+     top_pos["LOOP"][0] - 100, top_pos["LOOP"][1] - 100)
+top_why = (f"string switch W {fmt(TOP_W)} L {fmt(TOP_L)}: the pair drops about 3 mV at 50 uA, so "
+           "code 7 moves 0.56 mV at tt (extracted); L 0.18 keeps its standby leakage to nA")
+mos("pfet_01v8", "MTOP_LOOP", *top_pos["LOOP"], "feed", "LOOP", "VDD18", "VDD18",
+    TOP_W, TOP_L, TOP_NF, "opens the string in loop mode; " + top_why)
+mos("pfet_01v8", "MTOP_PD", *top_pos["PD"], "top", "PD", "feed", "VDD18",
+    TOP_W, TOP_L, TOP_NF, "opens the string in standby; " + top_why)
+
+# OUTPUT SWITCH AND STANDBY PULL-DOWN
+text(f"Output switch: nfet_01v8 W {fmt(PASS_W)} um (nf {PASS_NF}), L {fmt(PASS_L)} um from the tree "
+     "to VB, gate on LOOPN. LOOP high opens it, so the sensor alone drives VB in loop mode. "
+     "It is a fourth pass device in series, small against the 5.9 kOhm string resistance at the "
+     f"code 7 tap. Standby pull-down: nfet_01v8 W {fmt(DOWN_W)} um, L {fmt(DOWN_L)} um from VB to "
+     "VSS, gate on PD. Scaled from the pass devices it is about 2.5 kOhm, so it empties the 5 pF "
+     "on VB with a time constant near 13 ns (estimate, not simulated).",
+     out_pos[0] - 100, out_pos[1] - 100)
+mos("nfet_01v8", "MOUT", *out_pos, "VB", "LOOPN", "tree", "VSS",
+    PASS_W, PASS_L, PASS_NF,
+    f"output switch W {fmt(PASS_W)} L {fmt(PASS_L)}, the pass devices' size: a fourth 0.11 to 0.15 kOhm "
+    "in series, small against the 5.9 kOhm of the string at the top tap")
+mos("nfet_01v8", "MDOWN", *down_pos, "VB", "PD", "VSS", "VSS",
+    DOWN_W, DOWN_L, 1,
+    f"standby pull-down W {fmt(DOWN_W)} L {fmt(DOWN_L)}, minimum width: about 2.5 kOhm against the "
+    "5 pF on VB, and little leakage into VB in loop mode")
 
 # VB DECOUPLING
 c_pf = MIM_N * MIM_W * MIM_L * 2e-3
@@ -218,7 +257,8 @@ for k, (x, y) in enumerate(cap_pos):
 # LAYOUT
 text("Drawn in layout/rovfbb_ladder.tcl: the units folded into 8 rows of 15 in one orientation, "
      "a dummy unit at each row end and the 7 spare units of the last row as dummies, every "
-     "dummy end on VSS. Netgen drops the dummies as shorted devices, so they are not "
+     "dummy end on VSS. The string switches stand over the VDD18 rail east of the inverters. "
+     "Netgen drops the dummies as shorted devices, so they are not "
      "drawn here. The extracted netlist carries the wiring capacitance, so this schematic "
      "has no wire estimates.", CX - 100, CY + 350)
 

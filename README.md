@@ -131,7 +131,7 @@ LVS figure `CELL.area_um2`.
 | `rovfbb_cs` | `signoff/rovfbb_cs.toml` | fT of M1 with Cex, 11.5 to 20 GHz | 14.2 GHz | 11.8 GHz | 17.8 GHz | 497 um2 |
 | `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.19 dB | +0.66 dB | -0.91 dB | 5,762 um2 |
 | `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.746 V | 0.790 V | 0.701 V | 4,047 um2 |
-| `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.353 V | 0.390 V | 9,123 um2 |
+| `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.352 V | 0.389 V | 9,123 um2 |
 | `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 12.84 dB | 12.06 dB | 12.75 dB | 23,422 um2 |
 
 `rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). The
