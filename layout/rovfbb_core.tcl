@@ -91,6 +91,7 @@ set cg_y 57.2
 set ladder_x 101.265
 set ladder_y 20.0
 set top 117.41        ;# top edge of the common-gate cell
+set edge 120.0        ;# top edge of the core, over the mode-pin strip
 set bottom -2.5
 set vss_y -1.5
 set vb_y 18.6
@@ -177,7 +178,7 @@ via_array [expr {$x_c4 - $w_c4 / 2}] [expr {$y_c4 - 1.7}] [expr {$x_c4 + $w_c4 /
 # the top edge over C4.
 lassign [cg 13.6 6.0] x_s2 y_s2
 via_array [expr {$x_s2 - 1.7}] [expr {$y_s2 - 1.7}] [expr {$x_s2 + 1.7}] [expr {$y_s2 + 1.7}] m3 m5
-vwire m5 $x_s2 [expr {$y_s2 - 1.7}] $top 4.4
+vwire m5 $x_s2 [expr {$y_s2 - 1.7}] $edge 4.4
 
 # D2
 # M2's drain port is on metal 5. It runs straight down to the bottom edge for
@@ -228,6 +229,26 @@ hwire m4 $vb_y $vb_x1 [expr {$x_gap + 1.0}]
 vwire m4 [expr {$x_gap + 1.0}] $vb_y [expr {$y_vb + 0.25}]
 hwire m4 $y_vb [expr {$x_gap + 1.0}] [expr {$x_vb + 0.25}]
 
+# MODE PINS
+# LOOP and PD run on metal 2 in a strip over the top edge of the leaves, from
+# the mirror's ports to the ladder's, and leave the core above the mirror.
+# VB's strip in the ladder goes on up to the core's edge for the sensor.
+set y_loop 118.3
+set y_pd 119.3
+lassign [mirror 1.30 116.25] x_mloop y_mirror
+lassign [mirror 3.25 116.25] x_mpd y
+lassign [ladder 41.25 96.3] x_lloop y_ladder
+lassign [ladder 44.75 96.3] x_lpd y
+foreach {x_from x_to y} [list $x_mloop $x_lloop $y_loop $x_mpd $x_lpd $y_pd] {
+    vwire m3 $x_from [expr {$y_mirror - 0.5}] $edge 0.6
+    stack $x_from $y m2 m3
+    hwire m2 $y $x_from $x_to 0.5
+    stack $x_to $y m2 m3
+    vwire m3 $x_to $y_ladder [expr {$y + 0.3}] 0.6
+}
+lassign [ladder 46.9 96.0] x_vb_pin y
+vwire m4 $x_vb_pin $y $edge 1.33
+
 # VSS
 # One metal 2 bar along the bottom edge joins the substrate rings of every
 # leaf. The rings also tap the substrate, so this is the one VSS.
@@ -248,24 +269,27 @@ vwire m3 $x_lvss $vss_y $y 0.6
 stack $x_lvss $vss_y m2 m3
 
 # PORTS
-# The mirror's IREF bus ends 0.05 um under the core's top edge.
+# The mirror's IREF bus ends 0.05 um under the leaves' top edge.
 set index 1
 lassign [mirror 5.6 116.0] x_iref y
-rect m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $top
+rect m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $edge
 foreach {name layer x1 y1 x2 y2} [list \
     RFIN  m4 [expr {$x_rfin - 1.1}] $bottom [expr {$x_rfin + 1.1}] [expr {$bottom + 1.0}] \
     S1    m3 [expr {$x_s1 - 1.25}] $bottom [expr {$x_s1 + 1.25}] [expr {$bottom + 1.0}] \
     D1    m4 [expr {$x_d1 - 1.2}] $bottom [expr {$x_d1 + 1.2}] [expr {$bottom + 1.0}] \
-    S2    m5 [expr {$x_s2 - 2.2}] [expr {$top - 1.0}] [expr {$x_s2 + 2.2}] $top \
+    S2    m5 [expr {$x_s2 - 2.2}] [expr {$edge - 1.0}] [expr {$x_s2 + 2.2}] $edge \
     D2    m5 [expr {$x_d2 - 2.2}] $bottom [expr {$x_d2 + 2.2}] [expr {$bottom + 1.0}] \
     RFOUT m3 [expr {$x_rfout - 3.0}] $bottom [expr {$x_rfout + 3.0}] [expr {$bottom + 1.0}] \
     VDD   m3 [expr {$x_gap - 0.3}] $bottom [expr {$x_gap + 0.3}] [expr {$bottom + 1.0}] \
     VDD18 m3 {*}[ladder 93.665 88.4] {*}[ladder 94.065 89.0] \
     VSS   m2 0.0 [expr {$vss_y - 0.8}] 2.0 [expr {$vss_y + 0.8}] \
-    IREF  m4 [expr {$x_iref - 0.5}] [expr {$top - 1.0}] [expr {$x_iref + 0.5}] $top \
+    IREF  m4 [expr {$x_iref - 0.5}] [expr {$edge - 1.0}] [expr {$x_iref + 0.5}] $edge \
     B2    m3 {*}[ladder 93.665 96.0] {*}[ladder 94.065 96.4] \
     B1    m3 {*}[ladder 93.665 94.0] {*}[ladder 94.065 94.4] \
     B0    m3 {*}[ladder 93.665 92.0] {*}[ladder 94.065 92.4] \
+    LOOP  m3 [expr {$x_mloop - 0.3}] [expr {$edge - 1.0}] [expr {$x_mloop + 0.3}] $edge \
+    PD    m3 [expr {$x_mpd - 0.3}] [expr {$edge - 1.0}] [expr {$x_mpd + 0.3}] $edge \
+    VB    m4 [expr {$x_vb_pin - 0.665}] [expr {$edge - 1.0}] [expr {$x_vb_pin + 0.665}] $edge \
 ] {
     pin $name $index $layer $x1 $y1 $x2 $y2
     incr index
