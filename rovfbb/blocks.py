@@ -115,21 +115,23 @@ def ladder(corner):
 
 
 # MIRROR
-def mirror(corner):
+def mirror(corner, loop=False):
     # The reference follows the testbench's PTAT source, scaled from its 27 C value.
-    # LOOP and PD sit on VSS, which is code mode.
+    # PD sits on VSS, and LOOP on VSS in code mode or on the 1.8 V rail in loop mode.
     iref27 = bench_param("iref27")
+    name = "model_mirror_loop" if loop else "model_mirror"
     circuit = "\n".join([
-        "xmirror iref vg1 vg2 0 0 0 rovfbb_mirror", "Vdd18 vdd18 0 {vdd18}",
+        "xmirror iref vg1 vg2 0 loop 0 rovfbb_mirror", "Vdd18 vdd18 0 {vdd18}",
+        f"Vloop loop 0 {{vdd18*{int(loop)}}}",
         f"Bref vdd18 iref I={{{iref27:g}*(temper+273.15)/300.15}}",
         f"Cvg1ac vg1 vg1drive {COUPLE}", "Vvg1ac vg1drive 0 dc 0 ac 0", "Hsense nvg1 0 vvg1ac 1"])
     control = "\n".join([
-        "op", "let vg = v(vg1)", "print vg", admittance_runs(["vg1"], "model_mirror"),
-        noise.noise_control("model_mirror_noise.txt", "nvg1", "vvg1ac", 2.40e9, 2.48e9, 50)])
+        "op", "let vg = v(vg1)", "print vg", admittance_runs(["vg1"], name),
+        noise.noise_control(f"{name}_noise.txt", "nvg1", "vvg1ac", 2.40e9, 2.48e9, 50)])
     deck = block_deck(corner, "rovfbb model: mirror alone", circuit, control)
-    values = run_printed(corner, "model_mirror", deck, ["vg"])
-    return {"vg": values["vg"], "y": read_admittance(corner.folder, "model_mirror", ["vg1"])[:, 0, 0],
-            "noise": noise_density(corner.folder, "model_mirror_noise.txt")}
+    values = run_printed(corner, name, deck, ["vg"])
+    return {"vg": values["vg"], "y": read_admittance(corner.folder, name, ["vg1"])[:, 0, 0],
+            "noise": noise_density(corner.folder, f"{name}_noise.txt")}
 
 
 # COILS AND COUT
@@ -156,6 +158,7 @@ def passives(corner, top):
 
 # COMMON-SOURCE STAGE
 def cs_stage(corner, vg, vb, r_ls, r_l5):
+    cases = list(vb)
     circuit = "\n".join([
         "xcs g d s b vdd 0 rovfbb_cs", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
         f"Vgac g 0 dc {vg:.6g} ac 0",
@@ -165,7 +168,7 @@ def cs_stage(corner, vg, vb, r_ls, r_l5):
         f"Csac s sdrive {COUPLE}", "Vsac sdrive 0 dc 0 ac 0",
         "Hdrain ndrain 0 vdac 1", "Hgate ngate 0 vgac 1"])
     control = []
-    for code in CODES:
+    for code in cases:
         control += [f"alter vb dc = {vb[code]:.6g}", "op",
                     f"let id_{code} = (v(vdd) - v(dfeed)) / {r_l5:.6g}",
                     f"let vd_{code} = v(d)", f"let vs_{code} = v(s)",
@@ -174,27 +177,28 @@ def cs_stage(corner, vg, vb, r_ls, r_l5):
                     noise.noise_control(f"model_cs_{code}_drain.txt", "ndrain", "vgac", 2.40e9, 2.48e9, 50),
                     noise.noise_control(f"model_cs_{code}_gate.txt", "ngate", "vgac", 2.40e9, 2.48e9, 50)]
     deck = block_deck(corner, "rovfbb model: rovfbb_cs at its bias", circuit, "\n".join(control))
-    names = [f"{key}_{code}" for code in CODES for key in ("id", "vd", "vs")]
+    names = [f"{key}_{code}" for code in cases for key in ("id", "vd", "vs")]
     values = run_printed(corner, "model_cs", deck, names)
     stage = {}
-    for code in CODES:
+    for code in cases:
         stage[code] = {
             "id": values[f"id_{code}"], "vd": values[f"vd_{code}"], "vs": values[f"vs_{code}"],
             "y": read_admittance(corner.folder, f"model_cs_{code}", ["g", "d", "s"]),
             "drain_noise": noise_density(corner.folder, f"model_cs_{code}_drain.txt"),
             "gate_noise": noise_density(corner.folder, f"model_cs_{code}_gate.txt")}
     sweeps = cs_sweeps(corner, vg, vb, stage)
-    for code in CODES:
+    for code in cases:
         stage[code]["sweep"] = sweeps[code]
     return stage
 
 
 def cs_sweeps(corner, vg, vb, stage):
+    cases = list(vb)
     # M1 against G, S1 and D1
     circuit = "\n".join(["xcs g d s b vdd 0 rovfbb_cs", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
                          f"Vg g 0 dc {vg:.6g}", "Vd d 0 dc 0", "Vs s 0 dc 0"])
     control = []
-    for code in CODES:
+    for code in cases:
         control.append(f"alter vb dc = {vb[code]:.6g}")
         for step_s, source in enumerate(OFFSETS):
             for step_d, drain in enumerate(OFFSETS):
@@ -206,7 +210,7 @@ def cs_sweeps(corner, vg, vb, stage):
                       circuit, "\n".join(control))
     spice.run(deck, corner.folder, "model_cs_sweep")
     sweeps = {}
-    for code in CODES:
+    for code in cases:
         parts = [(read_sweep(corner.folder / f"model_cs_sweep_{code}_{step_s}_{step_d}.txt", vg), (source, drain))
                  for step_s, source in enumerate(OFFSETS) for step_d, drain in enumerate(OFFSETS)]
         sweeps[code] = stack_sweeps(parts)
@@ -244,6 +248,7 @@ def stack_sweeps(parts):
 
 # COMMON-GATE STAGE
 def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
+    cases = list(vb)
     # D1 reaches C4's top plate through the core's route from M1's drain
     circuit = "\n".join([
         "xcg d1top s2 g d2 b vdd 0 rovfbb_cg", f"Rtopc4 d1 d1top {r_top_c4:g}",
@@ -256,7 +261,7 @@ def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
         f"Cd2ac d2 ddrive {COUPLE}", "Vd2ac ddrive 0 dc 0 ac 0",
         "Hdrain ndrain 0 vd2ac 1"])
     control = []
-    for code in CODES:
+    for code in cases:
         control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd1ac dc = {vd1[code]:.6g}", "op",
                     f"let id_{code} = (v(vdd) - v(dfeed)) / {r_lload:.6g}",
                     f"let vd_{code} = v(d2)", f"let vs_{code} = v(s2)",
@@ -264,10 +269,10 @@ def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
                     admittance_runs(["d1", "s2", "d2"], f"model_cg_{code}"),
                     noise.noise_control(f"model_cg_{code}_drain.txt", "ndrain", "vd1ac", 2.40e9, 2.48e9, 50)]
     deck = block_deck(corner, "rovfbb model: rovfbb_cg at its bias", circuit, "\n".join(control))
-    names = [f"{key}_{code}" for code in CODES for key in ("id", "vd", "vs")]
+    names = [f"{key}_{code}" for code in cases for key in ("id", "vd", "vs")]
     values = run_printed(corner, "model_cg", deck, names)
     stage = {}
-    for code in CODES:
+    for code in cases:
         stage[code] = {
             "id": values[f"id_{code}"], "vd": values[f"vd_{code}"], "vs": values[f"vs_{code}"],
             "y": read_admittance(corner.folder, f"model_cg_{code}", ["d1", "s2", "d2"]),
@@ -276,7 +281,7 @@ def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
     circuit = "\n".join(["xcg d1 s2 g d2 b vdd 0 rovfbb_cg", "Vdd vdd 0 {vdd}", "Vb b 0 dc 0",
                          f"Vg g 0 dc {vg:.6g}", "Vd d2 0 dc 0", "Vs s2 0 dc 0", "Vd1 d1 0 dc 0"])
     control = []
-    for code in CODES:
+    for code in cases:
         control += [f"alter vb dc = {vb[code]:.6g}", f"alter vd1 dc = {vd1[code]:.6g}"]
         for step_d, drain in enumerate(OFFSETS):
             control += [f"alter vd dc = {stage[code]['vd'] + drain:.6g}",
@@ -285,21 +290,22 @@ def cg_stage(corner, vg, vb, vd1, r_l4, r_lload, r_top_c4):
     deck = block_deck(corner, "rovfbb model: M2 drain current against source and drain", circuit,
                       "\n".join(control))
     spice.run(deck, corner.folder, "model_cg_sweep")
-    for code in CODES:
+    for code in cases:
         parts = [(read_sweep(corner.folder / f"model_cg_sweep_{code}_{step_d}.txt", stage[code]["vs"]), (drain,))
                  for step_d, drain in enumerate(OFFSETS)]
         stage[code]["sweep"] = stack_sweeps(parts)
     return stage
 
 
-def simulate(corner):
+def simulate(corner, loop_vb=None):
+    """Block runs at every code, or in loop mode at the loop's settled VB."""
     top = top_level()
-    vb = ladder(corner)
-    bias = mirror(corner)
+    vb = ladder(corner) if loop_vb is None else {"loop": loop_vb}
+    bias = mirror(corner, loop=loop_vb is not None)
     parts = passives(corner, top)
     r_dc = parts["coil_r_dc"]
     cs = cs_stage(corner, bias["vg"], vb, r_dc["xls"], r_dc["xl5"])
-    vd1 = {code: cs[code]["vd"] for code in CODES}
+    vd1 = {code: cs[code]["vd"] for code in vb}
     cg = cg_stage(corner, bias["vg"], vb, vd1, r_dc["xl4"], r_dc["xlload"], top["devices"]["rtop_c4"])
     core = parasitics.core_extra(corner.netlist.read_text(), (ROOT / "lna/rovfbb_core.sp").read_text())
     return {"top": top, "vb": vb, "mirror": bias, "passives": parts, "cs": cs, "cg": cg, "core": core}

@@ -504,10 +504,32 @@ def run(corner):
     }
 
 
+def run_loop(corner):
+    # Loop mode as one more case: the blocks at the loop's settled VB and lowered gate bias
+    vb = bench.loop_points(corner)["settled"]["vb"]
+    model = figures(Parameters(blocks.simulate(corner, loop_vb=vb), "loop"), corner.temp)
+    band, _ = bench.sweep_codes(corner, "lna_loop", corner.temp, corner.vdd, corner.vdd18, wide=False,
+                                codes=[0], mode="loop")
+    s21_tran = rf.s21_db(band[0], F0)
+    nf_tran = bench.nf_at(corner, 0, "lna_loop_noise", "loop")
+    return {
+        "vb_v": vb,
+        "s21_model_db": model["s21_db"],
+        "s21_tran_db": s21_tran,
+        "s21_err_db": abs(model["s21_db"] - s21_tran),
+        "nf_model_db": model["nf_db"],
+        "nf_tran_db": nf_tran,
+        "iip3_dbm": model["iip3_dbm"],
+        "gm1_ms": model["gm1_ms"],
+    }
+
+
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m rovfbb.model").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m rovfbb.model")
+    parser.add_argument("--loop", action="store_true", help="loop mode instead of the eight codes")
+    args = parser.parse_args(argv)
     try:
-        results = run(bench.Corner())
+        results = (run_loop if args.loop else run)(bench.Corner())
     except (spice.SpiceError, ValueError) as error:
         print(f"rovfbb.model: {error}", file=sys.stderr)
         return 1
