@@ -1,4 +1,4 @@
-CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
+CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder rovfbb_sense
 DRAWN := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/rovfbb_core.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) build/layout/rovfbb_core.mag
@@ -14,17 +14,20 @@ netlists: $(NETLISTS)
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest matplotlib
 
-# The ladder schematic is typed out by its generator.
+# The ladder and sensor schematics are typed out by their generators.
 xschem/rovfbb_ladder.sch: xschem/gen_ladder.py
 	python3 xschem/gen_ladder.py
+
+xschem/rovfbb_sense.sch: xschem/gen_sense.py
+	python3 xschem/gen_sense.py
 
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlists
 	$(XSCHEM) -o build/netlists -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
 
-# The core's LVS schematic is its own level above the leaf netlists.
-build/netlists/rovfbb_core.spice: lna/rovfbb_core.sp $(CELLS:%=build/netlists/%.spice)
+# The core's LVS schematic is its own level above the drawn leaves' netlists.
+build/netlists/rovfbb_core.spice: lna/rovfbb_core.sp $(DRAWN:%=build/netlists/%.spice)
 	cat $^ > $@
 
 # Each script writes its cell, the kit's generated subcells and a GDS into build/layout.

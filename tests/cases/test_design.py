@@ -8,7 +8,7 @@ import pytest
 from rovfbb import noise, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-LEAVES = ["rovfbb_cs", "rovfbb_cg", "rovfbb_mirror", "rovfbb_ladder"]
+LEAVES = ["rovfbb_cs", "rovfbb_cg", "rovfbb_mirror", "rovfbb_ladder", "rovfbb_sense"]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined"
 
 

@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from rovfbb import loop
+from rovfbb.loop import NetlistError
+
+SENSE = """* cells
+.subckt rovfbb_mirror IREF VG1 VG2 VSS
+X0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
+.ends rovfbb_mirror
+.subckt rovfbb_sense VG D1 X VB VDD18 VSS LOOP PD ISENSE
+XMs1 X VG SM VB sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2.5
+XMA1 dn X tail VDD18 sky130_fd_pr__pfet_01v8 l=1 w=80 nf=16
+XMA2 OUT REF tail VDD18
++ sky130_fd_pr__pfet_01v8 l=1 w=80 nf=16
+XMXO X ENB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+.ends rovfbb_sense
+"""
+
+
+def cell_lines(text):
+    body = text.split(".subckt rovfbb_sense ")[1].split(".ends")[0]
+    lines = body.splitlines()
+    return lines[0].split(), {line.split()[0]: line.split() for line in lines[1:] if line.split()}
+
+
+# KNOWN ANSWER
+def test_only_the_named_gate_moves_to_a_new_last_port():
+    ports, devices = cell_lines(loop.open_gate(SENSE))
+    assert ports == ["VG", "D1", "X", "VB", "VDD18", "VSS", "LOOP", "PD", "ISENSE", "X_OPEN"]
+    assert devices["XMA1"][1:5] == ["dn", "X_OPEN", "tail", "VDD18"]
+    assert devices["XMs1"][1] == "X"
+    assert devices["XMXO"][1] == "X"
+    assert devices["XMA2"][1:6] == ["OUT", "REF", "tail", "VDD18", "sky130_fd_pr__pfet_01v8"]
+
+
+def test_other_cells_are_left_alone():
+    assert ".subckt rovfbb_mirror IREF VG1 VG2 VSS\nX0 IREF IREF VSS VSS" in loop.open_gate(SENSE)
+
+
+# WHAT MUST FAIL
+def test_netlist_without_the_gate_fails():
+    with pytest.raises(NetlistError, match="0 instances named XMA1"):
+        loop.open_gate(SENSE.replace("XMA1 ", "XMA9 "))
+
+
+def test_gate_on_another_net_fails():
+    with pytest.raises(NetlistError, match="not on X"):
+        loop.open_gate(SENSE.replace("XMA1 dn X tail", "XMA1 dn REF tail"))
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(NetlistError, match="no subcircuit rovfbb_sense"):
+        loop.open_gate(SENSE.replace("rovfbb_sense", "rovfbb_other"))
+
+
+def test_taken_net_name_fails():
+    with pytest.raises(NetlistError, match="already has a net X_OPEN"):
+        loop.open_gate(SENSE.replace("dn X tail", "dn X tail X_OPEN", 1).replace("XMXO X ENB", "XMXO X_OPEN ENB"))
+
+
+# MARGIN
+def test_two_pole_loop_reads_its_margin():
+    # 1000 at DC, poles at 1 kHz and 10 MHz: crossover at 0.995 MHz, 84.4 degrees.
+    frequency = np.logspace(1, 9, 801)
+    s = 1j * frequency
+    gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e7))
+    pm, crossover, dc_db = loop.margin(frequency, gain)
+    assert crossover == pytest.approx(0.995e6, rel=0.01)
+    assert pm == pytest.approx(84.4, abs=0.3)
+    assert dc_db == pytest.approx(60, abs=0.01)
+
+
+def test_loop_without_crossover_fails():
+    frequency = np.logspace(1, 9, 81)
+    with pytest.raises(ValueError, match="does not cross 1"):
+        loop.margin(frequency, 0.6 / (1 + 1j * frequency / 1e3))
