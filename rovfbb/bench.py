@@ -50,8 +50,9 @@ class Corner:
             kept.append(line)
         return "\n".join(kept)
 
-    def deck(self, title, temp, vdd, vdd18, code, body, mode="code", design=None, waking=False):
-        lines = [f"* {title}", self.models, f".include {self.netlist}"]
+    def deck(self, title, temp, vdd, vdd18, code, body, mode="code", design=None, waking=False,
+             netlist=None):
+        lines = [f"* {title}", self.models, f".include {netlist or self.netlist}"]
         lines += [f".include {ROOT / path}" for path in DESIGN] if design is None else design
         lines += [f".temp {temp:g}", f".param vdd={vdd:g} vdd18={vdd18:g}", code_params(code),
                   mode_params(mode, waking)]

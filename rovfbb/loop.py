@@ -1,14 +1,12 @@
 import argparse
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from . import spice
+from . import bench, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-HARNESS = ROOT / "benches/sense_tb.sp"
 
 # The loop is broken at the gate of the amplifier's X input, so the gain is read
 # into an open gate from Ms's few kOhm (design review R30).
@@ -17,8 +15,6 @@ GATE_DEVICE = "XMA1"
 GATE_NET = "X"
 OPEN_NET = "X_OPEN"
 
-# VB load, the ladder's 5.1 pF of MIM and the wells, with room both ways.
-LOADS_PF = (4.0, 5.7, 7.0, 10.0)
 SWEEP = "dec 40 10 1g"
 
 
@@ -76,88 +72,52 @@ def margin(frequency, gain):
     return 180.0 + phase_at, crossover, 20 * np.log10(magnitude[0])
 
 
-def deck(header, netlist, load_pf, outfile):
-    return "\n".join([
-        f"* rovfbb_sense loop gain, broken at {GATE_DEVICE}'s gate, VB load {load_pf:g} pF",
-        header.rstrip(),
-        f".include {netlist}",
-        f".include {HARNESS}",
-        f"xdut vg d1 x vb vdd18_dut 0 loop pd isense {OPEN_NET.lower()} {CELL}",
-        f"Cvb vb 0 {load_pf:g}p",
-        "* The inductor holds the DC loop closed, so the operating point is the",
-        "* closed loop's, and the capacitor injects at the gate above 10 Hz.",
-        f"Lbreak x {OPEN_NET.lower()} 1e9",
-        f"Cinject {OPEN_NET.lower()} inject 1",
-        "Vinject inject 0 dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let vb_v = v(vb)",
-        "print vb_v",
-        f"ac {SWEEP}",
-        f"let loop_gain = -v(x) / v({OPEN_NET.lower()})",
-        spice.wrdata_lines(outfile, ["loop_gain"]).rstrip(),
-        ".endc",
-        ".end"])
+SENSOR_LINE = "xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE rovfbb_sense"
 
 
-def gain(folder, header, netlist):
-    folder = pathlib.Path(folder)
+def open_top_level(text):
+    """The top level with the sensor's amplifier gate on X_OPEN, held at X's DC
+    by a very large inductor and driven above 10 Hz through a very large capacitor."""
+    if text.count(SENSOR_LINE) != 1:
+        raise NetlistError(f"the top level has no single line '{SENSOR_LINE}'")
+    return text.replace(SENSOR_LINE, "\n".join([
+        f"{SENSOR_LINE[:-len(' rovfbb_sense')]} {OPEN_NET} rovfbb_sense",
+        f"Lbreak X {OPEN_NET} 1e9",
+        f"Cinject {OPEN_NET} INJECT 1",
+        "Vinject INJECT VSS dc 0 ac 1"]))
+
+
+def gain(corner):
+    folder = corner.folder
     opened = folder / "cells_open.spice"
-    opened.write_text(open_gate(pathlib.Path(netlist).read_text()))
-    header = pathlib.Path(header).read_text()
-    figures, margins = {}, []
-    for load in LOADS_PF:
-        name = f"loop_{load:g}p".replace(".", "p")
-        log = spice.run(deck(header, opened, load, f"{name}.txt"), folder, name)
-        data = spice.read_wrdata(folder / f"{name}.txt", ["loop_gain"])
-        tag = f"{load:g}p".replace(".", "p")
-        if load == LOADS_PF[0]:
-            figures["vb_v"] = printed(log, "vb_v")
-        figures[f"loop_gain_{tag}_db"] = 20 * np.log10(np.abs(data["loop_gain"][0]))
-        try:
-            pm, crossover, _ = margin(data["scale"], data["loop_gain"])
-        except ValueError:
-            continue
-        figures[f"pm_{tag}_deg"] = pm
-        figures[f"f_cross_{tag}_mhz"] = crossover / 1e6
-        margins.append((pm, crossover, load))
-
-    # A loop held at a stop has no crossover, and then prints no margin at all.
-    figures["crossing_loads"] = len(margins)
-    if margins:
-        pm, crossover, load = min(margins)
-        figures["pm_deg"] = pm
-        figures["f_cross_mhz"] = crossover / 1e6
-        figures["pm_load_pf"] = load
-    return figures
-
-
-def printed(log, name):
-    for line in pathlib.Path(log).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise spice.SpiceError(f"{log}: no value printed for {name}")
+    opened.write_text(open_gate(pathlib.Path(corner.netlist).read_text()))
+    top = folder / "rovfbb_lna_open.sp"
+    top.write_text(open_top_level((ROOT / "lna/rovfbb_lna.sp").read_text()))
+    design = [f".include {ROOT / path}" for path in bench.DESIGN if path != "lna/rovfbb_lna.sp"]
+    design.insert(1, f".include {top}")
+    control = ["set num_threads=1", "op", "let vb_v = v(xdut.vb)", "print vb_v", f"ac {SWEEP}",
+               f"let loop_gain = -v(xdut.x) / v(xdut.{OPEN_NET.lower()})",
+               spice.wrdata_lines("loop_gain.txt", ["loop_gain"]).rstrip()]
+    body = bench.PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    deck = corner.deck("rovfbb loop gain", corner.temp, corner.vdd, corner.vdd18, 0, body, "loop",
+                       design, netlist=opened)
+    log = spice.run(deck, folder, "loop_gain")
+    data = spice.read_wrdata(folder / "loop_gain.txt", ["loop_gain"])
+    pm, crossover, dc_db = margin(data["scale"], data["loop_gain"])
+    return {"pm_deg": pm, "f_cross_mhz": crossover / 1e6, "loop_gain_db": dc_db,
+            "vb_v": bench.printed(log, "vb_v")}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rovfbb.loop")
     parser.add_argument("bench", choices=["gain"])
     parser.parse_args(argv)
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-               if not os.environ.get(name)]
-    if missing:
-        print(f"rovfbb.loop: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
     try:
-        figures = gain(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"])
+        figures = gain(bench.Corner())
     except (spice.SpiceError, ValueError, OSError) as error:
         print(f"rovfbb.loop gain: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bench.print_figures(figures)
     return 0
 
 

@@ -75,3 +75,20 @@ def test_loop_without_crossover_fails():
     frequency = np.logspace(1, 9, 81)
     with pytest.raises(ValueError, match="does not cross 1"):
         loop.margin(frequency, 0.6 / (1 + 1j * frequency / 1e3))
+
+
+# TOP LEVEL
+def test_top_level_feeds_the_open_gate():
+    text = "xcore A B rovfbb_core\n" + loop.SENSOR_LINE + "\nCw A VSS 1f\n"
+    opened = loop.open_top_level(text)
+    assert "xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE X_OPEN rovfbb_sense" in opened
+    assert "Lbreak X X_OPEN 1e9" in opened
+    assert "Cinject X_OPEN INJECT 1" in opened
+    assert loop.SENSOR_LINE + "\n" not in opened
+
+
+def test_top_level_without_the_sensor_fails():
+    with pytest.raises(NetlistError):
+        loop.open_top_level("xcore A B rovfbb_core\n")
+    with pytest.raises(NetlistError):
+        loop.open_top_level((loop.SENSOR_LINE + "\n") * 2)
