@@ -19,56 +19,56 @@ alterparam code1=0
 alterparam code0=0
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap0 = "$&tap"
 alterparam code2=0
 alterparam code1=0
 alterparam code0=1
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap1 = "$&tap"
 alterparam code2=0
 alterparam code1=1
 alterparam code0=0
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap2 = "$&tap"
 alterparam code2=0
 alterparam code1=1
 alterparam code0=1
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap3 = "$&tap"
 alterparam code2=1
 alterparam code1=0
 alterparam code0=0
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap4 = "$&tap"
 alterparam code2=1
 alterparam code1=0
 alterparam code0=1
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap5 = "$&tap"
 alterparam code2=1
 alterparam code1=1
 alterparam code0=0
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap6 = "$&tap"
 alterparam code2=1
 alterparam code1=1
 alterparam code0=1
 reset
 op
-let tap = v(xdut.xcore.vb)
+let tap = v(xdut.vb)
 set tap7 = "$&tap"
 let vb0_v = $tap0
 let vb1_v = $tap1

@@ -143,7 +143,7 @@ rect m2 [expr {$x3 - $s_end}] [expr {$y_up - 0.35}] [expr {$x_vss + 0.3}] [expr 
 # bars of the row run on to them in metal 1. Mr4's drain (nl) leaves on the
 # lower band to the switch, and Mr6's source rises from the upper band into
 # the VSS band on metal 3 overhead.
-set loop_fingers 3      ;# Mr4 to Mr6 in the schematic carry W = 2.5 um times this
+set loop_fingers 2      ;# Mr4 to Mr6 in the schematic carry W = 2.5 um times this
 set loop_half [expr {$loop_fingers * 0.24}]
 set loop_pitch [expr {2 * $loop_half + 0.96}]
 set x4 [expr {$x_vss + 0.81 + $loop_half}]

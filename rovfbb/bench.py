@@ -204,7 +204,7 @@ def ladder_alone(corner, code):
 
 
 def vb_loaded(corner, code):
-    body = (PORTS + "\n.control\nset num_threads=1\nop\nlet v_b = v(xdut.xcore.vb)\nprint v_b\n.endc")
+    body = (PORTS + "\n.control\nset num_threads=1\nop\nlet v_b = v(xdut.vb)\nprint v_b\n.endc")
     deck = corner.deck("rovfbb body", corner.temp, corner.vdd, corner.vdd18, code, body)
     return printed(spice.run(deck, corner.folder, f"body_{code}"), "v_b")
 
@@ -460,10 +460,15 @@ def startup(corner):
     for order in RAIL_ORDERS:
         for start, vb_start in (("zero", 0.0), ("top", points["top"]["vb"])):
             runs[(order, start)] = startup_run(corner, order, vb_start, f"startup_{order}_{start}")
-    figures = startup_figures(runs, points["settled"]["vb"])
+    settled = points["settled"]["vb"]
+    figures = startup_figures(runs, settled)
+    # A loop that cannot leave VB at 0 fails from that start (design review R28)
+    for start in ("zero", "top"):
+        figures[f"vb_err_{start}_pct"] = startup_figures(
+            {key: run for key, run in runs.items() if key[1] == start}, settled)["vb_err_pct"]
     for (order, start), run in runs.items():
         figures[f"vb_end_{order}_{start}_v"] = run["vb_end"]
-    figures["vb_settled_v"] = points["settled"]["vb"]
+    figures["vb_settled_v"] = settled
     return figures
 
 

@@ -7,8 +7,8 @@ E {}
 T {Mr1 to Mr3: a series stack of M1's 0.15 um segments with its 2.5 um fingers, 8 fingers each (9 um2 in all), so the replica keeps M1's short-channel threshold and its corner shift at about 0.1 mA} -300 -220 0 0 0.2 0.2 {}
 T {Rchk1, Rchk2: 57 kOhm chokes, each drawn as one straight 60 um segment, keep the mirror off the RF gates and add under 0.05 dB of noise} -300 -200 0 0 0.2 0.2 {}
 T {Cfil1 to Cfil4: four 25 um units, 5.08 pF in all, with the chokes filter the mirror's noise far below 2.44 GHz. MIM units stay under the 30 um that Magic draws} -300 -180 0 0 0.2 0.2 {}
-T {Mr4 to Mr6: the loop-mode stack, loop_fingers = 3 fingers of 2.5 um a segment (W 7.5) in Mr1 to Mr3's order, so it keeps the replica's threshold. With LOOP high it carries 3/11 of IREF and lowers VG1 by 22.5 mV at tt, 27.0 mV at ss_hot and 19.5 mV at ff_cold (mirror_alone, extracted layout)} 380 -340 0 0 0.2 0.2 {}
-T {Mloop: 8 fingers of 5 um. LOOP is only 1.71 V at ss_hot with the source at 0.76 V, and there it still drops just 4.9 mV (1.6 mV at tt, mirror_alone, extracted layout). Mr4 stays in saturation, so a switch a tenth as wide, with 17.8 mV across it, moves the drop by only 0.1 mV at tt (schematic)} 380 -320 0 0 0.2 0.2 {}
+T {Mr4 to Mr6: the loop-mode stack, loop_fingers = 2 fingers of 2.5 um a segment (W 5) in Mr1 to Mr3's order, so it keeps the replica's threshold. With LOOP high it carries 2/10 of IREF and lowers VG1 by 16.0 mV at tt, 19.2 mV at ss_hot and 13.9 mV at ff_cold (mirror_alone, extracted layout). Three fingers (22.5 mV at tt) railed the loop at its top stop at ss_hot; two put the tt die at VB of 0.16 V (bench loop)} 380 -340 0 0 0.2 0.2 {}
+T {Mloop: 8 fingers of 5 um. LOOP is only 1.71 V at ss_hot with the source at 0.76 V, and there it still drops just 3.9 mV (1.2 mV at tt, mirror_alone, extracted layout). Mr4 stays in saturation, so a switch a tenth as wide, with 17.8 mV across it, moves the drop by only 0.1 mV at tt (schematic)} 380 -320 0 0 0.2 0.2 {}
 T {Mpd: 2 fingers of 4 um hold the gate node at 14.9 mV at ss_hot with 0.12 mA still flowing, against 50 mV allowed (mirror_alone, extracted layout)} 380 -300 0 0 0.2 0.2 {}
 T {VSS ties the substrate, which the stack and the chokes share. The wiring capacitance comes from the extracted layout} -300 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -60 0 1 {name=p1 lab=IREF}
@@ -52,17 +52,17 @@ C {lab_pin.sym} -160 90 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 60 0 0 {name=Cfil4 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -100 30 0 0 {name=l29 lab=IREF}
 C {lab_pin.sym} -100 90 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mr4 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mr4 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l31 lab=IREF}
 C {lab_pin.sym} 420 -130 0 0 {name=l32 lab=nl}
 C {lab_pin.sym} 420 -70 0 0 {name=l33 lab=n4}
 C {lab_pin.sym} 420 -100 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mr5 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mr5 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l35 lab=IREF}
 C {lab_pin.sym} 420 -30 0 0 {name=l36 lab=n4}
 C {lab_pin.sym} 420 30 0 0 {name=l37 lab=n5}
 C {lab_pin.sym} 420 0 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=Mr6 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=Mr6 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l39 lab=IREF}
 C {lab_pin.sym} 420 70 0 0 {name=l40 lab=n5}
 C {lab_pin.sym} 420 130 0 0 {name=l41 lab=VSS}
