@@ -385,3 +385,58 @@ target taken again at each size, gave:
 
 13.75 um gives the tightest spread and leaves one code or more at each end
 at every corner, for 0.12 dB of typical gain. The coils are unchanged.
+
+Range of the body-bias loop
+---------------------------
+
+Loop mode does not regulate at ff_cold and ff_rc_high. The plan expected
+the settled VB at 0.09 to 0.20 V over the corners, with the gate lowered
+about 20 mV in loop mode. On the whole amplifier (bench ``loop``, the
+replica sensor from its schematic beside the extracted core), Ms carries
+ISENSE with X at its reference for VB from about 0.01 V at ff_cold to 0.28 V
+at ss_hot, a spread of 0.27 V. In the runs below, the amplifier holds X within
+10 mV of its reference from an output of 0.36 V (ff_hot, 6.7 mV low) to 1.34 V
+(ss_hot, 4.8 mV high), and loses it at 0.14 V (12.3 mV low) and at 1.48 V
+(17.4 mV high). Through the 0.21 divider that window is VB of about 0.03 to
+0.31 V, and the stops sit at 0 V and at 0.34 to 0.39 V.
+
+The spread is the mirror's. Ms is a true replica of M1, but the gate bias
+comes from the three-segment stack at IREF, and M1's current at a given VB
+follows that stack less than proportionally over process and temperature.
+ISENSE and IREF are both PTAT, so the temperature shows in the loop, where the
+code mode trims it away at 27 C. The needed VB rises 0.09 to 0.13 V from 0 to
+70 C at one process, and 0.16 to 0.20 V from ff to ss at one temperature.
+
+Two lowerings of the gate were run, each with every corner of
+``signoff run signoff/rovfbb.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop stack in the mirror
+     - gate lowered at tt
+     - settled VB, ff_cold to ss_hot
+     - corners out of regulation
+   * - 3 fingers a segment
+     - 22.5 mV
+     - 0.021 to 0.316 V
+     - ss_hot and ss_rc_low at the top (X 47.8 and 17.4 mV high), ff_cold
+       and ff_rc_high at the bottom (24.4 and 12.3 mV low)
+   * - 2 fingers a segment (kept)
+     - 16.0 mV
+     - 0.009 to 0.280 V
+     - ff_cold and ff_rc_high at the bottom (63.8 and 46.3 mV low)
+
+A lowering moves every corner together, and the sensor alone on the drawn
+mirror with a 40 mV lowering still spread 0.20 to 0.41 V. The spread is as
+wide as the whole window, so no lowering leaves 30 mV to each stop. We keep
+two fingers, where the corners that fail rest at the bottom stop: there M1
+runs a little above eight times ISENSE, and S21, NF, match and stability
+hold. The rows that need regulation stay in ``signoff/pending`` at the two
+ff cold corners. The remaining ways are a gate bias that tracks M1 over
+process (a replica at M1's own length), or a loop reference that is not PTAT.
+
+A single Ms written as one device of 10 um with four fingers read 7.7 to 8.6
+times under M1's extracted current over the corners, against exactly 8.00
+for four separate 2.5 um devices with the kit's default diffusion. The
+schematic therefore holds Ms as four devices, as the drawing will extract.
