@@ -94,6 +94,52 @@ Ports
    * - B2, B1, B0
      - in
      - trim code, 1.8 V logic, B2 is the MSB
+   * - LOOP
+     - in
+     - 1.8 V logic, high for loop mode
+   * - PD
+     - in
+     - 1.8 V logic, high for standby
+   * - ISENSE
+     - in
+     - loop mode's reference current into the sensor, 0.22 mA at 27 C,
+       proportional to absolute temperature, from a source on the 1.8 V rail
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - LOOP
+     - PD
+     - VB set by
+     - figures (``signoff run signoff/rovfbb.toml``)
+   * - code
+     - low
+     - low
+     - the ladder code, trimmed once at 27 C
+     - S21 12.14 dB or more, NF 3.02 dB or less, 2.07 mW at tt
+   * - loop
+     - high
+     - low
+     - the replica sensor, at eight times ISENSE through M1
+     - S21 11.58 dB or more with no trim, NF 2.99 dB or less, 2.39 mW at tt
+       with ISENSE and the loop amplifier
+   * - standby
+     - any
+     - high
+     - pulled to VSS
+     - 0.074 uA at ff_hot from every rail and pin, wake-up 4.45 us or less
+
+In standby the chip turns IREF and ISENSE off. The wake-up time is set by the
+input DC block through Rchk1, as in "Input DC block" below, so the 11 pF bound
+on that block holds for it too. In loop mode the sensor's current (about
+18 uA with its divider) and ISENSE come from the 1.8 V rail, and the ladder's
+string is off. At ff_cold and ff_rc_high the loop rests at its bottom stop,
+where M1 runs a little above eight times ISENSE. The RF figures hold there,
+but the loop does not regulate (``doc/modes.rst``).
 
 Operating conditions
 --------------------
@@ -199,13 +245,15 @@ negligible against the supply currents.
 Layout
 ------
 
-The IP is one drawn macro, ``rovfbb_core``, of 195.3 by 119.9 um (23,422 um2
+The IP is one drawn macro, ``rovfbb_core``, of 195.3 by 122.5 um (23,928 um2
 from LVS, against a budget of 30,000 um2). ``layout/rovfbb_core.tcl`` places
 the four drawn leaves and Cout and joins them with straight routes. The RFIN,
 S1 and D1 pins stand under the ports of M1, D2 and RFOUT under M2's drain and
 Cout, and S2 above M2's source, so every RF route is 2.2 to 6 um wide and
-every DC path in the core is one wire with at most one cut array. The coils,
-the off-chip gate coil, the DC block and the pads are outside it.
+every DC path in the core is one wire with at most one cut array. LOOP and PD
+run on metal 2 in a strip over the leaves from the mirror to the ladder and
+leave at the top edge with VB. The coils, the off-chip gate coil, the DC
+block, the pads and, until it is drawn, the replica sensor are outside it.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +280,9 @@ the off-chip gate coil, the DC block and the pads are outside it.
        (4 x 25 um) over the rows
      - 9,123 um2
    * - ``rovfbb_core``
-     - the four cells above and Cout (13.75 um)
-     - 23,422 um2
+     - the four cells above and Cout (13.75 um), and the strip of the mode
+       pins over them
+     - 23,928 um2
 
 ``make layout`` writes ``build/layout/rovfbb_core.gds`` and
 ``build/layout/rovfbb_core.lef`` from the scripts. Neither is committed. The
@@ -347,6 +396,12 @@ System simulation
 
 Open items
 ----------
+
+Loop mode does not regulate at ff_cold and ff_rc_high, where the needed VB
+lies below the loop's regulating window, so its rows on the margin to the
+stops, phase margin and start-up are open there. The replica sensor is not
+drawn yet, so every whole-circuit figure is labelled a schematic one. Both
+stand in ``signoff/pending``.
 
 One review target is not met. The design review asks that untrimmed S21 at
 the typical code move 0.2 dB or less between the passive corners. It moves

@@ -9,9 +9,9 @@ run is named, on the flat extraction of the drawn core ``rovfbb_core`` under
 the hand-written top level. R1 to R11 are from the first review, C1 and C2
 from a second review of the plan, R12 to R20 from the review of the first
 cut, R21 to R25 and R31 from the review of the drawn leaves and the
-model, and R32 and R33 from the review of the drawn macro. R26 to R30 and R34
-to R37 concern the standby and closed-loop modes and the differential
-variant, which are not built yet.
+model, and R32 and R33 from the review of the drawn macro. R26 to R30 concern
+the standby and closed-loop modes, and R34 to R37 the differential variant,
+which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,10 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
        signoff/rovfbb_core.toml`` end SIGNOFF PASS: zero DRC errors in both
        decks, LVS match, the LEF check, and rows ``vg1_alone`` (0.701 to
        0.790 V), ``s21_core`` (12.06 dB at worst, ss_hot) and ``core_area``
-       (23,422 um2 against 30,000). ``signoff sim signoff/rovfbb.toml sparam
+       (23,422 um2 against 30,000), before the modes. With the mode pins the
+       core is 23,928 um2, and since the schematic sensor joined the top
+       level ``s21_core`` is held to the schematic and open in
+       ``signoff/pending`` until the sensor is drawn. ``signoff sim signoff/rovfbb.toml sparam
        --corner tt`` ends "Configured netlists" with no "Schematic of" line,
        and ``signoff run signoff/rovfbb.toml`` meets every row on the
        extraction. ``make antenna`` finds no violation on the core. The
@@ -371,4 +374,81 @@ core's pins. R32 and R33 are its findings.
        patch ``tests/faults/d1_single_cut.patch`` leaves one via3 cut in that
        port. DRC and LVS of ``rovfbb_cs`` pass with it, and the check fails on
        exactly that group (``tests/cases/test_layout_faults.py``)
+
+Review of the modes
+-------------------
+
+The plan of the standby and loop modes was reviewed with hand cases and
+short operating-point runs of a two-finger replica on the built leaves. R26 to
+R30 are its findings. Figures are from ``signoff run signoff/rovfbb.toml`` of
+this revision, on the extracted core with the sensor's schematic, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R26
+     - With the gate lowered by one shorted stack segment (38 mV) the loop
+       would settle at VB of 0.27 to 0.34 V, beyond the real top stop of a
+       pfet-input single stage through a 0.21 divider
+     - serious
+     - the gate lowered by a switched parallel stack in the mirror, set by
+       simulation, and the margin to each stop printed at every corner
+     - bench ``loop``, row ``loop_vb_margin``. Two fingers a segment lower
+       the gate 16.0 mV at tt and put VB at 0.164 V there, 0.009 to 0.280 V
+       over the corners, with 56 mV or more to the stops at seven corners.
+       At ff_cold and ff_rc_high the loop rests at its bottom stop (8.8 and
+       10.8 mV), because the gate bias spreads against M1 over process and
+       temperature by more than the window (``doc/failures.rst``, "Range of
+       the body-bias loop"). Open in ``signoff/pending``
+   * - R27
+     - M1 reads 0.918 of eight times ISENSE, since the coils' DC resistance
+       is not in Ms's path, and ISENSE made over res_high_po moves -12 and
+       +17 %
+     - serious
+     - Ms with a 32.5 ohm source resistor (eight times Ls and its routes)
+       and its drain held at an RC-filtered copy of D1. The no-trim spread
+       is a stretch row, printed again with ISENSE at the resistor corners
+     - row ``loop_spread`` (stretch): -1.05 to -0.04 dB over the corners,
+       -1.20 to +0.47 dB with ISENSE 12 % low or 17 % high. Loop mode does
+       not hold 1 dB with no trim at ff_hot
+   * - R28
+     - With the amplifier's inputs swapped the loop sits at its bottom stop
+       and passes every listed row
+     - serious
+     - the start-up row also asks for regulation: X within 10 mV of its
+       reference and VB within 1 % of the settled loop's VB at 5 us
+     - rows ``loop_startup_x``, ``loop_startup_vb_zero`` and
+       ``loop_startup_vb_top`` at every corner (met at seven, open at
+       ff_cold and ff_rc_high), and ``loop_startup_tt``. The planted patch
+       ``tests/faults/sense_inputs_swapped.patch`` fails
+       ``loop_startup_tt``
+   * - R29
+     - The area budget of 0.02 mm2 was spent before routing
+     - serious
+     - 0.03 mm2 for the core
+     - row ``core_area``: 23,928 um2 with the mode pins. The sensor is not
+       drawn yet
+   * - R30
+     - A voltage injection at the amplifier's output reads the loop gain 3
+       to 8 times high
+     - serious
+     - the loop broken between X and the amplifier's input gate
+     - bench ``loopgain`` on the whole amplifier, row
+       ``loop_phase_margin``: 90 to 99 degrees, crossover 3.4 to 10.1 MHz,
+       at seven corners. At ff_cold and ff_rc_high the loop gain stays
+       under 1 at its bottom stop, so there is no crossover (open in
+       ``signoff/pending``)
+
+Checked and met: standby current 0.074 uA at ff_hot (row
+``standby_current``), wake-up 3.17 to 4.45 us at every corner in both modes
+(row ``wake_up``), VB at most 0.395 V over 30 mismatch samples with the loop
+railed high at ff_cold and ff_hot (row ``loop_vb_mismatch``), loop-mode power
+2.39 mW at tt (row ``loop_power``), and the loop-mode RF rows at every corner.
 

@@ -179,6 +179,15 @@ From ``signoff run signoff/rovfbb.toml``, on the extracted core:
 The per-corner table is in ``doc/datasheet.rst``, and ``make plots`` draws
 IIP3 against code (``doc/iip3_code.png``).
 
+Loop mode is one more case (``python3 -m rovfbb.model --loop``, bench
+``model_loop``). The blocks run at the loop's settled VB, taken from an
+operating point of the whole amplifier in loop mode, and at the mirror's
+lowered gate with LOOP high, and the same equations give S21, NF and IIP3.
+Against the transistors in loop mode the model reads S21 within 0.06 to
+0.11 dB and NF within 0.02 dB at every corner, and IIP3 -8.36 dBm at tt and
+-8.92 dBm at worst (ss_cold), in ``signoff run signoff/rovfbb.toml``
+(stretch row ``loop_model_s21``). No two-tone run checks loop mode yet.
+
 Two-tone check
 --------------
 

@@ -5,7 +5,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEF = ROOT / "build/layout/rovfbb_core.lef"
 OUT = ROOT / "doc/generated/core_pins.rst"
-PORTS = ["RFIN", "S1", "D1", "S2", "D2", "RFOUT", "VDD", "VDD18", "VSS", "IREF", "B2", "B1", "B0"]
+PORTS = ["RFIN", "S1", "D1", "S2", "D2", "RFOUT", "VDD", "VDD18", "VSS", "IREF", "B2", "B1", "B0",
+         "LOOP", "PD", "VB"]
 LAYER_NAMES = {"met1": "metal 1", "met2": "metal 2", "met3": "metal 3", "met4": "metal 4",
                "met5": "metal 5"}
 NUMBER = r"(-?\d+(?:\.\d+)?)"

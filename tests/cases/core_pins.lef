@@ -84,6 +84,24 @@ MACRO rovfbb_core
         RECT 110.000 5.000 112.000 9.000 ;
     END
   END B0
+  PIN LOOP
+    PORT
+      LAYER met3 ;
+        RECT 20.000 152.000 21.000 155.000 ;
+    END
+  END LOOP
+  PIN PD
+    PORT
+      LAYER met3 ;
+        RECT 24.000 152.000 25.000 155.000 ;
+    END
+  END PD
+  PIN VB
+    PORT
+      LAYER met3 ;
+        RECT 140.000 152.000 141.000 155.000 ;
+    END
+  END VB
   OBS
       LAYER met1 ;
         RECT -10.000 5.000 190.000 155.000 ;

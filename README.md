@@ -8,10 +8,16 @@ p-wells sit in deep n-well, lifted above their sources by a 3-bit res_high_po
 ladder on the chip's 1.8 V rail. The ladder code trims the gain once per die at
 27 C, 0.60 V and 1.80 V and is then held over supply and temperature.
 
-The IP is one drawn macro, `rovfbb_core` (195 x 120 um, 23,422 um2), which
+The IP is one drawn macro, `rovfbb_core` (195 x 122.5 um, 23,928 um2), which
 holds both RF devices, C4, Cex, Cg2, the gate-bias mirror with its chokes, the
 ladder and Cout. The four coils, the off-chip gate coil and the pads stay
-outside it.
+outside it, and so does the replica sensor of loop mode, `rovfbb_sense`, which
+is a schematic until it is drawn.
+
+Three modes are set by two 1.8 V logic pins. In code mode (LOOP and PD low)
+the ladder code sets VB. In loop mode (LOOP high) the replica sensor holds M1
+at eight times a PTAT reference ISENSE by moving VB, with no trim. In standby
+(PD high) every bias node is pulled to VSS and the IP draws leakage only.
 
 ```
                                       VDD 0.60 V                           VDD 0.60 V
@@ -28,7 +34,10 @@ outside it.
                            |                                          |
  IREF -- [mirror Mr1..Mr3]-+-----------------------------------------+
  VDD18 -- [ladder: 97 units, 8 taps, nfet tree] -- VB -- p-wells of M1 and M2 (deep n-wells on VDD)
-          B2 B1 B0
+          B2 B1 B0                              |
+ ISENSE -- rovfbb_sense (Ms, one eighth of M1, |
+           on IREF's node; amplifier holds  ---+  (loop mode; LOOP and PD switch ladder, mirror, sensor)
+           Ms's drain at D1 and drives VB)
 
  [ ] drawn in Magic as rovfbb_core and extracted with its routes; coils are lumped models (Q 10, 20 fF per nH)
 ```
@@ -42,16 +51,19 @@ extraction of `rovfbb_core` (capacitance only) that signoff makes from the
 layout, with the hand-written `lna/rovfbb_lna.sp` around it (the coils, the
 estimated wires from the core's pins to the coils and pads, and the estimated
 resistance of the drawing, which the extraction leaves out). The
-application circuit is `benches/rovfbb_tb.sp`. signoff ends each bench run
-with "Configured netlists" and no "Schematic of" line, so every figure here is
-from an extracted layout. The verdict of that run is SIGNOFF PASS, and so is
-that of every other configuration in `signoff/`. `signoff run --release`,
-which allows nothing open, also ended SIGNOFF PASS on all six
-configurations. One target of the design
-review, which is not a limit of the specification, stays open in
-`signoff/pending`: untrimmed S21 moves more than 0.2 dB between the passive
-corners (`r9_passive_shift`, out of reach after three recorded attempts in
-`doc/failures.rst`).
+application circuit is `benches/rovfbb_tb.sp`. The top level now holds the
+replica sensor `rovfbb_sense` as a schematic, so signoff ends each bench run
+with "Schematic of rovfbb_sense" and labels every whole-circuit figure a
+schematic one, although the core, which carries every RF device, is the
+extracted layout. The sensor is off in code mode. Every row of the
+specification is met at every corner, and the verdict of that run is SIGNOFF
+OPEN: the open items are all in `signoff/pending`. They are the rows of loop
+mode that need the loop to regulate, which fail at ff_cold and ff_rc_high
+(`doc/modes.rst`, "Range"), the sensor's drawing, and one target of the design
+review that is not a limit of the specification: untrimmed S21 moves more
+than 0.2 dB between the passive corners (`r9_passive_shift`, out of reach
+after three recorded attempts in `doc/failures.rst`). The revision before the
+modes ended SIGNOFF PASS with `--release` on the extracted core.
 
 Corners are those of the specification, plus four crossings of passives and
 transistors (`tt_rc_high`, `tt_rc_low`, `ss_rc_low`, `ff_rc_high`). Every die
@@ -110,6 +122,31 @@ compared there with the whole amplifier on transistors. IIP3 is a model
 figure, and `make two-tone` checks it against two-tone transients on the
 extracted core at tt, ss_hot and ff_cold (`doc/model.rst`).
 
+## Modes
+
+Each figure is from the same `signoff run signoff/rovfbb.toml`, on the
+extracted core with the sensor's schematic (`doc/modes.rst` has every corner).
+
+| figure | code mode | loop mode | standby |
+|---|---|---|---|
+| pins | LOOP low, PD low, code B2..B0 | LOOP high, PD low, ISENSE 0.22 mA at 27 C | PD high, IREF and ISENSE off |
+| S21 at 2.44 GHz, tt (dB) | 12.62 at code 2, trimmed (`sparam`) | 12.59, no trim (`loop`) | - |
+| S21 less S21_TYP over the nine corners (dB) | -0.49 to +0.45, trimmed (`sparam`) | -1.05 to -0.04, no trim (`loop`) | - |
+| least S21 over the corners (dB) | 12.14 (`sparam`) | 11.58 (`loop`) | - |
+| NF, tt and worst (dB) | 2.35 and 3.02 (`noise`) | 2.37 and 2.99 (`loop`) | - |
+| worst S11, K, S12 | -11.5 dB, 2.24, -35.2 dB (`sparam`) | -11.6 dB, 2.62, -36.8 dB (`loop`) | - |
+| power at tt (mW) | 2.07 (`power`) | 2.39 (`loop`) | 0.074 uA at ff_hot (`standby`) |
+| VB at tt (V) | 0.037 (code 2) | 0.164, 0.009 to 0.280 over the corners (`loop`) | 0 |
+| phase margin of the loop | - | 90 to 99 degrees at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
+| wake-up from PD falling (us) | 3.21 to 4.40 (`wakeup`) | 3.17 to 4.45 (`wakeup`) | - |
+
+Loop mode meets its RF rows (S21 8 dB or more, NF, S11, K and S12) at every
+corner and its power row at tt. At ff_cold and ff_rc_high the loop rests at
+its bottom stop, so the rows on its margin to the stops, phase margin and
+start-up are open there (`signoff/pending`). The no-trim spread is a stretch
+row and reads -1.05 dB at ff_hot. Standby current (1 uA or less at ff_hot)
+and wake-up (5 us or less at every corner) are met.
+
 The gate bias settles through Rchk1 and the off-chip input DC block. The rows
 `gate_settle` and `gate_settle_bound` time M1's current to within 2 % of its
 final value after the references switch on, with every capacitor empty
@@ -132,10 +169,12 @@ LVS figure `CELL.area_um2`.
 | `rovfbb_cg` | `signoff/rovfbb_cg.toml` | C4 into M2's source, -3 dB or more | +0.19 dB | +0.66 dB | -0.91 dB | 5,762 um2 |
 | `rovfbb_mirror` | `signoff/rovfbb_mirror.toml` | gate bias from the PTAT reference, 0.675 to 0.80 V | 0.746 V | 0.790 V | 0.701 V | 4,047 um2 |
 | `rovfbb_ladder` | `signoff/rovfbb_ladder.toml` | VB at code 7, 0.4 V or less | 0.371 V | 0.352 V | 0.389 V | 9,123 um2 |
-| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more | 12.84 dB | 12.06 dB | 12.75 dB | 23,422 um2 |
+| `rovfbb_core` | `signoff/rovfbb_core.toml` | S21 at the typical code, untrimmed, 8 dB or more (held to the schematic while the sensor is not drawn; open in `signoff/pending`) | 12.84 dB | 12.06 dB | 12.75 dB | 23,928 um2 |
 
 `rovfbb_core` places the four leaves and Cout (`layout/rovfbb_core.tcl`). The
-RF pins stand under or over their ports, so the RF routes are 2.2 to 6 um
+mirror and the ladder carry the switches of the modes, and LOOP, PD and VB
+leave the core at its top edge, LOOP and PD on metal 2 in a strip over the
+leaves. The RF pins stand under or over their ports, so the RF routes are 2.2 to 6 um
 wide and short, and one metal 2 VSS bar along the bottom edge joins every
 leaf's substrate ring. The
 script also writes the GDS and a LEF (`build/layout/rovfbb_core.gds` and
@@ -164,7 +203,9 @@ the reference a decade low, which fails the model's `iip3` row. The layout
 fault `tests/faults/cg2_not_mirrored.patch` draws Cg2 unmirrored, which shorts
 G to VSS, and LVS of `rovfbb_cg` catches it. `tests/faults/d1_single_cut.patch`
 leaves one via3 cut in M1's drain port, which DRC and LVS pass, and
-`tests/cases/test_layout_faults.py` shows that the cut check catches it. The pictures in `doc/` of each
+`tests/cases/test_layout_faults.py` shows that the cut check catches it.
+`tests/faults/sense_inputs_swapped.patch` swaps the loop amplifier's inputs,
+and the typical die's start-up row `loop_startup_tt` catches it. The pictures in `doc/` of each
 cell are generated by `make layout-png` (`tools/layout_png.py`) from the GDS
 that the scripts write.
 
@@ -178,7 +219,7 @@ that the scripts write.
 | [`doc/error_budget.rst`](doc/error_budget.rst) | the spread of S21 and NF split into process, supply, temperature and trim step |
 | [`doc/design_review.rst`](doc/design_review.rst) | the failing cases found in the plan and the row or run that covers each |
 | [`doc/failures.rst`](doc/failures.rst) | design failures, each with its cause and fix |
-| [`doc/sense.rst`](doc/sense.rst) | the replica sensor of loop mode on its own: circuit, benches and results per corner from its schematic |
+| [`doc/modes.rst`](doc/modes.rst) | standby and loop mode: the replica sensor, its benches and results per corner, and the loop's range |
 
 The plots in `doc/` (`s21_corners.png`, `s11_corners.png`, `nf_corners.png`,
 `s21_code.png`, `iip3_code.png`) are generated by `make plots`
@@ -246,6 +287,9 @@ the documents:
 |---|---|---|
 | RFIN | in | RF input and M1 gate, DC-biased by the mirror, AC-coupled on the board |
 | RFOUT | out | RF output through Cout |
+| LOOP | in | 1.8 V logic, high for loop mode |
+| PD | in | 1.8 V logic, high for standby |
+| ISENSE | in | loop mode's reference current into the sensor, 0.22 mA at 27 C, proportional to absolute temperature |
 | VDD | supply | 0.60 V core rail (0.57 to 0.63 V) |
 | VDD18 | supply | 1.80 V rail for the ladder (1.71 to 1.89 V) |
 | VSS | ground | ground and substrate |
