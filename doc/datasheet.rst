@@ -175,8 +175,8 @@ IIP3 against code
 
 IIP3 comes from the model, because two-tone transients at every corner and
 code are too long for CI. ``make two-tone`` runs them on the extracted core
-at tt, ss_hot and ff_cold, at code 0 and code 2, and the model reads 0.09 to
-0.15 dB below them (``doc/model.rst``).
+at tt, ss_hot and ff_cold, at code 0 and code 2, and the model reads 0.06 to
+0.13 dB below them (``doc/model.rst``).
 
 .. include:: generated/iip3_code.rst
 

@@ -315,11 +315,11 @@ does not run. Every row held. R21 to R25 and R31 are its findings.
        less. The model was mended: each device is fitted in every terminal
        that moves at RF, and the second-order currents of both devices are
        solved together (doc/failures.rst)
-     - ``make two-tone`` on the extracted core: the model reads 0.09 to
-       0.15 dB below the two-tone IIP3 at tt, ss_hot and ff_cold, at codes 0
-       and 2 (-9.07, -8.47 and -9.14 dBm at code 0 against the model's
-       -9.20, -8.59 and -9.24 dBm), with IM3 slopes of 3.005 to 3.007 and
-       fundamental slopes of 0.997 to 0.998 (``doc/model.rst``)
+     - ``make two-tone`` on the extracted core: the model reads 0.06 to
+       0.13 dB below the two-tone IIP3 at tt, ss_hot and ff_cold, at codes 0
+       and 2 (-8.45, -8.24 and -7.21 dBm at code 0 against the model's
+       -8.55, -8.35 and -7.27 dBm), with IM3 slopes of 3.004 to 3.008 and
+       fundamental slopes of 0.998 (``doc/model.rst``)
 
 Review of the drawn macro
 -------------------------

@@ -199,7 +199,7 @@ which does not matter for this check.
 
 .. include:: generated/two_tone.rst
 
-The model reads 0.09 to 0.15 dB below the transients at all three corners and
+The model reads 0.06 to 0.13 dB below the transients at all three corners and
 both codes, on the safe side of the ``iip3`` row. On the extracted leaves,
 before the core was assembled, the same check read 0.05 to 0.14 dB. It has no nonlinear
 capacitance, and the fit's degree and span move it little. Degrees 5 to 8
