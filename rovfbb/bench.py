@@ -31,9 +31,13 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vdd18 = float(os.environ["SIGNOFF_VDD18"])
+        self.design = [ROOT / path for path in DESIGN]
         # Extraction gives no resistance, so the gate estimates are added to a copy
-        self.netlist = resistance.write_netlist(os.environ["SIGNOFF_NETLIST"], self.folder)
+        self.netlist = self._write_netlist(os.environ["SIGNOFF_NETLIST"])
         self.models = self._models(pathlib.Path(os.environ["SIGNOFF_HEADER"]))
+
+    def _write_netlist(self, netlist):
+        return resistance.write_netlist(netlist, self.folder)
 
     @staticmethod
     def _models(header):
@@ -53,7 +57,7 @@ class Corner:
     def deck(self, title, temp, vdd, vdd18, code, body, mode="code", design=None, waking=False,
              netlist=None):
         lines = [f"* {title}", self.models, f".include {netlist or self.netlist}"]
-        lines += [f".include {ROOT / path}" for path in DESIGN] if design is None else design
+        lines += [f".include {path}" for path in self.design] if design is None else design
         lines += [f".temp {temp:g}", f".param vdd={vdd:g} vdd18={vdd18:g}", code_params(code),
                   mode_params(mode, waking)]
         lines += [body, ".end"]
@@ -538,23 +542,29 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rovfbb.bench")
-    parser.add_argument("bench", choices=sorted([*BENCHES, "coils"]))
+def run_bench(module, benches, argv=None, top_level=ROOT / "lna/rovfbb_lna.sp", coil_figures=None,
+              corner=lambda bench: Corner()):
+    """Command line of a bench module: run one bench at signoff's corner and print its figures."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
+    parser.add_argument("bench", choices=sorted([*benches, "coils"]))
     args = parser.parse_args(argv)
     try:
         if args.bench == "coils":
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
-                raise SystemExit("rovfbb.bench: SIGNOFF_DIR not set")
-            figures = coils(pathlib.Path(folder), (ROOT / "lna/rovfbb_lna.sp").read_text())
+                raise SystemExit(f"{module}: SIGNOFF_DIR not set")
+            figures = (coil_figures or coils)(pathlib.Path(folder), pathlib.Path(top_level).read_text())
         else:
-            figures = BENCHES[args.bench](Corner())
+            figures = benches[args.bench](corner(args.bench))
     except (spice.SpiceError, ValueError, OSError) as error:
-        print(f"rovfbb.bench {args.bench}: {error}", file=sys.stderr)
+        print(f"{module} {args.bench}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    return run_bench("rovfbb.bench", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@ import skrf
 
 from .noise import nf_db
 from .pick import worst as worst_corner
-from .rf import (REL_TOL, _band, _db, _interp, _k, _mu, _num, dec_sweep)
-from .spice import SpiceError, _check_token, read_wrdata, wrdata_lines
+from .rf import _band, _db, _freq, _interp, _k, _mu, _num, dec_sweep, port_names, read_ports
+from .spice import _check_token, wrdata_lines
 
 __all__ = ["SP4_NAMES", "sparam_control4", "band_control4", "read_network4",
            "MixedMode", "mixed_mode", "sdd21_db", "sdd11_max_db", "sdd12_max_db",
@@ -21,7 +21,7 @@ RS_DIFF = 100.0                 # bench balun source, 2 * Z0
 CT_LEAK = 1e9                   # floating centre tap to ground
 
 # Port order: 1 = P in, 2 = N in, 3 = P out, 4 = N out
-SP4_NAMES = [f"S_{i}_{j}" for j in range(1, 5) for i in range(1, 5)]
+SP4_NAMES = port_names(4)
 
 # Single-ended waves to mixed-mode waves (d1, d2, c1, c2), Bockelman and
 # Eisenstadt, with differential ports of 2 * Z0 and common ports of Z0 / 2
@@ -57,19 +57,7 @@ def band_control4(outfile: str, fstart: float, fstop: float, points: int) -> str
 
 def read_network4(path) -> skrf.Network:
     """The 4-port network (z0 50) written by ``sparam_control4``."""
-    d = read_wrdata(path, SP4_NAMES)
-    f = d["scale"]
-    if f[0] <= 0 or (len(f) > 1 and not np.all(np.diff(f) > 0)):
-        raise SpiceError(f"{path}: frequencies are not positive and rising")
-    for n in SP4_NAMES:
-        if not np.iscomplexobj(d[n]):
-            raise SpiceError(f"{path}: {n} is real; S-parameters must be complex")
-    s = np.empty((len(f), 4, 4), dtype=complex)
-    for i in range(4):
-        for j in range(4):
-            s[:, i, j] = d[f"S_{i + 1}_{j + 1}"]
-    freq = skrf.Frequency.from_f(f, unit="Hz")
-    return skrf.Network(frequency=freq, s=s, z0=Z0, name=str(path))
+    return read_ports(path, 4)
 
 
 # MIXED MODE
@@ -84,14 +72,7 @@ class MixedMode:
 
 
 def _freq4(net) -> np.ndarray:
-    if net.nports != 4:
-        raise ValueError(f"need a 4-port network, not {net.nports} ports")
-    f = np.asarray(net.f, dtype=float)
-    if len(f) == 0:
-        raise ValueError("network has no frequency points")
-    if f[0] <= 0 or (len(f) > 1 and not np.all(np.diff(f) > 0)):
-        raise ValueError("network frequencies must be positive and rising")
-    return f
+    return _freq(net, 4)
 
 
 def mixed_mode(net4) -> MixedMode:

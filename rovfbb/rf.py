@@ -11,7 +11,12 @@ __all__ = ["sparam_control", "read_network", "s21_db", "s11_max_db",
            "s12_max_db", "k_min", "mu_min", "dec_sweep"]
 
 Z0 = 50.0
-SP_NAMES = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+def port_names(nports: int) -> list[str]:
+    """Names of the S-parameters of an n-port in wrdata order, S_1_1, S_2_1, ..."""
+    return [f"S_{i}_{j}" for j in range(1, nports + 1) for i in range(1, nports + 1)]
+
+
+SP_NAMES = port_names(2)
 
 # Relative slack when matching frequencies: ngspice prints 9 significant
 # digits, and a missing sweep point is at least a whole step away.
@@ -52,28 +57,33 @@ def sparam_control(outfile: str, fstart: float, fstop: float,
             + wrdata_lines(outfile, SP_NAMES))
 
 
-def read_network(path) -> skrf.Network:
-    """The 2-port network (z0 50) written by ``sparam_control``."""
-    d = read_wrdata(path, SP_NAMES)
+def read_ports(path, nports: int) -> skrf.Network:
+    """The n-port network (z0 50) whose S-parameters wrdata wrote to ``path``."""
+    names = port_names(nports)
+    d = read_wrdata(path, names)
     f = d["scale"]
     if f[0] <= 0 or (len(f) > 1 and not np.all(np.diff(f) > 0)):
         raise SpiceError(f"{path}: frequencies are not positive and rising")
-    for n in SP_NAMES:
+    for n in names:
         if not np.iscomplexobj(d[n]):
             raise SpiceError(f"{path}: {n} is real; S-parameters must be complex")
-    s = np.empty((len(f), 2, 2), dtype=complex)
-    s[:, 0, 0] = d["S_1_1"]
-    s[:, 1, 0] = d["S_2_1"]
-    s[:, 0, 1] = d["S_1_2"]
-    s[:, 1, 1] = d["S_2_2"]
+    s = np.empty((len(f), nports, nports), dtype=complex)
+    for i in range(nports):
+        for j in range(nports):
+            s[:, i, j] = d[f"S_{i + 1}_{j + 1}"]
     freq = skrf.Frequency.from_f(f, unit="Hz")
     return skrf.Network(frequency=freq, s=s, z0=Z0, name=str(path))
 
 
+def read_network(path) -> skrf.Network:
+    """The 2-port network (z0 50) written by ``sparam_control``."""
+    return read_ports(path, 2)
+
+
 # HELPERS
-def _freq(net) -> np.ndarray:
-    if net.nports != 2:
-        raise ValueError(f"need a 2-port network, not {net.nports} ports")
+def _freq(net, nports: int = 2) -> np.ndarray:
+    if net.nports != nports:
+        raise ValueError(f"need a {nports}-port network, not {net.nports} ports")
     f = np.asarray(net.f, dtype=float)
     if len(f) == 0:
         raise ValueError("network has no frequency points")
