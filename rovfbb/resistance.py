@@ -11,8 +11,8 @@ PIN_NETS = ("RFIN", "S1", "D1", "S2", "D2", "RFOUT")
 # Each estimate sits in series with one terminal of an RF device, in whichever
 # of the listed cells the netlist holds. A transistor is found by its fingers
 # on the marking drain net, a MIM by its top plate.
-M1 = (("rovfbb_core", "D1"), ("rovfbb_cs", "D"))
-M2 = (("rovfbb_core", "D2"), ("rovfbb_cg", "D"))
+M1 = (("rovfbb_core", "D1"), ("rovfbb_cs", "D"), ("rovfbb_cs2", "DP"), ("rovfbb_cs2", "DN"))
+M2 = (("rovfbb_core", "D2"), ("rovfbb_cg", "D"), ("rovfbb_cg2", "DP"), ("rovfbb_cg2", "DN"))
 ESTIMATES = {
     "rgate_m1": ("nfet", "gate", M1),
     "rdrain_m1": ("nfet", "drain", M1),
@@ -20,8 +20,9 @@ ESTIMATES = {
     "rgate_m2": ("nfet", "gate", M2),
     "rdrain_m2": ("nfet", "drain", M2),
     "rsource_m2": ("nfet", "source", M2),
-    "rtop_c4": ("mim", "top", (("rovfbb_core", "D1"),)),
-    "rtop_cout": ("mim", "top", (("rovfbb_core", "D2"),)),
+    "rtop_c4": ("mim", "top", (("rovfbb_core", "D1"), ("rovfbb_cg2", "D1P"), ("rovfbb_cg2", "D1N"))),
+    "rtop_cout": ("mim", "top", (("rovfbb_core", "D2"), ("rovfbb_diff_core", "D2P"),
+                                 ("rovfbb_diff_core", "D2N"))),
 }
 
 class EstimateError(ValueError):
@@ -125,19 +126,25 @@ def with_series_resistance(text, values):
         if not placed:
             raise EstimateError(f"the netlist holds none of the cells that carry {parameter}")
 
+    # A cell with one device of each side names its inner nets by side.
+    sides = {}
+    for parameter, _, _, _, cell, _ in plan:
+        sides[(parameter, cell)] = sides.get((parameter, cell), 0) + 1
+
     inserts = {}
     words_of = {index: lines[index].split() for *_, indices in plan for index in indices}
     for parameter, device, terminal, marker, cell, indices in plan:
+        name = parameter if sides[(parameter, cell)] == 1 else f"{parameter}_{marker.lower()}"
         outer = set()
         for index in indices:
             words = words_of[index]
             position = _terminal(lines[index].split(), device, terminal, marker)
             outer.add(words[position])
-            words[position] = f"{parameter}_inner"
+            words[position] = f"{name}_inner"
         if len(outer) != 1:
             raise EstimateError(f"{cell}: the {terminal} of the device on {marker} spans {len(outer)} nets")
         inserts.setdefault(spans[cell][1], []).append(
-            f"R{parameter} {outer.pop()} {parameter}_inner {values[parameter]:g}")
+            f"R{name} {outer.pop()} {name}_inner {values[parameter]:g}")
     for index, words in words_of.items():
         lines[index] = " ".join(words)
     for end in sorted(inserts, reverse=True):
@@ -145,9 +152,12 @@ def with_series_resistance(text, values):
     return "\n".join(lines) + "\n"
 
 
-def write_netlist(netlist, folder, top_level=TOP_LEVEL):
-    """Write the netlist with the device estimates into folder; return its path."""
+def write_netlist(netlist, folder, top_level=TOP_LEVEL, levels=()):
+    """Write the netlist, and any hand-written levels after it, with the device estimates
+    into folder; return its path."""
     text = pathlib.Path(netlist).read_text()
+    for level in levels:
+        text = text.rstrip("\n") + "\n" + pathlib.Path(level).read_text()
     path = pathlib.Path(folder) / "cells_estimates.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(with_series_resistance(text, device_estimates(pathlib.Path(top_level).read_text())))
