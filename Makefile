@@ -1,13 +1,15 @@
-CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder rovfbb_sense
+CELLS := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder rovfbb_sense rovfbb_cs2 rovfbb_cg2 rovfbb_mirror2
 DRAWN := rovfbb_cs rovfbb_cg rovfbb_mirror rovfbb_ladder
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/rovfbb_core.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) build/layout/rovfbb_core.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/rovfbb.toml
+DIFF_CONFIG := signoff/rovfbb_diff.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
+DIFF_TT_SPARAM := build/signoff/rovfbb_diff.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout antenna cuts cut-table pins layout-png sim model test signoff trim-target results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna cuts cut-table pins layout-png sim diff-sim model test signoff trim-target coupling kick results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -71,10 +73,27 @@ sim: packages netlists layout
 model: packages netlists layout
 	signoff sim $(CONFIG) model --corner tt
 
-# A stale target fails s21_typ_check, so the sweep's verdict is ignored here.
+# The differential variant at tt on its schematic leaves.
+diff-sim: packages netlists
+	signoff sim $(DIFF_CONFIG) sparam --corner tt
+	signoff sim $(DIFF_CONFIG) noise --corner tt
+	signoff sim $(DIFF_CONFIG) power --corner tt
+	signoff sim $(DIFF_CONFIG) loop --corner tt
+
+# A stale target fails s21_typ_check and s21_dev_tt, so the sweeps' verdicts are ignored here.
 trim-target: packages netlists layout
 	-signoff sim $(CONFIG) sparam --corner tt
 	python3 -m rovfbb.trim_target $(TT_SPARAM)
+	-signoff sim $(DIFF_CONFIG) sparam --corner tt
+	python3 -m rovfbb.trim_target --diff $(DIFF_TT_SPARAM)
+
+# The differential variant's spirals with their halves coupled by 0 to 0.7, and a
+# kick on VDD at ff_cold with the balun's tap floating.
+coupling: packages netlists
+	signoff sim $(DIFF_CONFIG) coupling --corner tt
+
+kick: packages netlists
+	signoff sim $(DIFF_CONFIG) kick --corner ff_cold
 
 test: packages netlists
 	python3 -m pytest tests/cases -q
