@@ -452,3 +452,64 @@ Checked and met: standby current 0.074 uA at ff_hot (row
 railed high at ff_cold and ff_hot (row ``loop_vb_mismatch``), loop-mode power
 2.39 mW at tt (row ``loop_power``), and the loop-mode RF rows at every corner.
 
+
+Review of the differential variant
+----------------------------------
+
+The plan of the differential variant was reviewed with hand cases and
+4-port runs in which ideal added capacitors stood in for the retuned
+circuit. R34 to R37 are its findings. Figures are from ``signoff run
+signoff/rovfbb_diff.toml`` of this revision, on the schematic leaves at tt,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R34
+     - A centre-tapped Ls of 4.26 nH resonates each half at 8.4 GHz, and above
+       that the capacitive degeneration gives M1's gate a negative
+       resistance, so Kdd falls below 1 from 9.1 GHz
+     - serious
+     - Ls stays two coils of the single-ended model joined at VSS, each
+       self-resonant at 16 GHz or more
+     - rows ``kdd_tt``, ``mu_tt`` and ``kcc_tt`` from 0.1 to 10 GHz at every
+       code (least Kdd 15.6, mu 1.0001 at 0.1 GHz, Kcc 10.0), and
+       ``source_coil_srf`` (16.7 GHz). The ``sparam`` bench prints Re(Z) into
+       each M1 gate at 10 GHz (15.6 ohm) and the ``coils`` bench each coil's
+       self-resonance (spirals 4.94 GHz end to end). The other corners are
+       open in ``signoff/pending``
+   * - R35
+     - Coupling added to halves of L_ab / 2 raises L_ab with k, so a sweep
+       fails the gain row for a reason the spiral does not have
+     - minor
+     - each half is L_ab / (2 (1 + k)) with mutual k
+     - ``make coupling``: Sdd21 11.845 dB at k of 0, 0.3, 0.5 and 0.7 (spread
+       under 1e-10 dB), Kcc 12.5, 28.1, 56.6 and 173. ``tests/cases/test_diff.py``
+       checks the spiral's differential and common-mode inductance at k of 0
+       and 0.5
+   * - R36
+     - With the single-ended S21_typ the tt differential die would pick code
+       6
+     - minor
+     - the variant's own S21_typ and typical code, written by ``make
+       trim-target`` into ``rovfbb/trim_diff.py``
+     - rows ``s21_dev_tt`` (0.000 dB) and ``typical_code`` (code 2 at tt)
+   * - R37
+     - A bench balun of voltage sources alone drives each side from 0 ohm and
+       reads two 6 dB pads at 2.93 dB NF
+     - minor
+     - an ideal transformer of controlled-source pairs that carries voltage
+       and current, so each side sees 50 ohm
+     - ``tests/cases/test_mixed.py``: two 6.02 dB pads read 6.02 dB NF at
+       290 K and 6.58 dB at 70 C through the bench balun, with its tap
+       grounded or floating
+
+The transient kick of the plan (VDD at ff_cold, the balun's tap floating)
+is ``make kick``. Both outputs decay, with a ratio of the last to the first
+20 ns of 5.3e-12 in the differential mode and 6.3e-8 in the common mode.

@@ -440,3 +440,33 @@ A single Ms written as one device of 10 um with four fingers read 7.7 to 8.6
 times under M1's extracted current over the corners, against exactly 8.00
 for four separate 2.5 um devices with the kit's default diffusion. The
 schematic therefore holds Ms as four devices, as the drawing will extract.
+
+Half spirals with the single-ended capacitors
+---------------------------------------------
+
+The first run of the differential variant kept C4 and Cout of the
+single-ended circuit. Each side then sees only 3.6 nH of each spiral, and
+``sparam`` at tt read Sdd21 of 2.99 dB at code 2, with Sdd22 at -1.0 dB. The
+output tank and the interstage were both far off tune.
+
+A search over added capacitance at D1, C4, S2, D2 and Cout (ideal capacitors
+in a copy of the top level, Sdd21 maximised with Sdd11 at -12 dB or less)
+added 1.27 pF at S2, 0.30 pF at D2 and 0.2 pF to Cout, and none at D1 or to
+C4. These became CsP and CsN (25 um MIM), CdP and CdN (12 um) in
+``rovfbb_cg2`` and a 17 um Cout, and ``sparam`` now reads 11.84 dB.
+
+Spirals at 7.3 nH
+-----------------
+
+The plan allows spirals of up to 7.3 nH. With 20 fF per nH across the ends,
+7.3 nH resonates at 4.874 GHz, 1.9975 f0, and the ``coils`` bench failed the
+2 f0 row. The spirals are 7.2 nH (4.94 GHz).
+
+A symmetric kick
+----------------
+
+The first ``make kick`` put only the 50 mV spike on VDD. The two sides are
+exactly equal, so the differential output stayed at 1e-14 V, round-off that
+the ratio of windows read as growing ringing (1.66). A 1 mA pulse into the P
+gate now starts the differential mode at the same time, and the ringing check
+fails on any window whose peak stays under 1 uV.
