@@ -8,7 +8,7 @@ import skrf
 
 from .noise import nf_db
 from .pick import worst as worst_corner
-from .rf import _band, _db, _freq, _interp, _k, _mu, _num, dec_sweep, port_names, read_ports
+from .rf import _band, _db, _freq, _interp, _k, _mu, _num, dec_sweep, lin_sweep, port_names, read_ports
 from .spice import _check_token, wrdata_lines
 
 __all__ = ["SP4_NAMES", "sparam_control4", "band_control4", "read_network4",
@@ -43,15 +43,7 @@ def sparam_control4(outfile: str, fstart: float, fstop: float,
 def band_control4(outfile: str, fstart: float, fstop: float, points: int) -> str:
     """As ``sparam_control4``, on ``points`` evenly spaced frequencies from fstart to
     fstop inclusive (``sp lin``)."""
-    if isinstance(points, bool) or int(points) != points or points < 2:
-        raise ValueError(f"points must be an integer of at least 2, not {points!r}")
-    fstart = float(fstart)
-    fstop = float(fstop)
-    if not (math.isfinite(fstart) and math.isfinite(fstop)) or fstart <= 0:
-        raise ValueError(f"bad sweep {fstart!r} to {fstop!r}")
-    if fstop <= fstart:
-        raise ValueError(f"fstop {fstop!r} must be above fstart {fstart!r}")
-    return (f"sp lin {int(points)} {_num(fstart)} {_num(fstop)}\n"
+    return (f"sp {lin_sweep(fstart, fstop, points)}\n"
             + wrdata_lines(outfile, SP4_NAMES))
 
 
@@ -71,13 +63,9 @@ class MixedMode:
     scc: np.ndarray
 
 
-def _freq4(net) -> np.ndarray:
-    return _freq(net, 4)
-
-
 def mixed_mode(net4) -> MixedMode:
     """Sdd, Sdc, Scd, Scc of a 4-port in the port order P in, N in, P out, N out."""
-    f = _freq4(net4)
+    f = _freq(net4, 4)
     # The transform assumes 50 ohm on every single-ended port; a renormalised
     # network would give mixed-mode terms against the wrong reference.
     if not np.allclose(net4.z0, Z0):
@@ -131,7 +119,7 @@ def kcc_min(mm: MixedMode, f1: float, f2: float) -> float:
 def imbalance(net4, f_hz: float) -> tuple[float, float]:
     """(amplitude dB, phase degrees) of the P output wave against the negated N output
     wave for a balanced drive at the inputs; (0, 0) for a perfect 180 degree pair."""
-    f = _freq4(net4)
+    f = _freq(net4, 4)
     s = np.asarray(net4.s, dtype=complex)
     b_p = s[:, 2, 0] - s[:, 2, 1]
     b_n = s[:, 3, 0] - s[:, 3, 1]

@@ -8,9 +8,11 @@ import skrf
 from .spice import SpiceError, read_wrdata, wrdata_lines
 
 __all__ = ["sparam_control", "read_network", "s21_db", "s11_max_db",
-           "s12_max_db", "k_min", "mu_min", "dec_sweep"]
+           "s12_max_db", "k_min", "mu_min", "dec_sweep", "lin_sweep"]
 
 Z0 = 50.0
+
+
 def port_names(nports: int) -> list[str]:
     """Names of the S-parameters of an n-port in wrdata order, S_1_1, S_2_1, ..."""
     return [f"S_{i}_{j}" for j in range(1, nports + 1) for i in range(1, nports + 1)]
@@ -27,6 +29,16 @@ def _num(x: float) -> str:
     return format(float(x), ".12g")
 
 
+def _sweep_bounds(fstart: float, fstop: float) -> tuple[float, float]:
+    fstart = float(fstart)
+    fstop = float(fstop)
+    if not (math.isfinite(fstart) and math.isfinite(fstop)) or fstart <= 0:
+        raise ValueError(f"bad sweep {fstart!r} to {fstop!r}")
+    if fstop <= fstart:
+        raise ValueError(f"fstop {fstop!r} must be above fstart {fstart!r}")
+    return fstart, fstop
+
+
 def dec_sweep(fstart: float, fstop: float, points_per_decade: int) -> str:
     """``dec N fstart fstop`` for ngspice, with fstop moved up to the next point of
     the grid fstart * 10**(k/N) when it is not on it."""
@@ -34,12 +46,7 @@ def dec_sweep(fstart: float, fstop: float, points_per_decade: int) -> str:
             or points_per_decade < 1:
         raise ValueError(f"points_per_decade must be a positive integer, not {points_per_decade!r}")
     n = int(points_per_decade)
-    fstart = float(fstart)
-    fstop = float(fstop)
-    if not (math.isfinite(fstart) and math.isfinite(fstop)) or fstart <= 0:
-        raise ValueError(f"bad sweep {fstart!r} to {fstop!r}")
-    if fstop <= fstart:
-        raise ValueError(f"fstop {fstop!r} must be above fstart {fstart!r}")
+    fstart, fstop = _sweep_bounds(fstart, fstop)
     steps = n * math.log10(fstop / fstart)
     k = round(steps)
     if abs(steps - k) < 1e-7:
@@ -47,6 +54,15 @@ def dec_sweep(fstart: float, fstop: float, points_per_decade: int) -> str:
     else:
         top = fstart * 10.0 ** (math.ceil(steps) / n)
     return f"dec {n} {_num(fstart)} {_num(top)}"
+
+
+def lin_sweep(fstart: float, fstop: float, points: int) -> str:
+    """``lin N fstart fstop`` for ngspice: ``points`` evenly spaced frequencies,
+    both ends included."""
+    if isinstance(points, bool) or int(points) != points or points < 2:
+        raise ValueError(f"points must be an integer of at least 2, not {points!r}")
+    fstart, fstop = _sweep_bounds(fstart, fstop)
+    return f"lin {int(points)} {_num(fstart)} {_num(fstop)}"
 
 
 def sparam_control(outfile: str, fstart: float, fstop: float,

@@ -210,6 +210,17 @@ def test_dec_sweep_rejects_bad_sweeps(args):
         rf.dec_sweep(*args)
 
 
+def test_lin_sweep_keeps_both_ends():
+    assert rf.lin_sweep(2.4e9, 2.48e9, 17) == "lin 17 2400000000 2480000000"
+
+
+@pytest.mark.parametrize("args", [(0, 1e9, 5), (2e9, 1e9, 5), (1e9, 1e9, 5),
+                                  (1e9, 2e9, 1), (1e9, 2e9, 2.5), (1e9, float("nan"), 5)])
+def test_lin_sweep_rejects_bad_sweeps(args):
+    with pytest.raises(ValueError):
+        rf.lin_sweep(*args)
+
+
 def test_off_grid_sweep_covers_band_in_ngspice(tmp_path):
     d = simulate(tmp_path, "pad_sparam.sp",
                  rf.sparam_control("s.txt", 2e9, 3e9, 10), "offgrid")
