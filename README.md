@@ -200,9 +200,13 @@ Every cell is drawn by a short Magic Tcl script in `layout/` that places the
 kit's device procedures and joins them with straight wires. Each has a
 configuration of its own with DRC in the kit's KLayout deck and Magic's full
 rules, LVS, capacitance extraction and one row on the cell alone at tt, ss_hot
-and ff_cold, and each ends SIGNOFF PASS in CI. The figures below are from
-`signoff run signoff/CELL.toml` on the extracted cell, and the area is its
-LVS figure `CELL.area_um2`.
+and ff_cold. In CI the four leaves end SIGNOFF PASS. `rovfbb_core` ends
+SIGNOFF OPEN: its row `s21_core` runs the extracted core in the top level,
+which also holds the schematic sensor, so signoff holds that row to the
+schematic, and it stands in `signoff/pending` until the sensor is drawn;
+DRC, LVS, extraction, the LEF check and `core_area` pass. The figures below
+are from `signoff run signoff/CELL.toml` on the extracted cell, and the area
+is its LVS figure `CELL.area_um2`.
 
 | cell | configuration | row on the cell alone | tt | ss_hot | ff_cold | area |
 |---|---|---|---|---|---|---|
