@@ -9,7 +9,7 @@ DIFF_CONFIG := signoff/rovfbb_diff.toml
 TT_SPARAM := build/signoff/rovfbb.sim.sparam/spec/sparam/tt
 DIFF_TT_SPARAM := build/signoff/rovfbb_diff.sim.sparam/spec/sparam/tt
 
-.PHONY: packages netlists layout antenna cuts cut-table pins layout-png sim diff-sim model test signoff trim-target coupling kick results plots touchstone doc-tables two-tone error-budget clean
+.PHONY: packages netlists layout antenna cuts wells cut-table pins layout-png sim diff-sim model test signoff trim-target coupling kick results plots touchstone doc-tables two-tone error-budget clean
 
 netlists: $(NETLISTS)
 
@@ -55,6 +55,11 @@ cuts: layout
 cut-table: layout
 	$(PYTHON_EXE) tools/cut_check.py build/layout/rovfbb_core.gds layout/rovfbb_core_em.toml \
 		--table doc/generated/current_density.rst
+
+# A leaf's well and substrate ties reach no device, so a flat LVS sees them on neither
+# side. Their nets in Magic's hierarchical extraction are held to the core's schematic.
+wells: packages netlists layout
+	python3 tools/well_check.py rovfbb_core build/netlists/rovfbb_core.spice
 
 # The datasheet's pin table is generated from the core's LEF.
 pins: layout
