@@ -296,7 +296,8 @@ antenna``) reports no violation on the core.
 
 VSS is a metal 2 bar along the bottom edge, and it is the only ground: every
 leaf's substrate ring is tied to it, and the deep n-wells of M1 and M2 are on
-VDD. The table is written by ``make pins`` (``tools/pin_table.py``) from the
+VDD, which ``make wells`` (``tools/well_check.py``) checks on Magic's
+hierarchical extraction in CI. The table is written by ``make pins`` (``tools/pin_table.py``) from the
 LEF.
 
 .. image:: rovfbb_core.png

@@ -329,7 +329,7 @@ Review of the drawn macro
 
 The assembled core was read as layout and as its extracted netlist, and its
 figures were run again with the missing resistance added by hand at the
-core's pins. R32 and R33 are its findings.
+core's pins. R32, R33 and R38 are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +374,13 @@ core's pins. R32 and R33 are its findings.
        patch ``tests/faults/d1_single_cut.patch`` leaves one via3 cut in that
        port. DRC and LVS of ``rovfbb_cs`` pass with it, and the check fails on
        exactly that group (``tests/cases/test_layout_faults.py``)
+   * - R38
+     - M2's deep n-well tie missed its port by 0.3 um and floated. LVS
+       matched, as the well carries no device
+     - minor
+     - the stack moved onto the port
+     - ``make wells``: both NW ties on VDD. The planted
+       ``cg_nwell_off_port.patch`` fails it
 
 Review of the modes
 -------------------

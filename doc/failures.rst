@@ -470,3 +470,23 @@ exactly equal, so the differential output stayed at 1e-14 V, round-off that
 the ratio of windows read as growing ringing (1.66). A 1 mA pulse into the P
 gate now starts the differential mode at the same time, and the ringing check
 fails on any window whose peak stays under 1 uV.
+
+M2's deep n-well left floating
+------------------------------
+
+In ``layout/rovfbb_core.tcl`` the stack that ties the common-gate cell's deep
+n-well to VDD stood at x = 2.4 um in the cell's frame, while the cell's NW
+contact and port span x = 3.0 to 5.0 um. Its metal 1 missed the port by
+0.3 um, and the well was a net of its own in the core's extraction
+(``signoff extract signoff/rovfbb_core.toml rovfbb_core``), tied to nothing
+but the extractor's floating-net resistor. It coupled 16.1 fF to VB and
+25.3 fF to VSS. NW carries no device in either netlist, so LVS matched, and
+no bench sees a well without its diode.
+
+The stack now stands at x = 4.6 um, on the port and 0.5 um from the B riser
+on metal 3. The same extraction has no floating net, and VB to VDD reads
+42.5 fF (26.0 fF before). ``make wells`` (``tools/well_check.py``) now compares every
+leaf port that reaches no device with the core's schematic on Magic's
+hierarchical extraction. It failed on the old core with the common-gate
+cell's NW on ``rovfbb_cg_0/NW``, and ``tests/faults/cg_nwell_off_port.patch``
+keeps that case.

@@ -211,7 +211,7 @@ lassign [cg 3.6 -2.1] x y
 stack $x $y m1 m3
 vwire m3 $x $vb_y $y 0.4
 stack $x $vb_y m3 m4
-lassign [cg 2.4 -3.83] x y
+lassign [cg 4.6 -3.83] x y
 stack $x $y m1 m3
 vwire m3 $x $vdd_y $y 0.4
 stack $x $vdd_y m3 m4

@@ -1,10 +1,13 @@
 import os
 import shutil
 import subprocess
+import sys
 
 from conftest import ROOT
 
 FAULT = ROOT / "tests/faults/d1_single_cut.patch"
+NWELL_FAULT = ROOT / "tests/faults/cg_nwell_off_port.patch"
+SCHEMATIC = ROOT / "build/netlists/rovfbb_core.spice"
 
 
 def build_core(folder):
@@ -36,3 +39,15 @@ def test_single_cut_in_the_drain_port_is_caught(tmp_path):
     failed = [line for line in result.stdout.splitlines() if line.rstrip().endswith("FAIL")]
     assert len(failed) == 1 and failed[0].startswith("D1") and "via3" in failed[0], result.stdout
 
+
+
+def test_deep_nwell_off_its_port_is_caught(tmp_path):
+    folder = build_core(tmp_path)
+    subprocess.run(["git", "apply", str(NWELL_FAULT)], cwd=folder, check=True, capture_output=True)
+    subprocess.run(["make", "-s", "layout"], cwd=folder, check=True, capture_output=True, timeout=300)
+    assert SCHEMATIC.is_file(), "make netlists writes the core's schematic"
+    result = subprocess.run([sys.executable, str(ROOT / "tools/well_check.py"), "rovfbb_core", str(SCHEMATIC),
+                             str(folder / "build/layout")], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = [line.split() for line in result.stdout.splitlines() if "reaches no port" in line]
+    assert [words[:3] for words in failed] == [["rovfbb_cg", "NW", "ROVFBB_CG_0/NW"]], result.stdout
