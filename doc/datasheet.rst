@@ -131,9 +131,12 @@ Modes
      - any
      - high
      - pulled to VSS
-     - 0.074 uA at ff_hot from every rail and pin, wake-up 4.45 us or less
+     - 0.074 uA at ff_hot with LOOP low, from every rail and pin, wake-up
+       4.45 us or less
 
-In standby the chip turns IREF and ISENSE off. The wake-up time is set by the
+In standby the chip turns IREF and ISENSE off. With LOOP high in standby, the
+sensor's enable NOR holds the whole 1.8 V rail across its off pfet MNP2, and
+that leakage adds to the standby figure, which is run with LOOP low only. The wake-up time is set by the
 input DC block through Rchk1, as in "Input DC block" below, so the 11 pF bound
 on that block holds for it too. In loop mode the sensor's current (about
 18 uA with its divider) and ISENSE come from the 1.8 V rail, and the ladder's
@@ -171,6 +174,14 @@ Operating conditions
      -
      - 50 ohm
      -
+   * - VDD, VDD18 and VSS
+     -
+     - ideal at the pins
+     -
+
+VDD, VDD18 and VSS are ideal at the IP's pins, on the ground that the RF
+ports share. Every figure, Rollett K among them, is taken so, and the IP
+carries no supply decoupling of its own.
 
 The application circuit is ``benches/rovfbb_tb.sp``: a 10 pF DC block and an
 off-chip gate coil Lg of 13.2 nH with Q 30 at the input, and 100 fF pads at

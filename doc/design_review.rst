@@ -453,7 +453,7 @@ another run is named.
        under 1 at its bottom stop, so there is no crossover (open in
        ``signoff/pending``)
 
-Checked and met: standby current 0.074 uA at ff_hot (row
+Checked and met: standby current 0.074 uA at ff_hot with LOOP low (row
 ``standby_current``), wake-up 3.17 to 4.45 us at every corner in both modes
 (row ``wake_up``), VB at most 0.395 V over 30 mismatch samples with the loop
 railed high at ff_cold and ff_hot (row ``loop_vb_mismatch``), loop-mode power

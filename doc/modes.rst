@@ -56,7 +56,7 @@ Standby
 PD high pulls the mirror's gate node, VB and X to VSS, switches off the
 ladder's string and the sensor's amplifier, and the chip turns IREF and ISENSE
 off. The bench ``standby`` reads the current from both rails and every logic
-pin, worst of codes 0 and 7. The bench ``wakeup`` starts from that state and
+pin with LOOP low, worst of codes 0 and 7. The bench ``wakeup`` starts from that state and
 lets PD fall with the references switching on, and times M1's current to
 within 2 % of its final value. The input DC block through Rchk1 sets the time,
 as in the ``settle`` bench, so the datasheet's bound of 11 pF on that block
@@ -353,7 +353,9 @@ figures are the worst of the four runs at each corner.
      - -8.75
      - -7.69
 
-Standby draws 0.074 uA at ff_hot (code 7, 0.021 uA at code 0), against 1 uA.
+Standby draws 0.074 uA at ff_hot with LOOP low (code 7, 0.021 uA at code 0),
+against 1 uA. With LOOP high, the sensor's enable NOR holds the whole 1.8 V
+rail across its off pfet MNP2, and its off current adds to that figure.
 With ISENSE raised threefold, VB reaches 0.395 V at most over 30 mismatch
 samples at ff_cold and ff_hot, against 0.4 V. The model takes loop mode as one
 more case and reads NF and S21 within 0.11 dB of the transistors.

@@ -135,7 +135,7 @@ extracted core with the sensor's schematic (`doc/modes.rst` has every corner).
 | least S21 over the corners (dB) | 12.14 (`sparam`) | 11.58 (`loop`) | - |
 | NF, tt and worst (dB) | 2.35 and 3.02 (`noise`) | 2.37 and 2.99 (`loop`) | - |
 | worst S11, K, S12 | -11.5 dB, 2.24, -35.2 dB (`sparam`) | -11.6 dB, 2.62, -36.8 dB (`loop`) | - |
-| power at tt (mW) | 2.07 (`power`) | 2.39 (`loop`) | 0.074 uA at ff_hot (`standby`) |
+| power at tt (mW) | 2.07 (`power`) | 2.39 (`loop`) | 0.074 uA at ff_hot, LOOP low (`standby`) |
 | VB at tt (V) | 0.037 (code 2) | 0.164, 0.009 to 0.280 over the corners (`loop`) | 0 |
 | phase margin of the loop | - | 90 to 99 degrees at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
 | wake-up from PD falling (us) | 3.21 to 4.40 (`wakeup`) | 3.17 to 4.45 (`wakeup`) | - |
