@@ -14,6 +14,10 @@ CELL = "rovfbb_sense"
 GATE_DEVICE = "XMA1"
 GATE_NET = "X"
 OPEN_NET = "X_OPEN"
+VOLTAGE_SOURCE = "Vinject"
+CURRENT_SOURCE = "Iinject"
+VOLTAGE_FILE = "loop_voltage.txt"
+CURRENT_FILE = "loop_current.txt"
 
 SWEEP = "dec 40 10 1g"
 
@@ -70,6 +74,94 @@ def margin(frequency, gain):
     crossover = 10 ** (x[0] + share * (x[1] - x[0]))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180.0 + phase_at, crossover, 20 * np.log10(magnitude[0])
+
+
+# INJECTION
+def break_lines(return_net, gate_net, ground):
+    """A series voltage source from return_net to gate_net and a shunt current source
+    into return_net, both off until the control lines turn one on."""
+    return [f"{VOLTAGE_SOURCE} {gate_net} {return_net} dc 0 ac 0",
+            f"{CURRENT_SOURCE} {ground} {return_net} dc 0 ac 0"]
+
+
+def control_lines(return_node, gate_node, instance="", sweep=SWEEP):
+    """Two ac runs: voltage injection writes Tv, then current injection writes Ti."""
+    voltage, current = VOLTAGE_SOURCE.lower(), CURRENT_SOURCE.lower()
+    if instance:
+        voltage, current = f"v.{instance}.{voltage}", f"i.{instance}.{current}"
+    return [
+        f"alter @{voltage}[acmag] = 1",
+        f"ac {sweep}",
+        f"let tv = -v({return_node}) / v({gate_node})",
+        spice.wrdata_lines(VOLTAGE_FILE, ["tv"]).rstrip(),
+        f"alter @{voltage}[acmag] = 0",
+        f"alter @{current}[acmag] = 1",
+        f"ac {sweep}",
+        # the return side carries the gate's current less the 1 A injected
+        f"let gate_current = -i({voltage})",
+        "let ti = (1 - gate_current) / gate_current",
+        spice.wrdata_lines(CURRENT_FILE, ["ti"]).rstrip(),
+    ]
+
+
+def combine(tv, ti):
+    """Loop gain from voltage and current injection at one break (Middlebrook)."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def read_gain(folder):
+    """(frequency, loop gain) from the two files of control_lines."""
+    folder = pathlib.Path(folder)
+    voltage = spice.read_wrdata(folder / VOLTAGE_FILE, ["tv"])
+    current = spice.read_wrdata(folder / CURRENT_FILE, ["ti"])
+    if not (np.iscomplexobj(voltage["tv"]) and np.iscomplexobj(current["ti"])):
+        raise spice.SpiceError(f"{folder}: the injection ratios are not complex")
+    if voltage["scale"].shape != current["scale"].shape or \
+            not np.allclose(voltage["scale"], current["scale"], rtol=1e-9, atol=0):
+        raise spice.SpiceError(f"{folder}: the two injection runs swept different frequencies")
+    return voltage["scale"], combine(voltage["tv"], current["ti"])
+
+
+# AC SOURCE GUARD
+def ac_sources(text):
+    """(name, magnitude) of every independent source given an ac value. The magnitude
+    is None where it is not a plain number."""
+    found = []
+    control = False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.replace("=", " ").split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first in (".control", ".endc"):
+            control = first == ".control"
+            continue
+        if control or first[0] not in "vi":
+            continue
+        lowered = [word.lower() for word in words]
+        if "ac" not in lowered[3:]:
+            continue
+        index = lowered.index("ac", 3)
+        value = words[index + 1] if index + 1 < len(words) else "1"
+        try:
+            magnitude = spice.spice_number(value)
+        except ValueError:
+            # a bare ac is 1 V or 1 A to ngspice
+            magnitude = 1.0 if lowered[index + 1] in ("dc", "portnum", "z0", "distof1",
+                                                      "distof2") else None
+        found.append((words[0], magnitude))
+    return found
+
+
+def check_quiet(texts, allowed=(VOLTAGE_SOURCE, CURRENT_SOURCE)):
+    """Refuse netlists in which any source but the injection has an ac value other than 0."""
+    allowed = {name.lower() for name in allowed}
+    for text in texts:
+        for name, magnitude in ac_sources(text):
+            if name.lower() not in allowed and magnitude != 0:
+                value = "set by a parameter" if magnitude is None else f"of {magnitude:g}"
+                raise NetlistError(f"{name} has an AC magnitude {value}, but only the "
+                                   "injection may be on in a loop-gain run")
 
 
 SENSOR_LINE = "xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE rovfbb_sense"

@@ -1,7 +1,10 @@
+import shutil
+
 import numpy as np
 import pytest
 
-from rovfbb import loop
+from conftest import CASES, deck, garble
+from rovfbb import bench, loop, spice
 from rovfbb.loop import NetlistError
 
 SENSE = """* cells
@@ -92,3 +95,97 @@ def test_top_level_without_the_sensor_fails():
         loop.open_top_level("xcore A B rovfbb_core\n")
     with pytest.raises(NetlistError):
         loop.open_top_level((loop.SENSOR_LINE + "\n") * 2)
+
+
+# KNOWN LOOP
+def known_values():
+    line = next(line for line in (CASES / "loop_known.sp").read_text().splitlines()
+                if line.startswith(".param"))
+    return {key: spice.spice_number(value) for key, value in
+            (word.split("=") for word in line.split()[1:])}
+
+
+def known_gain(frequency):
+    values = known_values()
+    s = 2j * np.pi * frequency
+    amplifier = values["gm"] * values["ro"] / (1 + s * values["ro"] * values["co"])
+    gate = values["rg"] / (1 + s * values["rg"] * values["cg"])
+    return amplifier * gate / (gate + values["rr"])
+
+
+def known_deck():
+    return deck("loop_known.sp", "\n".join(loop.control_lines("x", "g")),
+                "\n".join(loop.break_lines("x", "g", "0")))
+
+
+def measure(text, folder):
+    loop.check_quiet([text])
+    spice.run(text, folder, "known", timeout=60)
+    return loop.read_gain(folder)
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("known")
+    return folder, measure(known_deck(), folder)
+
+
+def test_known_loop_reads_its_margin(known):
+    _, (frequency, gain) = known
+    pm, crossover, dc_db = loop.margin(frequency, gain)
+    assert pm == pytest.approx(65.65, abs=0.3)
+    assert crossover == pytest.approx(0.7242e6, rel=0.01)
+    assert dc_db == pytest.approx(53.98, abs=0.05)
+
+
+def test_known_loop_follows_its_formula(known):
+    _, (frequency, gain) = known
+    assert np.allclose(gain, known_gain(frequency), rtol=1e-3, atol=0)
+
+
+def test_injections_combine_into_the_loaded_gain():
+    # A = 10 behind a return impedance four times the load's: Tv = 14, Ti = 2.75, T = 2
+    assert loop.combine(14.0, 2.75) == pytest.approx(2.0)
+
+
+# KNOWN LOOP, WHAT MUST FAIL
+def test_known_loop_with_its_port_on_is_refused(tmp_path):
+    text = known_deck().replace("Vport p 0 dc 0 ac 0", "Vport p 0 dc 0 ac 1")
+    with pytest.raises(NetlistError, match="Vport has an AC magnitude of 1"):
+        measure(text, tmp_path)
+
+
+def test_other_ac_sources_are_refused():
+    with pytest.raises(NetlistError, match="Vp1 has an AC magnitude of 1"):
+        loop.check_quiet([bench.PORTS])
+    with pytest.raises(NetlistError, match="Vq has an AC magnitude of 1"):
+        loop.check_quiet(["Vq a 0 dc 0 ac"])
+    with pytest.raises(NetlistError, match="Iq has an AC magnitude set by a parameter"):
+        loop.check_quiet(["* bias", "Iq a 0\n+ ac {level}"])
+    loop.check_quiet(["Vp1 port1 0 dc 0 ac 0 portnum 1 z0 50", "Vinject g x dc 0 ac 1",
+                      "Iinject 0 x ac 1", ".control\nalter @vp1[acmag] = 1\n.endc",
+                      "Vdd vdd 0 1.8"])
+
+
+def test_missing_injection_run_fails(known, tmp_path):
+    folder, _ = known
+    shutil.copy(folder / loop.VOLTAGE_FILE, tmp_path)
+    with pytest.raises(spice.SpiceError, match="missing"):
+        loop.read_gain(tmp_path)
+
+
+def test_garbled_injection_run_fails(known, tmp_path):
+    folder, _ = known
+    shutil.copy(folder / loop.VOLTAGE_FILE, tmp_path)
+    garble(folder / loop.CURRENT_FILE, tmp_path / loop.CURRENT_FILE)
+    with pytest.raises(spice.SpiceError, match="non-numeric"):
+        loop.read_gain(tmp_path)
+
+
+def test_injection_runs_on_different_sweeps_fail(known, tmp_path):
+    folder, _ = known
+    shutil.copy(folder / loop.VOLTAGE_FILE, tmp_path)
+    lines = (folder / loop.CURRENT_FILE).read_text().splitlines(keepends=True)
+    (tmp_path / loop.CURRENT_FILE).write_text("".join(lines[:1] + lines[2:]))
+    with pytest.raises(spice.SpiceError, match="different frequencies"):
+        loop.read_gain(tmp_path)
