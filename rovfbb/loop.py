@@ -8,8 +8,9 @@ from . import bench, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# The loop is broken at the gate of the amplifier's X input, so the gain is read
-# into an open gate from Ms's few kOhm (design review R30).
+# The loop is broken between X and the gate of the amplifier's X input (MA1) and
+# read by voltage and current injection at that break, which leaves the gate's
+# load on X (design review R30).
 CELL = "rovfbb_sense"
 GATE_DEVICE = "XMA1"
 GATE_NET = "X"
@@ -20,6 +21,9 @@ VOLTAGE_FILE = "loop_voltage.txt"
 CURRENT_FILE = "loop_current.txt"
 
 SWEEP = "dec 40 10 1g"
+
+# RF ports as terminations only
+PORTS = bench.PORTS.replace(" ac 1 ", " ac 0 ")
 
 
 class NetlistError(ValueError):
@@ -168,15 +172,13 @@ SENSOR_LINE = "xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE rovfbb_sense"
 
 
 def open_top_level(text):
-    """The top level with the sensor's amplifier gate on X_OPEN, held at X's DC
-    by a very large inductor and driven above 10 Hz through a very large capacitor."""
+    """The top level with the sensor's amplifier gate on X_OPEN, joined to X by the
+    injection sources."""
     if text.count(SENSOR_LINE) != 1:
         raise NetlistError(f"the top level has no single line '{SENSOR_LINE}'")
     return text.replace(SENSOR_LINE, "\n".join([
         f"{SENSOR_LINE[:-len(' rovfbb_sense')]} {OPEN_NET} rovfbb_sense",
-        f"Lbreak X {OPEN_NET} 1e9",
-        f"Cinject {OPEN_NET} INJECT 1",
-        "Vinject INJECT VSS dc 0 ac 1"]))
+        *break_lines(GATE_NET, OPEN_NET, "VSS")]))
 
 
 def gain(corner):
@@ -185,17 +187,17 @@ def gain(corner):
     opened.write_text(open_gate(pathlib.Path(corner.netlist).read_text()))
     top = folder / "rovfbb_lna_open.sp"
     top.write_text(open_top_level((ROOT / "lna/rovfbb_lna.sp").read_text()))
-    design = [f".include {ROOT / path}" for path in bench.DESIGN if path != "lna/rovfbb_lna.sp"]
-    design.insert(1, f".include {top}")
-    control = ["set num_threads=1", "op", "let vb_v = v(xdut.vb)", "print vb_v", f"ac {SWEEP}",
-               f"let loop_gain = -v(xdut.x) / v(xdut.{OPEN_NET.lower()})",
-               spice.wrdata_lines("loop_gain.txt", ["loop_gain"]).rstrip()]
-    body = bench.PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    included = [ROOT / path for path in bench.DESIGN if path != "lna/rovfbb_lna.sp"]
+    included.insert(1, top)
+
+    control = ["set num_threads=1", "op", "let vb_v = v(xdut.vb)", "print vb_v",
+               *control_lines(f"xdut.{GATE_NET.lower()}", f"xdut.{OPEN_NET.lower()}", "xdut")]
+    body = PORTS + "\n.control\n" + "\n".join(control) + "\n.endc"
+    check_quiet([body, opened.read_text()] + [path.read_text() for path in included])
     deck = corner.deck("rovfbb loop gain", corner.temp, corner.vdd, corner.vdd18, 0, body, "loop",
-                       design, netlist=opened)
+                       [f".include {path}" for path in included], netlist=opened)
     log = spice.run(deck, folder, "loop_gain")
-    data = spice.read_wrdata(folder / "loop_gain.txt", ["loop_gain"])
-    pm, crossover, dc_db = margin(data["scale"], data["loop_gain"])
+    pm, crossover, dc_db = margin(*read_gain(folder))
     return {"pm_deg": pm, "f_cross_mhz": crossover / 1e6, "loop_gain_db": dc_db,
             "vb_v": bench.printed(log, "vb_v")}
 

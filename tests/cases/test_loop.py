@@ -85,9 +85,15 @@ def test_top_level_feeds_the_open_gate():
     text = "xcore A B rovfbb_core\n" + loop.SENSOR_LINE + "\nCw A VSS 1f\n"
     opened = loop.open_top_level(text)
     assert "xsense IREF D1 X VB VDD18 VSS LOOP PD ISENSE X_OPEN rovfbb_sense" in opened
-    assert "Lbreak X X_OPEN 1e9" in opened
-    assert "Cinject X_OPEN INJECT 1" in opened
+    assert "Vinject X_OPEN X dc 0 ac 0" in opened
+    assert "Iinject VSS X dc 0 ac 0" in opened
     assert loop.SENSOR_LINE + "\n" not in opened
+
+
+def test_ports_stay_as_quiet_terminations():
+    assert "portnum 1 z0 50" in loop.PORTS and "portnum 2 z0 50" in loop.PORTS
+    assert loop.PORTS.count(" ac 0 ") == 2
+    loop.check_quiet([loop.PORTS])
 
 
 def test_top_level_without_the_sensor_fails():
