@@ -439,12 +439,16 @@ another run is named.
      - A voltage injection at the amplifier's output reads the loop gain 3
        to 8 times high
      - serious
-     - the loop broken between X and the amplifier's input gate
-     - bench ``loopgain`` on the whole amplifier, row
-       ``loop_phase_margin``: 90 to 99 degrees, crossover 3.4 to 10.1 MHz,
-       at seven corners. At ff_cold and ff_rc_high the loop gain stays
+     - the loop broken between X and the amplifier's input gate and read
+       by voltage and current injection, with the gate still on X and the
+       RF ports at ac 0
+     - bench ``loopgain`` on the extracted core with the sensor's
+       schematic (``signoff sim`` at each corner), row
+       ``loop_phase_margin``: 73.4 to 92.9 degrees, crossover 3.3 to 9.8
+       MHz, at seven corners. At ff_cold and ff_rc_high the loop gain stays
        under 1 at its bottom stop, so there is no crossover (open in
-       ``signoff/pending``)
+       ``signoff/pending``). A known loop in ``tests/cases/test_loop.py`` is
+       read within 0.3 degrees
 
 Checked and met: standby current 0.074 uA at ff_hot (row
 ``standby_current``), wake-up 3.17 to 4.45 us at every corner in both modes

@@ -470,3 +470,52 @@ exactly equal, so the differential output stayed at 1e-14 V, round-off that
 the ratio of windows read as growing ringing (1.66). A 1 mA pulse into the P
 gate now starts the differential mode at the same time, and the ringing check
 fails on any window whose peak stays under 1 uV.
+
+Loop gain read with the ports on and the gate open
+--------------------------------------------------
+
+The first ``loopgain`` bench read the body-bias loop's phase margin 10 to 20
+degrees high, 90 to 99 degrees over the seven corners with a crossover. Two
+faults added up:
+
+- The deck was built on the S-parameter ports, whose sources carry ac 1. A
+  plain ac analysis drives every AC source at once, and port 1 reaches X
+  through the input DC block, Rchk1 and the mirror node on Ms's gate.
+- The gate of MA1 was moved to an open net and driven through 1 F, so X
+  returned into no load. Read from the two injection runs, MA1's gate is about
+  0.23 pF and X sits at 5.7 kOhm (tt) to 7.5 kOhm (ss_rc_low), a pole near 90
+  to 120 MHz that the bench did not see.
+
+The fix keeps the ports as 50 ohm terminations at ac 0 and refuses a deck in
+which any other source has an AC magnitude. The bench now joins X to MA1's
+gate through a series voltage source, with a shunt current source into X, and
+combines the two ac runs by Middlebrook's double injection, so the gate stays
+on X. The middle row, like the open-gate checks below, is from scratch decks
+of the bench, not kept. The others are from ``signoff sim signoff/rovfbb.toml loopgain`` at each corner, on the
+extracted core with the sensor's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase margin (degrees)
+     - tt
+     - ss_rc_low
+     - ff_hot
+   * - open gate, ports at ac 1 (first bench)
+     - 93.3
+     - 92.0
+     - 98.6
+   * - open gate, ports at ac 0
+     - 85.5
+     - 79.6
+     - 93.8
+   * - double injection, ports at ac 0 (kept)
+     - 82.9
+     - 73.4
+     - 92.9
+
+An open gate with 0.229 pF added on X reads 82.9 degrees at tt, and with
+0.238 pF 73.5 at ss_rc_low, in line with the double injection. The known loop
+``tests/cases/loop_known.sp`` has an analytic margin of 65.7 degrees, which
+the bench's method reads. The first bench's method reads it as 90.1 degrees,
+and double injection with the loop's port left at ac 1 reads 72.8.

@@ -80,7 +80,7 @@ extracted core, its resistance estimates and the sensor's schematic, through
      - S21, S11, K, mu and S12, NF and power in loop mode, S21 again with ISENSE 12 % low and 17 % high, VB and the amplifier's output settled and railed both ways by ISENSE, and the margins to those stops
    * - ``loopgain``
      - ``python3 -m rovfbb.loop gain``
-     - loop gain broken at the gate of MA1, phase margin and crossover
+     - loop gain at the break between X and the gate of MA1, phase margin and crossover
    * - ``startup``
      - ``python3 -m rovfbb.bench startup``
      - both rail orders (one rail 1 us after the other), VB from 0 V and from its top stop, judged at 5 us
@@ -98,16 +98,24 @@ extracted core, its resistance estimates and the sensor's schematic, through
      - the model's blocks at the loop's settled VB and lowered gate, against the transistors
 
 The loop-gain bench copies the extracted netlist with the gate of MA1 moved to
-a new port (``rovfbb.loop.open_gate``), holds the loop closed at DC through a
-1 GH inductor and injects through 1 F, so its operating point is the closed
-loop's and the gain is read into an open gate (design review R30).
+a new port (``rovfbb.loop.open_gate``) and joins that port to X through a
+series voltage source, with a shunt current source into X. Both are 0 V and
+0 A at DC, so the operating point is the closed loop's. Two ac runs drive the
+voltage source and then the current source, and the two ratios are combined
+by Middlebrook's double injection. The gain is thus read with MA1's gate still
+loading X (design review R30). The RF ports stay in the deck as 50 ohm
+terminations at ac 0, and the bench refuses a deck in which any other source
+has an AC magnitude. ``tests/cases/loop_known.sp`` is a loop with a known
+answer that the measurement must read within 0.3 degrees.
 
 Results
 -------
 
 All figures are from one ``signoff run signoff/rovfbb.toml`` of this
-revision, on the extracted core with the sensor's schematic. The start-up
-figures are the worst of the four runs at each corner.
+revision, on the extracted core with the sensor's schematic. The phase margin
+and crossover are from bench ``loopgain`` run alone at each corner (``signoff
+sim signoff/rovfbb.toml loopgain --corner C``) on the same netlists. The
+start-up figures are the worst of the four runs at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -263,24 +271,24 @@ figures are the worst of the four runs at each corner.
      - 2.58
      - 2.40
    * - phase margin (degrees)
-     - 93.3
-     - 90.3
-     - 93.7
-     - 98.6
+     - 82.9
+     - 75.6
+     - 80.3
+     - 92.9
      - none
-     - 93.2
-     - 93.5
-     - 92.0
+     - 84.2
+     - 80.9
+     - 73.4
      - none
    * - crossover (MHz)
-     - 5.67
-     - 6.51
-     - 6.73
-     - 3.36
+     - 5.60
+     - 6.42
+     - 6.57
+     - 3.31
      - none
-     - 4.60
-     - 7.17
-     - 10.1
+     - 4.55
+     - 7.05
+     - 9.79
      - none
    * - start-up, VB peak (V)
      - 0.371

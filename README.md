@@ -124,8 +124,10 @@ extracted core at tt, ss_hot and ff_cold (`doc/model.rst`).
 
 ## Modes
 
-Each figure is from the same `signoff run signoff/rovfbb.toml`, on the
-extracted core with the sensor's schematic (`doc/modes.rst` has every corner).
+Each figure is from the same `signoff run signoff/rovfbb.toml`, except the
+loop's phase margin, which is from bench `loopgain` run alone at each corner
+with `signoff sim`. All are on the extracted core with the sensor's schematic
+(`doc/modes.rst` has every corner).
 
 | figure | code mode | loop mode | standby |
 |---|---|---|---|
@@ -137,7 +139,7 @@ extracted core with the sensor's schematic (`doc/modes.rst` has every corner).
 | worst S11, K, S12 | -11.5 dB, 2.24, -35.2 dB (`sparam`) | -11.6 dB, 2.62, -36.8 dB (`loop`) | - |
 | power at tt (mW) | 2.07 (`power`) | 2.39 (`loop`) | 0.074 uA at ff_hot (`standby`) |
 | VB at tt (V) | 0.037 (code 2) | 0.164, 0.009 to 0.280 over the corners (`loop`) | 0 |
-| phase margin of the loop | - | 90 to 99 degrees at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
+| phase margin of the loop | - | 82.9 degrees at tt, 73.4 to 92.9 at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
 | wake-up from PD falling (us) | 3.21 to 4.40 (`wakeup`) | 3.17 to 4.45 (`wakeup`) | - |
 
 Loop mode meets its RF rows (S21 8 dB or more, NF, S11, K and S12) at every
