@@ -132,7 +132,7 @@ Modes
      - high
      - pulled to VSS
      - 0.074 uA at ff_hot with LOOP low, from every rail and pin, wake-up
-       4.45 us or less
+       4.44 us or less
 
 In standby the chip turns IREF and ISENSE off. With LOOP high in standby, the
 sensor's enable NOR holds the whole 1.8 V rail across its off pfet MNP2, and
@@ -384,10 +384,10 @@ and ``gate_settle_bound``).
      - slowest corner
    * - 10 pF (the application circuit)
      - 3.82 us
-     - 4.39 us (ff_rc_high)
+     - 4.40 us (ff_rc_high)
    * - 11 pF
      - 4.19 us
-     - 4.81 us (ff_rc_high)
+     - 4.82 us (ff_rc_high)
 
 The DC block must be 11 pF or less for the bias to settle within 5 us at
 every corner. The slowest corners are those with high resistors, where the
@@ -417,7 +417,7 @@ stand in ``signoff/pending``.
 
 One review target is not met. The design review asks that untrimmed S21 at
 the typical code move 0.2 dB or less between the passive corners. It moves
--0.32 dB at tt_rc_high and -0.19 dB at tt_rc_low, and the trim absorbs it
-(-0.02 and -0.05 dB trimmed). Three recorded attempts in
+-0.32 dB at tt_rc_high and -0.20 dB at tt_rc_low, and the trim absorbs it
+(-0.02 and -0.06 dB trimmed). Three recorded attempts in
 ``doc/failures.rst`` show it out of reach with this interstage, and it stays
 in ``signoff/pending``.

@@ -109,10 +109,10 @@ which is not built yet.
        the 11.5 % of the high MIM corner moves S21 by -0.08 dB (an
        exploration sweep on the core before its resistance was counted, not
        kept). The whole amplifier does not, as written. Untrimmed S21 at the
-       typical code moves by -0.32 dB at ``tt_rc_high`` and -0.19 dB at
+       typical code moves by -0.32 dB at ``tt_rc_high`` and -0.20 dB at
        ``tt_rc_low`` on the drawn core. The input match carries most of it
        (Cex alone -0.28 dB, Cout -0.13 dB on the schematic). Trimmed, the
-       same dies read -0.02 and -0.05 dB. Out of reach after
+       same dies read -0.02 and -0.06 dB. Out of reach after
        the three attempts recorded in doc/failures.rst, and listed in
        signoff/pending
    * - R10
@@ -451,14 +451,14 @@ another run is named.
        RF ports at ac 0
      - bench ``loopgain`` on the extracted core with the sensor's
        schematic (``signoff sim`` at each corner), row
-       ``loop_phase_margin``: 73.4 to 92.9 degrees, crossover 3.3 to 9.8
+       ``loop_phase_margin``: 73.5 to 92.9 degrees, crossover 3.3 to 9.8
        MHz, at seven corners. At ff_cold and ff_rc_high the loop gain stays
        under 1 at its bottom stop, so there is no crossover (open in
        ``signoff/pending``). A known loop in ``tests/cases/test_loop.py`` is
        read within 0.3 degrees
 
 Checked and met: standby current 0.074 uA at ff_hot with LOOP low (row
-``standby_current``), wake-up 3.17 to 4.45 us at every corner in both modes
+``standby_current``), wake-up 3.17 to 4.44 us at every corner in both modes
 (row ``wake_up``), VB at most 0.395 V over 30 mismatch samples with the loop
 railed high at ff_cold and ff_hot (row ``loop_vb_mismatch``), loop-mode power
 2.39 mW at tt (row ``loop_power``), and the loop-mode RF rows at every corner.

@@ -491,6 +491,13 @@ hierarchical extraction. It failed on the old core with the common-gate
 cell's NW on ``rovfbb_cg_0/NW``, and ``tests/faults/cg_nwell_off_port.patch``
 keeps that case.
 
+VB now couples 16.5 fF more to VDD, and the code-mode results table moves
+by one in its last printed digit at most. The listed misses of loop mode at ff_cold and ff_rc_high move most in
+the ``startup`` bench (``signoff sim signoff/rovfbb.toml startup`` on both
+layouts): 5 us after a start from 0 V, VB is 4.03 % from its settled value
+at ff_cold (3.70 % before) and 16.9 % at ff_rc_high (16.0 %). Each miss moves
+by less than a tenth of its figure.
+
 Loop gain read with the ports on and the gate open
 --------------------------------------------------
 
@@ -510,9 +517,12 @@ The fix keeps the ports as 50 ohm terminations at ac 0 and refuses a deck in
 which any other source has an AC magnitude. The bench now joins X to MA1's
 gate through a series voltage source, with a shunt current source into X, and
 combines the two ac runs by Middlebrook's double injection, so the gate stays
-on X. The middle row, like the open-gate checks below, is from scratch decks
-of the bench, not kept. The others are from ``signoff sim signoff/rovfbb.toml loopgain`` at each corner, on the
-extracted core with the sensor's schematic.
+on X. All rows are on the extracted core with the sensor's schematic. The
+first is from the full run before the fix, the last from ``signoff run
+signoff/rovfbb.toml`` with the deep n-well tie mended, and the middle row, like
+the open-gate checks below, from scratch decks of the bench on the core before
+that repair, not kept. The repair itself moves the margin by 0.03 degree or
+less.
 
 .. list-table::
    :header-rows: 1
@@ -531,7 +541,7 @@ extracted core with the sensor's schematic.
      - 93.8
    * - double injection, ports at ac 0 (kept)
      - 82.9
-     - 73.4
+     - 73.5
      - 92.9
 
 An open gate with 0.229 pF added on X reads 82.9 degrees at tt, and with

@@ -112,10 +112,8 @@ Results
 -------
 
 All figures are from one ``signoff run signoff/rovfbb.toml`` of this
-revision, on the extracted core with the sensor's schematic. The phase margin
-and crossover are from bench ``loopgain`` run alone at each corner (``signoff
-sim signoff/rovfbb.toml loopgain --corner C``) on the same netlists. The
-start-up figures are the worst of the four runs at each corner.
+revision, on the extracted core with the sensor's schematic. The start-up
+figures are the worst of the four runs at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +139,7 @@ start-up figures are the worst of the four runs at each corner.
      - 0.260
      - 0.011
    * - amplifier output (V)
-     - 0.780
+     - 0.779
      - 0.883
      - 1.337
      - 0.357
@@ -167,7 +165,7 @@ start-up figures are the worst of the four runs at each corner.
      - 0.371
      - 0.394
      - 0.370
-     - 0.371
+     - 0.370
      - 0.337
      - 0.394
    * - margin to the nearer stop (mV)
@@ -191,7 +189,7 @@ start-up figures are the worst of the four runs at each corner.
      - 12.53
      - 12.12
    * - S21 less S21_TYP (dB)
-     - -0.04
+     - -0.03
      - -0.12
      - -0.33
      - -1.05
@@ -241,14 +239,14 @@ start-up figures are the worst of the four runs at each corner.
      - -18.0
      - -12.2
    * - least K
-     - 3.03
-     - 2.90
-     - 3.11
+     - 3.04
+     - 2.91
+     - 3.12
      - 2.75
      - 2.62
-     - 3.09
-     - 2.97
-     - 2.96
+     - 3.10
+     - 2.98
+     - 2.98
      - 2.71
    * - worst S12 (dB)
      - -40.8
@@ -277,18 +275,18 @@ start-up figures are the worst of the four runs at each corner.
      - 92.9
      - none
      - 84.2
-     - 80.9
-     - 73.4
+     - 81.0
+     - 73.5
      - none
    * - crossover (MHz)
-     - 5.60
-     - 6.42
-     - 6.57
+     - 5.59
+     - 6.41
+     - 6.56
      - 3.31
      - none
      - 4.55
-     - 7.05
-     - 9.79
+     - 7.04
+     - 9.78
      - none
    * - start-up, VB peak (V)
      - 0.371
@@ -305,21 +303,21 @@ start-up figures are the worst of the four runs at each corner.
      - 1.6
      - 5.1
      - 6.8
-     - 66.1
+     - 66.2
      - 1.7
      - 2.9
      - 2.8
-     - 62.3
+     - 62.4
    * - start-up, VB from settled at 5 us (%)
      - 0.33
      - 0.33
      - 0.28
      - 0.68
-     - 24.9
+     - 25.3
      - 0.72
      - 0.10
      - 0.03
-     - 140.5
+     - 141.9
    * - wake-up, code mode (us)
      - 3.83
      - 4.30
@@ -331,15 +329,15 @@ start-up figures are the worst of the four runs at each corner.
      - 3.21
      - 4.40
    * - wake-up, loop mode (us)
-     - 3.83
-     - 4.28
+     - 3.84
+     - 4.27
      - 4.24
      - 3.34
      - 3.33
      - 4.37
      - 3.27
      - 3.17
-     - 4.45
+     - 4.44
    * - model S21 error (dB)
      - 0.08
      - 0.08

@@ -75,12 +75,12 @@ the ladder's 50 uA and the body current.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim (dB) | >= 8 | 12.62 | 12.61 | 12.14 | 12.21 | 12.88 | 12.60 | 12.57 | 12.30 | 13.07 |
-| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.01 | -0.49 | -0.42 | +0.25 | -0.02 | -0.06 | -0.33 | +0.44 |
-| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.43 | -0.79 | -0.65 | -0.09 | -0.32 | -0.20 | -0.47 | +0.07 |
+| S21 at 2.44 GHz, after trim (dB) | >= 8 | 12.63 | 12.61 | 12.14 | 12.21 | 12.88 | 12.60 | 12.57 | 12.30 | 13.07 |
+| S21 less typical, after trim (dB) | -1 to 1 | -0.00 | -0.01 | -0.49 | -0.41 | +0.25 | -0.02 | -0.06 | -0.33 | +0.45 |
+| S21 less typical, untrimmed (dB) | printed | -0.00 | -0.43 | -0.79 | -0.65 | -0.08 | -0.32 | -0.20 | -0.47 | +0.07 |
 | NF at 2.44 GHz (dB) | <= 4.5 | 2.35 | 2.34 | 3.02 | 2.31 | 1.73 | 2.49 | 2.12 | 2.56 | 2.05 |
 | S11, 2.40 to 2.48 GHz (dB) | <= -7 | -14.5 | -12.0 | -11.5 | -19.7 | -17.8 | -12.1 | -18.6 | -17.8 | -13.3 |
-| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.68 | 2.61 | 2.94 | 2.46 | 2.24 | 2.74 | 2.62 | 2.79 | 2.31 |
+| Rollett K, 0.1 to 10 GHz, all codes | > 1 | 2.69 | 2.62 | 2.95 | 2.46 | 2.24 | 2.75 | 2.62 | 2.80 | 2.31 |
 | S12, 0.1 to 10 GHz, all codes (dB) | <= -20 | -39.5 | -42.5 | -42.5 | -35.7 | -35.2 | -40.3 | -38.9 | -40.8 | -36.3 |
 | VB at code 7 (V) | <= 0.4 | 0.371 | 0.352 | 0.352 | 0.388 | 0.389 | 0.371 | 0.370 | 0.352 | 0.389 |
 | largest step, codes 0 to 6 (dB) | <= 0.5 | 0.20 | 0.29 | 0.21 | 0.10 | 0.14 | 0.21 | 0.20 | 0.20 | 0.16 |
@@ -88,17 +88,17 @@ the ladder's 50 uA and the body current.
 | power at tt against the budget (mW) | <= 2.5 | 2.07 |  |  |  |  |  |  |  |  |
 | NF at tt, stretch (dB) | <= 3.5 | 2.35 |  |  |  |  |  |  |  |  |
 | S21 at 0.50 V, stretch (dB) | >= 8 | 12.24 |  |  |  |  |  |  |  |  |
-| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.003 |  |  |  |  |  |  |  |  |
+| S21 at tt less S21_TYP (dB) | -0.05 to 0.05 | -0.002 |  |  |  |  |  |  |  |  |
 | M1 inversion coefficient, code 0 | >= 2 | 2.76 | 2.63 | 2.63 | 3.32 | 3.62 | 2.76 | 2.75 | 2.63 | 3.63 |
 | VB monotonic in code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | ladder current (uA) | printed | 49.9 | 42.3 | 41.0 | 60.0 | 61.8 | 43.9 | 58.3 | 54.4 | 46.5 |
 | body current at 70 C, picked code (uA) | printed |  |  | 6.8e-05 | 5.3e-04 |  |  |  |  |  |
 | body current at 70 C, code 7 (uA) | printed |  |  | 0.054 | 0.134 |  |  |  |  |  |
 | RF gate bias (V) | printed | 0.746 | 0.798 | 0.790 | 0.685 | 0.701 | 0.746 | 0.746 | 0.790 | 0.701 |
-| gate bias settling, 10 pF DC block (us) | <= 5 | 3.83 | 4.29 | 4.28 | 3.28 | 3.29 | 4.36 | 3.26 | 3.20 | 4.38 |
-| gate bias settling, 11 pF DC block (us) | <= 5 | 4.19 | 4.71 | 4.68 | 3.60 | 3.60 | 4.77 | 3.58 | 3.51 | 4.80 |
+| gate bias settling, 10 pF DC block (us) | <= 5 | 3.82 | 4.30 | 4.29 | 3.28 | 3.28 | 4.35 | 3.27 | 3.20 | 4.40 |
+| gate bias settling, 11 pF DC block (us) | <= 5 | 4.19 | 4.70 | 4.69 | 3.60 | 3.61 | 4.77 | 3.57 | 3.52 | 4.82 |
 | IIP3, least over the codes, model (dBm) | >= -13 | -8.6 | -9.5 | -8.3 | -6.7 | -7.3 | -8.2 | -8.7 | -9.1 | -7.0 |
-| model S21 error, largest over the codes (dB) | <= 0.75 | 0.090 | 0.091 | 0.087 | 0.083 | 0.082 | 0.080 | 0.098 | 0.115 | 0.071 |
+| model S21 error, largest over the codes (dB) | <= 0.75 | 0.089 | 0.091 | 0.087 | 0.082 | 0.082 | 0.079 | 0.098 | 0.114 | 0.070 |
 | largest branch current over its design current | <= 1 | 0.882 | 0.824 | 0.953 | 0.985 | 0.982 | 0.882 | 0.882 | 0.953 | 0.983 |
 
 | row | limit | worst | where | status |
@@ -106,10 +106,10 @@ the ladder's 50 uA and the body current.
 | ratio_cs | at most 0.05 | 0.026465  | tt, sigma/mean of 30 samples | met on the schematic |
 | ratio_cg | at most 0.05 | 0.025773  | tt, sigma/mean of 30 samples | met on the schematic |
 | vb7_mismatch | at most 0.4 | 0.39006 V | ff_cold sample 13 | met on the schematic |
-| trim_mismatch | at least -1, at most 1 | 0.080084 dB | tt sample 29 | met on the schematic (stretch) |
-| s21_mismatch_corners | at least -1, at most 1 | -0.54138 dB | ss_hot sample 28 | met on the schematic |
-| s21_spread_crossings | at least -1, at most 1 | -0.65474 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
-| nf_crossings | at most 4.5 | 3.0174 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| trim_mismatch | at least -1, at most 1 | 0.080624 dB | tt sample 29 | met on the schematic (stretch) |
+| s21_mismatch_corners | at least -1, at most 1 | -0.54103 dB | ss_hot sample 28 | met on the schematic |
+| s21_spread_crossings | at least -1, at most 1 | -0.65416 dB | ff_cold temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
+| nf_crossings | at most 4.5 | 3.0176 dB | ss_hot temp=70 vdd=0.57 vdd18=1.71 | met on the schematic |
 | coil_srf | at least 2 | 2.0842  | tt | met |
 
 <!-- end of results -->
@@ -124,23 +124,21 @@ extracted core at tt, ss_hot and ff_cold (`doc/model.rst`).
 
 ## Modes
 
-Each figure is from the same `signoff run signoff/rovfbb.toml`, except the
-loop's phase margin, which is from bench `loopgain` run alone at each corner
-with `signoff sim`. All are on the extracted core with the sensor's schematic
-(`doc/modes.rst` has every corner).
+Each figure is from the same `signoff run signoff/rovfbb.toml`, on the
+extracted core with the sensor's schematic (`doc/modes.rst` has every corner).
 
 | figure | code mode | loop mode | standby |
 |---|---|---|---|
 | pins | LOOP low, PD low, code B2..B0 | LOOP high, PD low, ISENSE 0.22 mA at 27 C | PD high, IREF and ISENSE off |
-| S21 at 2.44 GHz, tt (dB) | 12.62 at code 2, trimmed (`sparam`) | 12.59, no trim (`loop`) | - |
-| S21 less S21_TYP over the nine corners (dB) | -0.49 to +0.45, trimmed (`sparam`) | -1.05 to -0.04, no trim (`loop`) | - |
+| S21 at 2.44 GHz, tt (dB) | 12.63 at code 2, trimmed (`sparam`) | 12.59, no trim (`loop`) | - |
+| S21 less S21_TYP over the nine corners (dB) | -0.49 to +0.45, trimmed (`sparam`) | -1.05 to -0.03, no trim (`loop`) | - |
 | least S21 over the corners (dB) | 12.14 (`sparam`) | 11.58 (`loop`) | - |
 | NF, tt and worst (dB) | 2.35 and 3.02 (`noise`) | 2.37 and 2.99 (`loop`) | - |
 | worst S11, K, S12 | -11.5 dB, 2.24, -35.2 dB (`sparam`) | -11.6 dB, 2.62, -36.8 dB (`loop`) | - |
 | power at tt (mW) | 2.07 (`power`) | 2.39 (`loop`) | 0.074 uA at ff_hot, LOOP low (`standby`) |
 | VB at tt (V) | 0.037 (code 2) | 0.164, 0.009 to 0.280 over the corners (`loop`) | 0 |
-| phase margin of the loop | - | 82.9 degrees at tt, 73.4 to 92.9 at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
-| wake-up from PD falling (us) | 3.21 to 4.40 (`wakeup`) | 3.17 to 4.45 (`wakeup`) | - |
+| phase margin of the loop | - | 82.9 degrees at tt, 73.5 to 92.9 at seven corners, none at ff_cold and ff_rc_high (`loopgain`) | - |
+| wake-up from PD falling (us) | 3.21 to 4.40 (`wakeup`) | 3.17 to 4.44 (`wakeup`) | - |
 
 Loop mode meets its RF rows (S21 8 dB or more, NF, S11, K and S12) at every
 corner and its power row at tt. At ff_cold and ff_rc_high the loop rests at
