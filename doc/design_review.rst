@@ -9,7 +9,7 @@ run is named, on the flat extraction of the drawn core ``rovfbb_core`` under
 the hand-written top level. R1 to R11 are from the first review, C1 and C2
 from a second review of the plan, R12 to R20 from the review of the first
 cut, R21 to R25 and R31 from the review of the drawn leaves and the
-model, and R32 and R33 from the review of the drawn macro. R26 to R30 concern
+model, and R32, R33 and R38 from the review of the drawn macro. R26 to R30 concern
 the standby and closed-loop modes, and R34 to R37 the differential variant,
 which is not built yet.
 
