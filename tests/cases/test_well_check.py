@@ -9,7 +9,7 @@ import well_check  # noqa: E402
 from well_check import WellError  # noqa: E402
 
 SCHEMATIC = (CASES / "well_schematic.sp").read_text()
-EXTRACTED = (CASES / "well_extracted.spice").read_text()
+EXTRACTED = (CASES / "well_extracted.sp").read_text()
 STAGE = "Xstage_0 IN OUT VSS VB VDD VSS"
 
 
